@@ -1,0 +1,35 @@
+# Pixel front end: netlists, tests and sign-off
+
+CELLS := preamp disc trim_dac
+SCHEMATICS := $(wildcard xschem/*.sch xschem/*.sym)
+XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CORNER ?= typical
+
+.PHONY: all netlists test pytest signoff sim clean
+
+all: netlists
+
+netlists: $(CELLS:%=build/%.spice)
+
+# xschem needs its own folder in HOME, or some runs exit 1 with no netlist
+build/%.spice: xschem/%.sch $(SCHEMATICS)
+	@mkdir -p build $(HOME)/.xschem
+	$(XSCHEM) -o build -N $*.spice $<
+	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no .subckt $* into $@"; exit 1; }
+
+test: pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: netlists
+	$(SIGNOFF) run signoff/pixel.toml
+
+# one bench at one corner, while designing: make sim BENCH=toa CORNER=typical
+sim: netlists
+	$(SIGNOFF) sim signoff/pixel.toml $(BENCH) --corner $(CORNER)
+
+clean:
+	rm -rf build

@@ -1,0 +1,199 @@
+Discriminator block bench
+* Trip and hysteresis, delay, idle current and supply ripple at trim codes 0, 8 and 15
+
+.lib cornerMOSlv.lib mos_tt
+.lib cornerCAP.lib cap_typ
+.lib cornerRES.lib res_typ
+.temp 27
+.param vdda=1.2 vddd=1.2
+
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include ../../build/disc.spice
+
+.param baseline=0.45 step=44m iunit=60n
+.param thr0=0.472 thr8=0.472 thr15=0.472
+.param ktri=1 kstep=0 kend=0 kripple=0
+
+* supplies, 1 ohm source resistance, ripple on VDDA
+Vdda vdda_src 0 {vdda}
+Vripple vdda_rip vdda_src pulse({-10m*kripple} {10m*kripple} 0 1n 1n 11.5n 25n)
+Rdda vdda_rip vdda 1
+Vddd vddd_src 0 {vddd}
+Rddd vddd_src vddd 1
+
+* bias masters at the column foot
+Xmota vbota_m vbota_m vdda vdda sg13_lv_pmos w=8u l=2u ng=1
+Iota vbota_m 0 2u
+Cota vbota_m vdda 10p
+Xmgain vbgain_m vbgain_m vdda vdda sg13_lv_pmos w=4u l=2u ng=1
+Igain vbgain_m 0 1.2u
+Cgain vbgain_m vdda 10p
+Xminv vbinv_m vbinv_m 0 0 sg13_lv_nmos w=1u l=1u ng=1
+Iinv vdda vbinv_m 1.5u
+Cinv vbinv_m 0 10p
+
+* preamplifier output: triangle for the trip points, 1 ke- step, end of a long pulse
+Vbase out_base 0 {baseline}
+Vtri out_tri out_base pwl(0 {-50m*ktri} 20u {110m*ktri} 40u {-50m*ktri})
+Vstep out_step out_tri pulse(0 {step*kstep} 2u 1n 1n 1 2)
+Vend out_src out_step pwl(0 0 3u 0 3.001u {step*kend} 3.5u {step*kend} 3.759u 0)
+
+Vthr0 thr_src0 0 {thr0}
+Vthr8 thr_src8 0 {thr8}
+Vthr15 thr_src15 0 {thr15}
+
+.subckt pixel_side out_src thr_src vbota_m vbgain_m vbinv_m vdda vddd out thr hit dacp dacn
++ idacp=0 idacn=0
+Rout out_src out 300k
+Cpre out 0 2f
+Rthr thr_src thr 2k
+Cthr thr 0 0.5p
+Idacp 0 dacp {idacp}
+Idacn 0 dacn {idacn}
+Rota vbota_m vbota 2k
+Rgain vbgain_m vbgain 2k
+Rinv vbinv_m vbinv 2k
+Vsa vdda vdda_pin 0
+Vsd vddd vddd_pin 0
+Xdisc out thr dacp dacn hit vbota vbgain vbinv vdda_pin vddd_pin 0 disc
+Xload hitb hit vddd 0 sg13g2_inv_1
+Cload hit 0 5f
+.ends
+
+X0 out_src thr_src0 vbota_m vbgain_m vbinv_m vdda vddd out0 thr0 hit0 dacp0 dacn0 pixel_side
++ idacp={0*iunit} idacn={15*iunit}
+X8 out_src thr_src8 vbota_m vbgain_m vbinv_m vdda vddd out8 thr8 hit8 dacp8 dacn8 pixel_side
++ idacp={8*iunit} idacn={7*iunit}
+X15 out_src thr_src15 vbota_m vbgain_m vbinv_m vdda vddd out15 thr15 hit15 dacp15 dacn15 pixel_side
++ idacp={15*iunit} idacn={0*iunit}
+
+.options method=gear reltol=1e-4
+
+.control
+set num_threads=1
+setplot const
+let vtrip = 0.472
+let ok = 1
+
+* trip points from a slow triangle on OUT, 8 mV/us
+save out0 out8 out15 hit0 hit8 hit15 vddd
+tran 2n 40u 0 20n
+let vhalf = v(vddd)[0] / 2
+foreach c 0 8 15
+  let up = -1
+  let down = -1
+  meas tran up find v(out$c) when v(hit$c)=$&vhalf rise=1
+  meas tran down find v(out$c) when v(hit$c)=$&vhalf fall=1
+  let trip_up_$c = up
+  let trip_down_$c = down
+end
+set run = $curplot
+setplot const
+let vhalf = {$run}.vhalf
+foreach c 0 8 15
+  let trip_up_$c = {$run}.trip_up_$c
+  let trip_down_$c = {$run}.trip_down_$c
+  if trip_up_$c lt 0 or trip_down_$c lt 0
+    echo "FAIL code $c: HIT did not switch on the triangle"
+    let ok = 0
+  end
+  let hyst_$c = trip_up_$c - trip_down_$c
+  let offset_$c = trip_up_$c - 0.472
+end
+let lsb = (offset_15 - offset_0) / 15
+
+* put each rising trip point at baseline + 22 mV (500 e-)
+let thr_0 = 2 * vtrip - trip_up_0
+let thr_8 = 2 * vtrip - trip_up_8
+let thr_15 = 2 * vtrip - trip_up_15
+alterparam thr0 = $&thr_0
+alterparam thr8 = $&thr_8
+alterparam thr15 = $&thr_15
+alterparam ktri = 0
+alterparam kstep = 1
+reset
+
+* idle currents, then a 1 ke- step at 2 us
+save out0 out8 out15 hit0 hit8 hit15 dacp0 dacn0 dacp8 dacn8 dacp15 dacn15 vddd
+save v.x0.vsa#branch v.x8.vsa#branch v.x15.vsa#branch v.x0.vsd#branch v.x8.vsd#branch v.x15.vsd#branch
+tran 0.05n 2.1u 0 0.5n
+foreach c 0 8 15
+  let tc = -1
+  let th = -1
+  meas tran tc when v(out$c)=$&vtrip rise=1 td=1.9u
+  meas tran th when v(hit$c)=$&vhalf rise=1 td=1.9u
+  let delay_$c = th - tc
+  if tc lt 0 or th lt tc
+    let delay_$c = 1
+  end
+  meas tran idda_$c avg i(v.x{$c}.vsa) from=1.5u to=1.95u
+  meas tran iddd_$c avg i(v.x{$c}.vsd) from=1.5u to=1.95u
+  meas tran vdacp_$c avg v(dacp$c) from=1.5u to=1.95u
+  meas tran vdacn_$c avg v(dacn$c) from=1.5u to=1.95u
+  meas tran vdacp_min_$c min v(dacp$c) from=1.95u to=2.1u
+  meas tran vdacn_max_$c max v(dacn$c) from=1.95u to=2.1u
+end
+meas tran t10 when v(out8)=0.4544 rise=1 td=1.9u
+meas tran t90 when v(out8)=0.4896 rise=1 td=1.9u
+let out_rise = t90 - t10
+set run = $curplot
+setplot const
+let out_rise = {$run}.out_rise
+foreach c 0 8 15
+  foreach name delay idda iddd vdacp vdacn vdacp_min vdacn_max
+    let {$name}_$c = {$run}.{$name}_$c
+  end
+end
+
+* 20 mV pp ripple on VDDA, OUT at baseline, then a slow fall through the threshold
+alterparam kstep = 0
+alterparam kend = 1
+alterparam kripple = 1
+reset
+save hit0 hit8 hit15 vddd
+tran 0.05n 4.5u 0 0.2n
+foreach c 0 8 15
+  let first = -1
+  let rise2 = -1
+  let fall2 = -1
+  meas tran first when v(hit$c)=$&vhalf cross=1
+  meas tran rise2 when v(hit$c)=$&vhalf rise=2
+  meas tran fall2 when v(hit$c)=$&vhalf fall=2
+  let ripple_ok_$c = (first gt 3e-6) and (rise2 lt 0) and (fall2 lt 0)
+end
+set run = $curplot
+setplot const
+foreach c 0 8 15
+  let ripple_ok_$c = {$run}.ripple_ok_$c
+end
+
+echo
+echo "code  trip_up_mV  trip_down_mV  hyst_mV  offset_mV  delay_ns  idda_uA  iddd_nA  dacp_V  dacn_V  ripple_ok"
+foreach c 0 8 15
+  let a = trip_up_$c * 1000
+  let b = trip_down_$c * 1000
+  let h = hyst_$c * 1000
+  let o = offset_$c * 1000
+  let d = delay_$c * 1e9
+  let ia = idda_$c * 1e6
+  let id = iddd_$c * 1e9
+  let vp = vdacp_$c
+  let vn = vdacn_$c
+  let r = ripple_ok_$c
+  echo "$c  $&a  $&b  $&h  $&o  $&d  $&ia  $&id  $&vp  $&vn  $&r"
+  if h lt 8 or h gt 15 or d gt 14 or r lt 1
+    let ok = 0
+  end
+end
+let lsb_mv = lsb * 1000
+let rise_ns = out_rise * 1e9
+echo "lsb_mv = $&lsb_mv"
+echo "out_rise_10_90_ns = $&rise_ns"
+print vdacp_min_0 vdacn_max_0 vdacp_min_8 vdacn_max_8 vdacp_min_15 vdacn_max_15
+if ok gt 0
+  echo "disc bench: pass"
+else
+  echo "disc bench: FAIL"
+end
+.endc
+.end

@@ -1,0 +1,1 @@
+"""Measurements and trim search for the pixel front end."""
