@@ -2,7 +2,7 @@
 
 CELLS := preamp disc trim_dac
 SCHEMATICS := $(wildcard xschem/*.sch xschem/*.sym)
-XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
+XSCHEM := PDK=ihp-sg13g2 xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CORNER ?= typical

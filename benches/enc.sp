@@ -21,7 +21,9 @@ meas tran peak max v(xdut.out) from=200n to=1u
 let volts_per_electron = (peak - baseline) / 1000
 set volts_per_electron = $&volts_per_electron
 
-* KLU gives wrong .noise results, so the default solver stays
+* KLU gives wrong .noise results, so the default solver stays. A narrow
+* save leaves .noise with no output, so everything is saved for it.
+save all
 noise v(xdut.out) vtest dec 20 1k 10g
 setplot noise2
 let enc_e = onoise_total / $volts_per_electron

@@ -35,13 +35,12 @@ set high = $&high
 set low = $&low
 set worst = 0
 
-* charge steps of 0.3, 0.7, 1, 3 and 10 ke- at 1, 3, 5, 7 and 9 us
-let step = 1.602176634e-19 / 5e-15
-let drop1 = -300 * step
-let drop2 = -1000 * step
-let drop3 = -2000 * step
-let drop4 = -5000 * step
-let drop5 = -15000 * step
+* test pulse levels for 0.3, 0.7, 1, 3 and 10 ke- at 1, 3, 5, 7 and 9 us
+set drop1 = -9.613e-3
+set drop2 = -32.04e-3
+set drop3 = -64.09e-3
+set drop4 = -160.2e-3
+set drop5 = -480.7e-3
 
 foreach code 0 8 15
   alterparam code = $code
@@ -64,7 +63,7 @@ foreach code 0 8 15
   * the charge sequence at a 500 e- threshold
   let level = trip + 500 * $gain
   alter @vthreshold[pwl] = [ 0 $&level 1 $&level ]
-  alter @vtest[pwl] = [ 0 0 1u 0 1.001u $&drop1 3u $&drop1 3.001u $&drop2 5u $&drop2 5.001u $&drop3 7u $&drop3 7.001u $&drop4 9u $&drop4 9.001u $&drop5 ]
+  alter @vtest[pwl] = [ 0 0 1u 0 1.001u $drop1 3u $drop1 3.001u $drop2 5u $drop2 5.001u $drop3 7u $drop3 7.001u $drop4 9u $drop4 9.001u $drop5 ]
   tran 0.2n 11u 0 2n
   wrdata function_code_$code v(hit) v(vddd)
 end

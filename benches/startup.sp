@@ -26,6 +26,7 @@ tran 0.1n 700n
 meas tran baseline avg v(xdut.out) from=100n to=195n
 meas tran peak max v(xdut.out) from=200n to=700n
 meas tran supply avg v(vddd) from=100n to=195n
+echo "rest_out = $&baseline"
 let gain = (peak - baseline) / 1000
 let half = supply / 2
 let high = baseline + 0.06
@@ -43,7 +44,6 @@ meas tran trip_time when v(hit)=$half rise=1
 meas tran trip find v(vthr) at=trip_time
 let level = trip + 500 * $gain
 set level = $&level
-echo "rest_out = $&baseline"
 
 * power-up from zero at a 500 e- threshold
 alterparam startup_level = 0

@@ -1,8 +1,8 @@
 """Threshold equalization of one mismatch sample.
 
-We find the trip point of the discriminator (VTHR falling, OUT at rest) at every trim code, pick the
-code whose trip point lies nearest the target, and give the offsets in electrons through the sample's
-own gain. The target is VFBK, where a pixel with no mismatch trips halfway between codes 7 and 8.
+We find the trip point of the discriminator (VTHR falling, OUT at rest) at every trim code, first
+coarsely and then finely, pick the code whose trip point lies nearest the target, and give the offsets in electrons through the sample's own gain. The target is
+VFBK, the baseline of a pixel with no mismatch and no leakage.
 """
 
 import os
@@ -17,8 +17,14 @@ CENTRE = 8
 ROOT = Path(__file__).resolve().parents[1]
 FIXTURE = ROOT / "benches" / "fixtures" / "pixel_fixture.spice"
 
-# VTHR sweeps 100 mV either side of the baseline in 4 us, so a 10 ns discriminator delay is 0.5 mV
-SWEEP = 0.1
+# One transient steps through every code. At each code VTHR jumps above the release point, the code
+# changes, and VTHR falls through the trip point. The coarse pass at 0.5 mV/ns finds each trip point
+# to within the discriminator's delay (it reads about 9 mV low). The fine pass jumps 30 mV above the
+# coarse point, which clears the release point, and falls at 0.05 mV/ns from 18 mV to 1 mV above
+# it, so its error is about 1 mV and nearly the same for every code.
+SLOW = 0.05e-3 / 1e-9
+COARSE = ((0, 0.1), (150e-9, 0.1), (550e-9, -0.1))
+FINE = ((0, 0.03), (100e-9, 0.03), (130e-9, 0.018), (130e-9 + 0.017 / SLOW, 0.001))
 
 
 @dataclass
@@ -36,8 +42,8 @@ def best_code(trips, target):
 
 def equalize(trips, target, volts_per_electron):
     """Threshold offsets in electrons (above the target is positive) from trip voltages by code."""
-    if set(trips) != set(CODES):
-        raise spice.SimulationError(f"trip points for codes {sorted(trips)}, not 0 to 15")
+    if missing := {CODES[0], CENTRE, CODES[-1]} - set(trips):
+        raise spice.SimulationError(f"no trip point for codes {sorted(missing)}")
     if volts_per_electron <= 0:
         raise spice.SimulationError(f"the gain is {volts_per_electron:g} V/e-")
     code = best_code(trips, target)
@@ -46,8 +52,39 @@ def equalize(trips, target, volts_per_electron):
     return Equalization(code, offset(code), offset(CENTRE), reach)
 
 
+def _bits(code):
+    return [(code >> bit) & 1 for bit in range(4)]
+
+
+def _pass(name, centre, shape):
+    """Control lines for one transient through every code. VTHR follows shape, a list of
+    (time, offset from centre) in each code's segment, and the trip point is measured on its last
+    leg. centre is a control expression that may hold the code."""
+    segment = shape[-1][0]
+    threshold, bits, lines = [], [[] for _ in range(4)], []
+    previous = _bits(CODES[0])
+    for index, code in enumerate(CODES):
+        start = index * segment
+        for point, (time, offset) in enumerate(shape):
+            lines.append(f"let level = {centre.format(code=code)} + {offset}\nset {name}_{code}_{point} = $&level\n")
+            threshold.append(f"{start + max(time, 1e-9):.6g} ${name}_{code}_{point}")
+        for bit, (old, new) in enumerate(zip(previous, _bits(code))):
+            bits[bit] += [f"{start + 5e-9:.6g} {old and '$logic' or 0}", f"{start + 6e-9:.6g} {new and '$logic' or 0}"]
+        previous = _bits(code)
+    lines.append(f"alter @vthreshold[pwl] = [ 0 {threshold[0].split()[1]} {' '.join(threshold)} ]\n")
+    lines += [f"alter @vtrim{bit}[pwl] = [ 0 {values[0].split()[1]} {' '.join(values)} ]\n" for bit, values in enumerate(bits)]
+    lines.append(f"tran 0.2n {len(CODES) * segment:.6g} 0 2n\n")
+    for index, code in enumerate(CODES):
+        start = index * segment
+        lines.append(f"""meas tran {name}_time_{code} when v(hit)=$half rise=1 from={start + shape[-2][0]:.6g} to={start + segment:.6g}
+meas tran {name}_{code} find v(vthr) at={name}_time_{code}
+set {name}_{code} = $&{name}_{code}
+""")
+    return "".join(lines)
+
+
 def deck(header, netlist):
-    codes = " ".join(map(str, CODES))
+    fine = _pass("fine", "$coarse_{code}", FINE)
     return f"""* trim search, one mismatch sample
 .include "{header}"
 .include "{netlist}"
@@ -73,43 +110,35 @@ meas tran peak max v(xdut.out) from=200n to=700n
 meas tran supply avg v(vddd) from=100n to=195n
 let gain_v_per_e = (peak - baseline) / 1000
 let half = supply / 2
-let high = baseline + {SWEEP}
-let low = baseline - {SWEEP}
 echo "gain_v_per_e = $&gain_v_per_e"
 echo "target_v = $&target"
+set baseline = $&baseline
 set half = $&half
-set high = $&high
-set low = $&low
+set logic = $&supply
+alter @vtest[pwl] = [ 0 0 1 0 ]
 
-foreach code {codes}
-  alterparam code = $code
-  reset
-  alter @vtest[pwl] = [ 0 0 1 0 ]
-  alter @vthreshold[pwl] = [ 0 $high 200n $high 4.2u $low ]
-  tran 0.5n 4.2u 0 5n
-  meas tran trip_time when v(hit)=$half rise=1
-  meas tran trip find v(vthr) at=trip_time
-  echo "trip_$code = $&trip"
-end
-.endc
+* coarse pass
+{_pass("coarse", "$baseline", COARSE)}
+* fine pass
+{fine}{"".join(f'echo "trip_{code} = $fine_{code}"{chr(10)}' for code in CODES)}.endc
 .end
 """
 
 
 def run(folder, header, netlist):
-    folder = Path(folder)
-    path = folder / "trim_search.sp"
+    """The trip point at every code, the target and the gain, from one ngspice run."""
+    path = Path(folder) / "trim_search.sp"
     path.write_text(deck(header, netlist))
-    text = spice.run(path, folder)
-    gain, target, *levels = spice.values(text, ["gain_v_per_e", "target_v", *(f"trip_{code}" for code in CODES)])
-    return equalize(dict(zip(CODES, levels)), target, gain), gain
+    gain, target, *levels = spice.values(spice.run(path, folder), ["gain_v_per_e", "target_v", *(f"trip_{code}" for code in CODES)])
+    return dict(zip(CODES, levels)), target, gain
 
 
 def main():
     missing = [name for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST") if not os.environ.get(name)]
     if missing:
         raise spice.SimulationError("not set: " + ", ".join(missing))
-    result, gain = run(os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
+    trips, target, gain = run(os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
+    result = equalize(trips, target, gain)
     print(f"code = {result.code}")
     print(f"gain_mv_per_ke = {gain * 1e6:.5g}")
     print(f"residual_e = {result.residual_e:.5g}")

@@ -1,4 +1,5 @@
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -77,3 +78,19 @@ def test_unset_environment_exits_non_zero():
     environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
     done = subprocess.run([sys.executable, "-m", "pixfe.trim"], cwd=ROOT, env=environment, capture_output=True, text=True)
     assert done.returncode != 0
+
+
+def test_sweep_steps_through_every_code_in_order():
+    text = trim.deck("header.spice", "cells.spice")
+    fine = text[text.index("* fine pass"):]
+    segment = trim.FINE[-1][0]
+    bits = {}
+    for bit in range(4):
+        words = re.search(rf"alter @vtrim{bit}\[pwl\] = \[ (.*) \]", fine)[1].split()
+        bits[bit] = list(zip(map(float, words[::2]), words[1::2]))
+    for code in trim.CODES:
+        middle = code * segment + segment / 2
+        value = sum((1 << bit) * (next(level for time, level in reversed(points) if time <= middle) == "$logic")
+                    for bit, points in bits.items())
+        assert value == code
+    assert fine.count("meas tran fine_time_") == len(trim.CODES)

@@ -150,9 +150,12 @@ alterparam kstep = 0
 alterparam kend = 1
 alterparam kripple = 1
 reset
-save hit0 hit8 hit15 vddd
+save hit0 hit8 hit15 vddd out0 out8 out15 thr0 thr8 thr15
 tran 0.05n 4.5u 0 0.2n
 foreach c 0 8 15
+  let input$c = v(out$c) - v(thr$c)
+  meas tran ripple_in_$c pp input$c from=1u to=3u
+  meas tran ripple_hit_$c max v(hit$c) from=0.5u to=3u
   let first = -1
   let rise2 = -1
   let fall2 = -1
@@ -164,7 +167,9 @@ end
 set run = $curplot
 setplot const
 foreach c 0 8 15
-  let ripple_ok_$c = {$run}.ripple_ok_$c
+  foreach name ripple_ok ripple_in ripple_hit
+    let {$name}_$c = {$run}.{$name}_$c
+  end
 end
 
 echo
@@ -187,6 +192,11 @@ foreach c 0 8 15
 end
 let lsb_mv = lsb * 1000
 let rise_ns = out_rise * 1e9
+foreach c 0 8 15
+  let rin = ripple_in_$c * 1000
+  let rhit = ripple_hit_$c * 1000
+  echo "ripple code $c: OUT-VTHR $&rin mV pp, HIT peak $&rhit mV"
+end
 echo "lsb_mv = $&lsb_mv"
 echo "out_rise_10_90_ns = $&rise_ns"
 print vdacp_min_0 vdacn_max_0 vdacp_min_8 vdacn_max_8 vdacp_min_15 vdacn_max_15

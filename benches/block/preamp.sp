@@ -39,6 +39,7 @@ vfbk_source vfbk_master vss 0.45
 rfbk vfbk_master vfbk 2k
 
 * sensor with leakage and its shot noise
+* tempc must follow .temp. A resistor written with temper turns behavioural in ngspice and makes no noise.
 csensor in vss 50f
 ileak in vss {ileak}
 vshot shot vss 0
@@ -70,9 +71,15 @@ foreach leak 0 1e-9
 
   * operating point
   op
+  let csa_ua = @n.xdut.x1.xm4.nsg13_lv_pmos[ids]*1e6
+  let tail_na = @n.xdut.x2.xm1.nsg13_lv_pmos[ids]*1e9
+  let diode_na = @n.xdut.x2.xm4_1.nsg13_lv_nmos[ids]*1e9
+  let mirror_na = @n.xdut.x2.xm5_1.nsg13_lv_nmos[ids]*1e9
+  let tail_headroom = v(vdda_pixel) - v(xdut.x2.tail)
   echo "ileak = $leak"
-  print v(in) v(out) v(amp) v(vbpre) v(vcasp) v(vcasn) v(vbkrum) v(xdut.x1.input_drain) v(xdut.x1.load_drain) v(xdut.x2.tail) v(xdut.x2.comp)
-  print @n.xdut.x1.xm4.nsg13_lv_pmos[ids] @n.xdut.x2.xm1.nsg13_lv_pmos[ids] @n.xdut.x2.xm5.nsg13_lv_nmos[ids] @n.xdut.x2.xm4.nsg13_lv_nmos[ids]
+  print v(in) v(out) v(vbpre) v(vcasp) v(vcasn) v(vbkrum) v(vfbk)
+  print v(xdut.x1.input_drain) v(xdut.x1.load_drain) v(xdut.x2.tail) v(xdut.x2.comp)
+  print csa_ua tail_na diode_na mirror_na tail_headroom
 
   * gain at 1 ke-, rest values from the quiet span
   save v(in) v(out) i(vpixel)
@@ -123,6 +130,8 @@ destroy all
 alterparam acin=1
 alterparam vac=0
 alterparam iac=0
+set previous_tot = -1e12
+set min_step = 1e9
 foreach q 1 3 10 30 100
   alterparam nke=$q
   reset
@@ -134,11 +143,18 @@ foreach q 1 3 10 30 100
   let thr = base + 0.022
   meas tran t_up when v(out)=$&thr rise=1
   meas tran t_down when v(out)=$&thr fall=1
-  meas tran peak max v(out)
   let tot_ns = (t_down - t_up)*1e9
+  let step_ns = tot_ns - $previous_tot
   echo "nke = $q"
-  print base peak tot_ns
+  print tot_ns step_ns
+  if step_ns < $min_step
+    set min_step = "$&step_ns"
+  end
+  set previous_tot = "$&tot_ns"
   destroy all
 end
+let tot_100ke_us = $previous_tot/1000
+let min_step_ns = $min_step
+print tot_100ke_us min_step_ns
 .endc
 .end
