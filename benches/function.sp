@@ -56,7 +56,7 @@ foreach code 0 8 15
   meas tran release find v(vthr) at=release_time
   let hysteresis = (release - trip) / $gain
   echo "hysteresis_e_code_$code = $&hysteresis"
-  if hysteresis > $worst
+  if hysteresis gt $worst
     set worst = $&hysteresis
   end
 

@@ -51,7 +51,7 @@ foreach code 0 8 15
   meas tran hit_time when v(hit)=$half rise=1
   let delay = (hit_time - 200.5n) * 1e9
   echo "delay_ns_code_$code = $&delay"
-  if delay > $worst
+  if delay gt $worst
     set worst = $&delay
   end
 end

@@ -52,9 +52,9 @@ foreach charge 1000 3000 10000 30000 100000
   meas tran fall_time when v(hit)=$half fall=1
   let tot = (fall_time - rise_time) * 1e9
   echo "tot_ns_$charge = $&tot"
-  if $charge > 1000
+  if $charge gt 1000
     let rise = tot - $previous
-    if rise < $step
+    if rise lt $step
       set step = $&rise
     end
   end

@@ -1,5 +1,4 @@
 Discriminator block bench
-* Trip and hysteresis, delay, idle current and supply ripple at trim codes 0, 8 and 15
 
 .lib cornerMOSlv.lib mos_tt
 .lib cornerCAP.lib cap_typ
@@ -14,7 +13,7 @@ Discriminator block bench
 .param thr0=0.472 thr8=0.472 thr15=0.472
 .param ktri=1 kstep=0 kend=0 kripple=0
 
-* supplies, 1 ohm source resistance, ripple on VDDA
+* supplies
 Vdda vdda_src 0 {vdda}
 Vripple vdda_rip vdda_src pulse({-10m*kripple} {10m*kripple} 0 1n 1n 11.5n 25n)
 Rdda vdda_rip vdda 1
@@ -22,7 +21,7 @@ Vddd vddd_src 0 {vddd}
 Rddd vddd_src vddd 1
 
 * bias masters at the column foot
-Xmota vbota_m vbota_m vdda vdda sg13_lv_pmos w=8u l=2u ng=1
+Xmota vbota_m vbota_m vdda vdda sg13_lv_pmos w=7u l=2u ng=14
 Iota vbota_m 0 2u
 Cota vbota_m vdda 10p
 Xmgain vbgain_m vbgain_m vdda vdda sg13_lv_pmos w=4u l=2u ng=1
@@ -32,17 +31,22 @@ Xminv vbinv_m vbinv_m 0 0 sg13_lv_nmos w=1u l=1u ng=1
 Iinv vdda vbinv_m 1.5u
 Cinv vbinv_m 0 10p
 
-* preamplifier output: triangle for the trip points, 1 ke- step, end of a long pulse
+* preamplifier output as a Thevenin source
+* The triangle gives the trip points, the step is a 1 ke- hit, and the last
+* source is the slow end of a pulse (0.17 mV/ns) for the ripple run.
 Vbase out_base 0 {baseline}
 Vtri out_tri out_base pwl(0 {-50m*ktri} 20u {110m*ktri} 40u {-50m*ktri})
 Vstep out_step out_tri pulse(0 {step*kstep} 2u 1n 1n 1 2)
 Vend out_src out_step pwl(0 0 3u 0 3.001u {step*kend} 3.5u {step*kend} 3.759u 0)
 
+* global threshold, one per code
 Vthr0 thr_src0 0 {thr0}
 Vthr8 thr_src8 0 {thr8}
 Vthr15 thr_src15 0 {thr15}
 
-.subckt pixel_side out_src thr_src vbota_m vbgain_m vbinv_m vdda vddd out thr hit dacp dacn
+* Together with the input of the cell, 300k and 2 fF give OUT a time
+* constant of about 7 ns.
+.subckt disc_fixture out_src thr_src vbota_m vbgain_m vbinv_m vdda vddd out thr hit dacp dacn
 + idacp=0 idacn=0
 Rout out_src out 300k
 Cpre out 0 2f
@@ -60,11 +64,12 @@ Xload hitb hit vddd 0 sg13g2_inv_1
 Cload hit 0 5f
 .ends
 
-X0 out_src thr_src0 vbota_m vbgain_m vbinv_m vdda vddd out0 thr0 hit0 dacp0 dacn0 pixel_side
+* trim codes 0, 8 and 15
+X0 out_src thr_src0 vbota_m vbgain_m vbinv_m vdda vddd out0 thr0 hit0 dacp0 dacn0 disc_fixture
 + idacp={0*iunit} idacn={15*iunit}
-X8 out_src thr_src8 vbota_m vbgain_m vbinv_m vdda vddd out8 thr8 hit8 dacp8 dacn8 pixel_side
+X8 out_src thr_src8 vbota_m vbgain_m vbinv_m vdda vddd out8 thr8 hit8 dacp8 dacn8 disc_fixture
 + idacp={8*iunit} idacn={7*iunit}
-X15 out_src thr_src15 vbota_m vbgain_m vbinv_m vdda vddd out15 thr15 hit15 dacp15 dacn15 pixel_side
+X15 out_src thr_src15 vbota_m vbgain_m vbinv_m vdda vddd out15 thr15 hit15 dacp15 dacn15 disc_fixture
 + idacp={15*iunit} idacn={0*iunit}
 
 .options method=gear reltol=1e-4
@@ -72,10 +77,11 @@ X15 out_src thr_src15 vbota_m vbgain_m vbinv_m vdda vddd out15 thr15 hit15 dacp1
 .control
 set num_threads=1
 setplot const
+let vthr_start = 0.472
 let vtrip = 0.472
 let ok = 1
 
-* trip points from a slow triangle on OUT, 8 mV/us
+* trip points, OUT ramps at 8 mV/us
 save out0 out8 out15 hit0 hit8 hit15 vddd
 tran 2n 40u 0 20n
 let vhalf = v(vddd)[0] / 2
@@ -98,14 +104,15 @@ foreach c 0 8 15
     let ok = 0
   end
   let hyst_$c = trip_up_$c - trip_down_$c
-  let offset_$c = trip_up_$c - 0.472
+  let offset_$c = trip_up_$c - vthr_start
 end
 let lsb = (offset_15 - offset_0) / 15
 
-* put each rising trip point at baseline + 22 mV (500 e-)
-let thr_0 = 2 * vtrip - trip_up_0
-let thr_8 = 2 * vtrip - trip_up_8
-let thr_15 = 2 * vtrip - trip_up_15
+* Each VTHR is moved so that the rising trip point sits at baseline + 22 mV
+* (500 e-). The step and the ripple run both use these thresholds.
+let thr_0 = vthr_start + vtrip - trip_up_0
+let thr_8 = vthr_start + vtrip - trip_up_8
+let thr_15 = vthr_start + vtrip - trip_up_15
 alterparam thr0 = $&thr_0
 alterparam thr8 = $&thr_8
 alterparam thr15 = $&thr_15
@@ -113,8 +120,9 @@ alterparam ktri = 0
 alterparam kstep = 1
 reset
 
-* idle currents, then a 1 ke- step at 2 us
+* idle, then a 1 ke- step at 2 us
 save out0 out8 out15 hit0 hit8 hit15 dacp0 dacn0 dacp8 dacn8 dacp15 dacn15 vddd
+save x8.vbota x8.vbgain x8.vbinv
 save v.x0.vsa#branch v.x8.vsa#branch v.x15.vsa#branch v.x0.vsd#branch v.x8.vsd#branch v.x15.vsd#branch
 tran 0.05n 2.1u 0 0.5n
 foreach c 0 8 15
@@ -133,19 +141,25 @@ foreach c 0 8 15
   meas tran vdacp_min_$c min v(dacp$c) from=1.95u to=2.1u
   meas tran vdacn_max_$c max v(dacn$c) from=1.95u to=2.1u
 end
+meas tran vbota avg v(x8.vbota) from=1.5u to=1.95u
+meas tran vbgain avg v(x8.vbgain) from=1.5u to=1.95u
+meas tran vbinv avg v(x8.vbinv) from=1.5u to=1.95u
 meas tran t10 when v(out8)=0.4544 rise=1 td=1.9u
 meas tran t90 when v(out8)=0.4896 rise=1 td=1.9u
 let out_rise = t90 - t10
 set run = $curplot
 setplot const
-let out_rise = {$run}.out_rise
+foreach name out_rise vbota vbgain vbinv
+  let {$name} = {$run}.{$name}
+end
 foreach c 0 8 15
   foreach name delay idda iddd vdacp vdacn vdacp_min vdacn_max
     let {$name}_$c = {$run}.{$name}_$c
   end
 end
 
-* 20 mV pp ripple on VDDA, OUT at baseline, then a slow fall through the threshold
+* 20 mV pp ripple on VDDA with OUT at baseline, then a hit whose slow end
+* must release HIT exactly once
 alterparam kstep = 0
 alterparam kend = 1
 alterparam kripple = 1
@@ -157,12 +171,14 @@ foreach c 0 8 15
   meas tran ripple_in_$c pp input$c from=1u to=3u
   meas tran ripple_hit_$c max v(hit$c) from=0.5u to=3u
   let first = -1
+  let release = -1
   let rise2 = -1
   let fall2 = -1
   meas tran first when v(hit$c)=$&vhalf cross=1
+  meas tran release when v(hit$c)=$&vhalf fall=1
   meas tran rise2 when v(hit$c)=$&vhalf rise=2
   meas tran fall2 when v(hit$c)=$&vhalf fall=2
-  let ripple_ok_$c = (first gt 3e-6) and (rise2 lt 0) and (fall2 lt 0)
+  let ripple_ok_$c = (first gt 3e-6) and (release gt 3.5e-6) and (rise2 lt 0) and (fall2 lt 0)
 end
 set run = $curplot
 setplot const
@@ -172,6 +188,7 @@ foreach c 0 8 15
   end
 end
 
+* results
 echo
 echo "code  trip_up_mV  trip_down_mV  hyst_mV  offset_mV  delay_ns  idda_uA  iddd_nA  dacp_V  dacn_V  ripple_ok"
 foreach c 0 8 15
@@ -190,16 +207,18 @@ foreach c 0 8 15
     let ok = 0
   end
 end
-let lsb_mv = lsb * 1000
-let rise_ns = out_rise * 1e9
 foreach c 0 8 15
   let rin = ripple_in_$c * 1000
   let rhit = ripple_hit_$c * 1000
-  echo "ripple code $c: OUT-VTHR $&rin mV pp, HIT peak $&rhit mV"
+  let pmin = vdacp_min_$c
+  let nmax = vdacn_max_$c
+  echo "code $c: ripple at OUT-VTHR $&rin mV pp, HIT peak $&rhit mV, DACP min $&pmin V, DACN max $&nmax V during the step"
 end
+let lsb_mv = lsb * 1000
+let rise_ns = out_rise * 1e9
 echo "lsb_mv = $&lsb_mv"
 echo "out_rise_10_90_ns = $&rise_ns"
-print vdacp_min_0 vdacn_max_0 vdacp_min_8 vdacn_max_8 vdacp_min_15 vdacn_max_15
+echo "bias pins: VBOTA $&vbota V, VBGAIN $&vbgain V, VBINV $&vbinv V"
 if ok gt 0
   echo "disc bench: pass"
 else
