@@ -7,7 +7,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CORNER ?= typical
 
-.PHONY: all netlists test pytest signoff sim clean
+.PHONY: all netlists test pytest signoff sim blocks clean
 
 all: netlists
 
@@ -30,6 +30,14 @@ signoff: netlists
 # one bench at one corner, while designing: make sim BENCH=toa CORNER=typical
 sim: netlists
 	$(SIGNOFF) sim signoff/pixel.toml $(BENCH) --corner $(CORNER)
+
+# each leaf cell's own bench at typical, outside sign-off; logs in build/block
+blocks: netlists
+	@for bench in $(CELLS); do \
+	  mkdir -p build/block/$$bench && cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/block/$$bench/ && \
+	  (cd build/block/$$bench && PDK=ihp-sg13g2 ngspice -b $(CURDIR)/benches/block/$$bench.sp > ../$$bench.log 2>&1) && \
+	  echo "$$bench: build/block/$$bench.log" || exit 1; \
+	done
 
 clean:
 	rm -rf build

@@ -35,6 +35,47 @@ No noise output after a narrow save
    A ``save`` of a few nodes before ``noise`` leaves ngspice with no noise vectors. The enc
    bench saves everything for its noise run.
 
+Discriminator
+-------------
+
+Latch gain stage too slow
+   The first gain stage had diode and cross-coupled NMOS loads and fed the level shift
+   directly. Its low node rests at about 20 mV and has to climb about 0.25 V on a small excess
+   current before it regenerates, so the delay was 24 to 28 ns. The gain stage now has a
+   mirror load, and the hysteresis comes from a small current Ih that is steered into DACP or
+   DACN by the output state.
+
+Short latch devices halve the hysteresis
+   At L = 0.5 um the cross-coupled latch gave 6.4 mV of hysteresis instead of 12.3 mV, because
+   DIBL at the unequal drain voltages moves the diode-to-latch ratio. That topology was dropped.
+
+Long level-shift PMOS on a switching node
+   A 0.15u/8u cross-coupled PMOS put 15 to 20 fF of gate on SHN. The level shift now uses small
+   cross-coupled devices under long current limiters whose gates sit on VSS.
+
+Fixed steering reference leaks Ih
+   Steering Ih with a switch gated from a 0.2 V reference let it conduct at rest, because the
+   switch sources sit near 0.55 V, and the hysteresis fell to 7 mV. Both switches are driven
+   from the output state (GAIN and GAINB).
+
+Hysteresis current that does not track the tail
+   A narrow 0.45u source for Ih against a single-finger 8u tail moved by about 12 % over the
+   corners and spread the hysteresis over 8.1 to 14.7 mV. The tail is now 14 fingers of 0.5u
+   and the Ih source is one such finger, and the spread is 8.7 to 12.9 mV.
+
+Operating point of the whole pixel
+   Each block reached its operating point alone, but the whole pixel often did not: direct
+   Newton, gmin stepping and source stepping failed, and ngspice's transient fallback either
+   took about 20 s or stopped with 'timestep too small'. The hysteresis switches M7 and M8 were
+   driven by GAIN and by GAINB from the M14/M15 inverter, so that inverter sat inside the
+   hysteresis loop and raised its gain at the trip point from about 3 to about 300. Whenever
+   the preamplifier's OUT crossed VTHR during stepping, the continuation failed. M8 is now
+   gated by MIR, so M7 and M8 form one pair steered by the gain stage alone, and Ih is 0.20 uA
+   (M6 0.7u/2u) to keep the hysteresis at 9 to 13 mV. The operating point now converges by
+   gmin stepping at every corner for codes 0, 8 and 15, in 1 to 2 s. A few mid codes at
+   slow_cold and slow_hot still fall back (3 of 64 code and corner cases); they come from the
+   cross-coupled level shift and are not fixed yet.
+
 Trim DAC
 --------
 
@@ -62,4 +103,49 @@ Commented top cell
 ngspice control vectors
    A vector made with ``let`` lives in the plot of the last analysis and is gone after the
    next one, so the decks keep the gain, the levels and the worst figure in ``set``
-   variables.
+   variables. In a ``let`` line ``>`` redirects the output to a file (``let x = d > 5``
+   writes a file named 5 and gives x = d), so every comparison is written ``gt`` or ``lt``.
+
+Column bias that holds the pixel off at power-up
+   The nanoamp masters (VBKRUM at 3 nA) had 100 pF of column-foot decoupling to VDDA. At
+   power-up the capacitor holds the gate at VDDA, and 3 nA needs about 10 ms to pull it down,
+   so the Krummenacher tail stayed off and OUT sat at the rail for the whole startup run.
+   The VBKRUM master is now ten fingers of the pixel device fed 30 nA, and the nanoamp lines
+   get 10 pF. Startup at typical now settles in 255 us (0 nA) and 327 us (1 nA).
+
+Trim search time
+   A VTHR sweep at every code, each from its own operating point, took 100 s for one sample,
+   because every operating point costs seconds. The trim search now steps through all codes
+   in one transient, coarsely and then finely.
+
+Runs outside CI
+---------------
+
+The block benches in ``benches/block`` were also run by hand at crossings that CI does not
+reach, on the schematic. These are the figures of those runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Condition
+     - Result
+   * - disc
+     - ff, 70 C, VDDA 1.08 V, VDDD 1.32 V
+     - hysteresis 12.9 / 10.5 / 12.5 mV at codes 0 / 8 / 15, delay 10.1 to 11.7 ns, no toggle
+       under ripple
+   * - disc
+     - ff, 70 C, VDDA 1.32 V, VDDD 1.08 V
+     - hysteresis 12.3 / 10.0 / 12.0 mV, delay 10.0 to 11.6 ns, no toggle under ripple
+   * - trim_dac
+     - ff, 70 C, VDDA 1.08 V, VDDD 1.32 V and the reverse
+     - LSB 59.76 nA, every off switch leaks 40 pA or less, total constant to 1e-6
+   * - trim_dac
+     - tt and ss, VDDA and VDDD at opposite ends
+     - LSB 59.53 to 59.63 nA, off leakage 0.7 to 5.8 pA
+   * - trim_dac
+     - typical, 30 mismatch samples
+     - unit current sigma 1.6 %, worst DNL 0.09 LSB
+
+These runs have not been repeated on the whole pixel, and sf, fs and the passive-only corners
+have not been run yet.

@@ -47,12 +47,12 @@ C {lab_pin.sym} 20 -250 0 1 {name=l19 lab=VSS}
 C {lab_pin.sym} 20 -280 0 1 {name=l20 lab=VSS}
 T {copy of M4} 160 -290 0 0 0.2 0.2 {}
 T {Hysteresis} 960 -880 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -760 0 0 {name=M6 l=2u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -760 0 0 {name=M6 l=2u w=0.7u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 -790 0 1 {name=l21 lab=VDDA}
 C {lab_pin.sym} 980 -760 0 0 {name=l22 lab=VBOTA}
 C {lab_pin.sym} 1020 -730 0 1 {name=l23 lab=HYS}
 C {lab_pin.sym} 1020 -760 0 1 {name=l24 lab=VDDA}
-T {one finger of M1, so Ih is 1/14 of the tail and 2 Ih / gm tracks it} 1160 -770 0 0 0.2 0.2 {}
+T {1.4 fingers of M1, so Ih tracks the tail. Ih is 40% above the 2 Ih / gm estimate, because the soft steering of M7 and M8 moves part of it before the trip} 1160 -770 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -640 0 0 {name=M7 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 -670 0 1 {name=l25 lab=HYS}
 C {lab_pin.sym} 980 -640 0 0 {name=l26 lab=GAIN}
@@ -61,10 +61,10 @@ C {lab_pin.sym} 1020 -640 0 1 {name=l28 lab=VDDA}
 T {minimum switch, Ih into DACP while HIT is low} 1160 -650 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -520 0 0 {name=M8 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 -550 0 1 {name=l29 lab=HYS}
-C {lab_pin.sym} 980 -520 0 0 {name=l30 lab=GAINB}
+C {lab_pin.sym} 980 -520 0 0 {name=l30 lab=MIR}
 C {lab_pin.sym} 1020 -490 0 1 {name=l31 lab=DACN}
 C {lab_pin.sym} 1020 -520 0 1 {name=l32 lab=VDDA}
-T {minimum switch, Ih into DACN while HIT is high} 1160 -530 0 0 0.2 0.2 {}
+T {minimum switch, Ih into DACN while HIT is high. Gate on MIR rather than GAINB, so M7 and M8 are one pair steered by the gain stage alone. Through the GAINB inverter the hysteresis loop had a gain near 300 at the trip, and the operating point of the whole pixel would not converge} 1160 -530 0 0 0.2 0.2 {}
 T {Gain stage} 1960 -880 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -760 0 0 {name=M9 l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 -790 0 1 {name=l33 lab=VDDA}
@@ -107,7 +107,7 @@ C {lab_pin.sym} 2020 -70 0 1 {name=l57 lab=GAINB}
 C {lab_pin.sym} 1980 -40 0 0 {name=l58 lab=GAIN}
 C {lab_pin.sym} 2020 -10 0 1 {name=l59 lab=VSS}
 C {lab_pin.sym} 2020 -40 0 1 {name=l60 lab=VSS}
-T {makes the complement of GAIN} 2160 -50 0 0 0.2 0.2 {}
+T {complement of GAIN for the level shift} 2160 -50 0 0 0.2 0.2 {}
 T {Level shift} 2960 -880 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3000 -760 0 0 {name=M16 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3020 -790 0 1 {name=l61 lab=SHN}
