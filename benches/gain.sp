@@ -19,8 +19,7 @@ tran 0.1n 1u
 meas tran baseline avg v(xdut.out) from=100n to=195n
 meas tran input_rest avg v(in) from=100n to=195n
 meas tran peak max v(xdut.out) from=200n to=1u
-meas tran peak_time when v(xdut.out)=peak
 let gain_mv_per_ke = (peak - baseline) * 1e3
-let peaking_ns = (peak_time - 200.5n) * 1e9
-print gain_mv_per_ke peaking_ns
+let input_rest_mv = input_rest * 1e3
+print gain_mv_per_ke input_rest_mv
 .endc

@@ -113,6 +113,13 @@ Column bias that holds the pixel off at power-up
    The VBKRUM master is now ten fingers of the pixel device fed 30 nA, and the nanoamp lines
    get 10 pF. Startup at typical now settles in 255 us (0 nA) and 327 us (1 nA).
 
+Startup transient stops at some corners
+   The power-up run from rest stopped with 'timestep too small' at the supply node, at 174 us
+   at slow_cold with 1 nA and at 88 us at fast_hot with 0 nA, when the maximum step was 1 us
+   or 0.5 us. With 0.25 us all eight startup runs finish. The cause inside the circuit has not
+   been found yet; the level shift is the likely place, as it is for the remaining fallbacks
+   of the operating point.
+
 Trim search time
    A VTHR sweep at every code, each from its own operating point, took 100 s for one sample,
    because every operating point costs seconds. The trim search now steps through all codes
