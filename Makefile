@@ -4,7 +4,6 @@ CELLS := preamp disc trim_dac
 SCHEMATICS := $(wildcard xschem/*.sch xschem/*.sym)
 XSCHEM := PDK=ihp-sg13g2 xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 PYTHON ?= python3
-SIGNOFF ?= signoff
 CORNER ?= typical
 
 .PHONY: all netlists test pytest signoff sim blocks clean
@@ -25,11 +24,11 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 signoff: netlists
-	$(SIGNOFF) run signoff/pixel.toml
+	signoff run signoff/pixel.toml
 
 # one bench at one corner, while designing: make sim BENCH=toa CORNER=typical
 sim: netlists
-	$(SIGNOFF) sim signoff/pixel.toml $(BENCH) --corner $(CORNER)
+	signoff sim signoff/pixel.toml $(BENCH) --corner $(CORNER)
 
 # each leaf cell's own bench at typical, outside sign-off; logs in build/block
 blocks: netlists

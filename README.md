@@ -23,7 +23,34 @@ pixel's threshold.
 
 ## Results
 
-RESULTS_TABLE
+The figures below come from `signoff run signoff/pixel.toml` in the CI run (`.ci/run` on a
+clean clone) of the commit that added this table. Every figure is from the schematic: no block
+is drawn yet, so the rows that the specification holds on extracted transistors (gain, ENC,
+time of arrival, ripple) are measured on the schematic until the preamplifier layout exists.
+Worst is the worst value over the four corners (typical, slow_cold, slow_hot, fast_hot), both
+leakage values where the row names them, and trim codes 0, 8 and 15 where the bench runs them.
+
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| charge gain at OUT (mV/ke-) | 35 to 65 | 41.2 (up to 49.9) | slow_hot, 0 nA | met |
+| ENC (e- rms) | at most 110 | 88.0 (from 73.4) | slow_hot, 1 nA | met |
+| ENC, stretch (e- rms) | at most 75 | 88.0 | slow_hot, 1 nA | missed, stretch |
+| dispersion after trim (e- rms) | at most 40 | 24.6 | typical, 30 samples | met |
+| dispersion before trim, code 8 (e- rms) | reported | 143 | typical, 30 samples | |
+| trim reach, half span of codes 0 to 15 (e-) | reported | 797 | typical, 30 samples | 5.6 sigma against 3 |
+| time of arrival, 1 ke- at 500 e- (ns) | at most 25 | 24.6 (from 21.4) | slow_hot | met |
+| smallest ToT step over 1 to 100 ke- (ns) | at least 1 | 284 | typical | met |
+| ToT at 100 ke- (us) | 8.8 to 13.2 | 9.60 to 9.98 | typical | met |
+| false hits under 20 mV of 40 MHz ripple | 0 | 0 | every corner | met |
+| idle power (uW) | at most 15 | 11.0 | typical | met |
+| phase margin of the CSA loop (deg) | at least 60 | 85.6 | slow_cold | met |
+| start-up settling (us) | at most 1000 | 429 (from 178) | slow_cold, 1 nA | met |
+| function errors, typical and every corner | 0 | 0 | every corner | met |
+| Verilog-A model ToT at 10 ke- (%) | at most 5 | | | not built, pending |
+| hysteresis at OUT, codes 0, 8, 15 (e-) | at most 350 | 429 (from 303) | slow_hot | missed, pending |
+
+The last row is the project's own: the hysteresis must stay below the 500 e- threshold with
+margin at every trim code. Open items are listed in `signoff/pending`, which CI prints.
 
 ## Set-up
 
