@@ -111,7 +111,8 @@ Column bias that holds the pixel off at power-up
    power-up the capacitor holds the gate at VDDA, and 3 nA needs about 10 ms to pull it down,
    so the Krummenacher tail stayed off and OUT sat at the rail for the whole startup run.
    The VBKRUM master is now ten fingers of the pixel device fed 30 nA, and the nanoamp lines
-   get 10 pF. Startup at typical now settles in 255 us (0 nA) and 327 us (1 nA).
+   get 10 pF. The startup bench at typical then settled in 255 us (0 nA) and 327 us (1 nA),
+   on the schematic of that day (``signoff sim``, before the later discriminator change).
 
 Startup transient stops at some corners
    The power-up run from rest stopped with 'timestep too small' at the supply node, at 174 us

@@ -111,5 +111,6 @@ added the finding R1 on the trim end codes.
      - toa, ripple and function run at codes 0, 8 and 15 and report the worst. The
        hysteresis is measured at each of these codes and must stay below the 500 e-
        threshold with margin.
-     - toa, ripple and function benches; the goal on function.hysteresis_e in
-       ``signoff/pixel.toml``.
+     - toa, ripple and function benches at codes 0, 8 and 15, and the row hysteresis_margin
+       of ``signoff/pixel.toml``. toa and function hold at every corner. The hysteresis is
+       429 e- at slow_hot against 350, so the row stands in ``signoff/pending``.

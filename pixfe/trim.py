@@ -1,8 +1,9 @@
 """Threshold equalization of one mismatch sample.
 
 We find the trip point of the discriminator (VTHR falling, OUT at rest) at every trim code, first
-coarsely and then finely, pick the code whose trip point lies nearest the target, and give the offsets in electrons through the sample's own gain. The target is
-VFBK, the baseline of a pixel with no mismatch and no leakage.
+coarsely and then finely, pick the code whose trip point lies nearest the target, and give the
+offsets in electrons through the sample's own gain. The target is VFBK, the baseline of a pixel
+with no mismatch and no leakage.
 """
 
 import os
@@ -41,7 +42,8 @@ def best_code(trips, target):
 
 
 def equalize(trips, target, volts_per_electron):
-    """Threshold offsets in electrons (above the target is positive) from trip voltages by code."""
+    """Threshold offsets in electrons from trip voltages by code. A pixel that needs more charge than
+    the target to fire has a positive offset."""
     if missing := {CODES[0], CENTRE, CODES[-1]} - set(trips):
         raise spice.SimulationError(f"no trip point for codes {sorted(missing)}")
     if volts_per_electron <= 0:
