@@ -113,4 +113,5 @@ added the finding R1 on the trim end codes.
        threshold with margin.
      - toa, ripple and function benches at codes 0, 8 and 15, and the row hysteresis_margin
        of ``signoff/pixel.toml``. toa and function hold at every corner. The hysteresis is
-       429 e- at slow_hot against 350, so the row stands in ``signoff/pending``.
+       429 e- at slow_hot and 352 e- at slow_cold against 350, so the row stands in
+       ``signoff/pending``.

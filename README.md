@@ -47,7 +47,7 @@ leakage values where the row names them, and trim codes 0, 8 and 15 where the be
 | start-up settling (us) | at most 1000 | 429 (from 178) | slow_cold, 1 nA | met |
 | function errors, typical and every corner | 0 | 0 | every corner | met |
 | Verilog-A model ToT at 10 ke- (%) | at most 5 | | | not built, pending |
-| hysteresis at OUT, codes 0, 8, 15 (e-) | at most 350 | 429 (from 303) | slow_hot | missed, pending |
+| hysteresis at OUT, codes 0, 8, 15 (e-) | at most 350 | 429 (331 at typical) | slow_hot; slow_cold 352 | missed, pending |
 
 The last row is the project's own: the hysteresis must stay below the 500 e- threshold with
 margin at every trim code. Open items are listed in `signoff/pending`, which CI prints.
