@@ -44,7 +44,7 @@ def best_code(trips, target):
 def equalize(trips, target, volts_per_electron):
     """Threshold offsets in electrons from trip voltages by code. A pixel that needs more charge than
     the target to fire has a positive offset."""
-    if missing := {CODES[0], CENTRE, CODES[-1]} - set(trips):
+    if missing := set(CODES) - set(trips):
         raise spice.SimulationError(f"no trip point for codes {sorted(missing)}")
     if volts_per_electron <= 0:
         raise spice.SimulationError(f"the gain is {volts_per_electron:g} V/e-")
@@ -86,7 +86,6 @@ set {name}_{code} = $&{name}_{code}
 
 
 def deck(header, netlist):
-    fine = _pass("fine", "$coarse_{code}", FINE)
     return f"""* trim search, one mismatch sample
 .include "{header}"
 .include "{netlist}"
@@ -122,7 +121,7 @@ alter @vtest[pwl] = [ 0 0 1 0 ]
 * coarse pass
 {_pass("coarse", "$baseline", COARSE)}
 * fine pass
-{fine}{"".join(f'echo "trip_{code} = $fine_{code}"{chr(10)}' for code in CODES)}.endc
+{_pass("fine", "$coarse_{code}", FINE)}{"".join(f'echo "trip_{code} = $fine_{code}"{chr(10)}' for code in CODES)}.endc
 .end
 """
 
