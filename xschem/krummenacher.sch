@@ -20,13 +20,13 @@ C {sg13g2_pr/sg13_lv_pmos.sym} -100 -50 0 0 {name=M2 l=5u w=1u ng=1 m=1 model=sg
 C {lab_pin.sym} -80 -80 0 1 {name=l5 lab=TAIL}
 C {lab_pin.sym} -120 -50 0 0 {name=l6 lab=OUT}
 C {lab_pin.sym} -80 -20 0 1 {name=l7 lab=COMP}
-C {lab_pin.sym} -80 -50 0 1 {name=l8 lab=TAIL}
-T {pair: 5 um2 each with the well on TAIL. A longer L adds channel charge that cancels part of Cf.} 500 -60 0 0 0.2 0.2 {}
+C {lab_pin.sym} -80 -50 0 1 {name=l8 lab=VDDA}
+T {pair: 5 um2 each, well on VDDA. With the well on TAIL a fast step at OUT coupled into TAIL through the gate-to-well capacitance, and M3 emptied TAIL into IN (two HIT pulses at Ikrum 10 nA). A longer L adds channel charge that cancels part of Cf.} 500 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 -50 0 0 {name=M3 l=5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 -80 0 1 {name=l9 lab=TAIL}
 C {lab_pin.sym} 280 -50 0 0 {name=l10 lab=VFBK}
 C {lab_pin.sym} 320 -20 0 1 {name=l11 lab=IN}
-C {lab_pin.sym} 320 -50 0 1 {name=l12 lab=TAIL}
+C {lab_pin.sym} 320 -50 0 1 {name=l12 lab=VDDA}
 C {sg13g2_pr/sg13_lv_nmos.sym} -100 250 0 0 {name=M4_1 l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -80 220 0 1 {name=l13 lab=COMP}
 C {lab_pin.sym} -120 250 0 0 {name=l14 lab=COMP}
