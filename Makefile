@@ -6,7 +6,7 @@ XSCHEM := PDK=ihp-sg13g2 xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set 
 PYTHON ?= python3
 CORNER ?= typical
 
-.PHONY: all netlists test pytest signoff sim blocks clean
+.PHONY: all netlists test pytest signoff sim blocks crossings trim-corners clean
 
 all: netlists
 
@@ -37,6 +37,15 @@ blocks: netlists
 	  (cd build/block/$$bench && PDK=ihp-sg13g2 ngspice -b $(CURDIR)/benches/block/$$bench.sp > ../$$bench.log 2>&1) && \
 	  echo "$$bench: build/block/$$bench.log" || exit 1; \
 	done
+
+# the block benches at the crossings outside the corners, on the schematics; results in build/crossings
+crossings: netlists
+	$(PYTHON) -m pixfe.crossings 4
+
+# the 30-sample trim search at the hot corners and with 1 nA of leakage; results in build/trim-corners
+trim-corners: netlists
+	signoff sim signoff/pixel.toml trim --corner slow_hot,fast_hot --out build/trim-corners/hot
+	signoff sim signoff/pixel.toml trim --corner typical --at ileak=1e-9 --out build/trim-corners/leakage
 
 clean:
 	rm -rf build

@@ -34,6 +34,7 @@ set half = $&half
 set high = $&high
 set low = $&low
 set worst = 0
+set least = 1e9
 
 * test pulse levels for 0.3, 0.7, 1, 3 and 10 ke- at 1, 3, 5, 7 and 9 us
 set drop1 = -9.613e-3
@@ -59,6 +60,9 @@ foreach code 0 8 15
   if hysteresis gt $worst
     set worst = $&hysteresis
   end
+  if hysteresis lt $least
+    set least = $&hysteresis
+  end
 
   * the charge sequence at a 500 e- threshold
   let level = trip + 500 * $gain
@@ -69,4 +73,5 @@ foreach code 0 8 15
 end
 
 echo "hysteresis_e = $worst"
+echo "hysteresis_least_e = $least"
 .endc

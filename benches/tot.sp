@@ -10,18 +10,23 @@ rddd vddd_s vddd_bus 1
 vthreshold threshold 0 pwl(0 {vthr_idle} 1 {vthr_idle})
 vtest pulse 0 pwl(0 0 200n 0 201n -32.04m)
 
+* the discharge is (Ikrum - Ileak)/2, so the runs stretch by this factor
+vstretch stretch 0 {3n/max(ikrum - ileak, 0.1n)}
+
 xdut in hit trim0 trim1 trim2 trim3 vfbk vthr vbkrum vbpre vcasp vcasn vbota vbgain vbinv vbdac vcasdac
 + vdda vddd 0 pixel
 
 .option noinit
 .control
-save v(xdut.out) v(vthr) v(hit) v(vddd)
+save v(xdut.out) v(vthr) v(hit) v(vddd) v(stretch)
+set wr_singlescale
 
 * gain from a 1 ke- hit, threshold out of the way
 tran 0.1n 700n
 meas tran baseline avg v(xdut.out) from=100n to=195n
 meas tran peak max v(xdut.out) from=200n to=700n
 meas tran supply avg v(vddd) from=100n to=195n
+meas tran stretch avg v(stretch) from=100n to=195n
 let gain = (peak - baseline) / 1000
 let half = supply / 2
 let high = baseline + 0.06
@@ -30,6 +35,7 @@ set gain = $&gain
 set half = $&half
 set high = $&high
 set low = $&low
+set stretch = $&stretch
 
 * trip point with VTHR falling, no charge
 alter @vtest[pwl] = [ 0 0 1 0 ]
@@ -45,9 +51,10 @@ set previous = 0
 set step = 1e9
 foreach charge 1000 3000 10000 30000 100000
   let drop = -$charge * 1.602176634e-19 / 5e-15
-  let stop = 1.5u + $charge * 0.15n
+  let stop = 1.5u + $charge * 0.15n * $stretch
   alter @vtest[pwl] = [ 0 0 200n 0 201n $&drop ]
   tran 0.5n $&stop 0 20n
+  wrdata tot_$charge v(hit) v(vddd)
   meas tran rise_time when v(hit)=$half rise=1
   meas tran fall_time when v(hit)=$half fall=1
   let tot = (fall_time - rise_time) * 1e9

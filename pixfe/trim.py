@@ -85,13 +85,13 @@ set {name}_{code} = $&{name}_{code}
     return "".join(lines)
 
 
-def deck(header, netlist):
+def deck(header, netlist, ileak=0.0):
     return f"""* trim search, one mismatch sample
 .include "{header}"
 .include "{netlist}"
 .include "{FIXTURE}"
 
-.param ileak=0 vthr_idle={{vfbk+0.3}}
+.param ileak={ileak:g} vthr_idle={{vfbk+0.3}}
 vdda_source vdda_s 0 {{vdd}}
 rdda vdda_s vdda_bus 1
 vddd_source vddd_s 0 {{vddd}}
@@ -126,10 +126,10 @@ alter @vtest[pwl] = [ 0 0 1 0 ]
 """
 
 
-def run(folder, header, netlist):
+def run(folder, header, netlist, ileak=0.0):
     """The trip point at every code, the target and the gain, from one ngspice run."""
     path = Path(folder) / "trim_search.sp"
-    path.write_text(deck(header, netlist))
+    path.write_text(deck(header, netlist, ileak))
     gain, target, *levels = spice.values(spice.run(path, folder), ["gain_v_per_e", "target_v", *(f"trip_{code}" for code in CODES)])
     return dict(zip(CODES, levels)), target, gain
 
@@ -138,7 +138,9 @@ def main():
     missing = [name for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST") if not os.environ.get(name)]
     if missing:
         raise spice.SimulationError("not set: " + ", ".join(missing))
-    trips, target, gain = run(os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
+    # each pixel is trimmed at its own leakage, which a run sets as a parameter
+    ileak = float(os.environ.get("SIGNOFF_ILEAK", "0"))
+    trips, target, gain = run(os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], ileak)
     result = equalize(trips, target, gain)
     print(f"code = {result.code}")
     print(f"gain_mv_per_ke = {gain * 1e6:.5g}")

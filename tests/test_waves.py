@@ -47,3 +47,25 @@ def test_missing_or_garbled_waveform(tmp_path):
     (tmp_path / "short").write_text("0 1\n")
     with pytest.raises(spice.SimulationError):
         waves.read(tmp_path / "short", 2)
+
+
+def test_tot_extra_pulses():
+    assert hits.extra_pulses(numpy.array([2.07e-7])) == 0
+    assert hits.extra_pulses(numpy.array([2.07e-7, 2.9e-7])) == 1
+    assert hits.extra_pulses(numpy.array([])) == 0
+
+
+def test_tot_files(tmp_path, capsys):
+    time = numpy.linspace(0, 2e-6, 2001)
+    for charge in hits.CHARGES:
+        hit = numpy.where((time > 2.1e-7) & (time < 5e-7), 1.2, 0.0)
+        if charge == 10000:
+            hit = numpy.where((time > 6e-7) & (time < 7e-7), 1.2, hit)
+        numpy.savetxt(tmp_path / f"tot_{charge}", numpy.column_stack([time, hit, numpy.full_like(time, 1.2)]))
+    hits.main("tot", tmp_path)
+    printed = capsys.readouterr().out
+    assert "extra_pulses_10000 = 1" in printed and "extra_pulses_1000 = 0" in printed
+    assert printed.strip().endswith("extra_pulses = 1")
+    (tmp_path / "tot_30000").unlink()
+    with pytest.raises(spice.SimulationError):
+        hits.main("tot", tmp_path)

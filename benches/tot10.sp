@@ -1,0 +1,50 @@
+* tot10: time over threshold of a 10 ke- hit at a 500 e- threshold, for its spread over mismatch
+.include fixtures/pixel_fixture.spice
+.include fixtures/cells.spice
+
+.param ileak=0 vthr_idle={vfbk+0.3}
+vdda_source vdda_s 0 {vdd}
+rdda vdda_s vdda_bus 1
+vddd_source vddd_s 0 {vddd}
+rddd vddd_s vddd_bus 1
+vthreshold threshold 0 pwl(0 {vthr_idle} 1 {vthr_idle})
+vtest pulse 0 pwl(0 0 200n 0 201n -32.04m)
+
+xdut in hit trim0 trim1 trim2 trim3 vfbk vthr vbkrum vbpre vcasp vcasn vbota vbgain vbinv vbdac vcasdac
++ vdda vddd 0 pixel
+
+.option noinit
+.control
+save v(xdut.out) v(vthr) v(hit) v(vddd)
+
+* gain from a 1 ke- hit, threshold out of the way
+tran 0.1n 700n
+meas tran baseline avg v(xdut.out) from=100n to=195n
+meas tran peak max v(xdut.out) from=200n to=700n
+meas tran supply avg v(vddd) from=100n to=195n
+let gain = (peak - baseline) / 1000
+let half = supply / 2
+let high = baseline + 0.06
+let low = baseline - 0.06
+set gain = $&gain
+set half = $&half
+set high = $&high
+set low = $&low
+
+* trip point with VTHR falling, no charge
+alter @vtest[pwl] = [ 0 0 1 0 ]
+alter @vthreshold[pwl] = [ 0 $high 200n $high 2.6u $low ]
+tran 0.5n 2.6u 0 5n
+meas tran trip_time when v(hit)=$half rise=1
+meas tran trip find v(vthr) at=trip_time
+let level = trip + 500 * $gain
+alter @vthreshold[pwl] = [ 0 $&level 1 $&level ]
+
+* 10 ke- from rest
+alter @vtest[pwl] = [ 0 0 200n 0 201n -320.4m ]
+tran 0.5n 3u 0 10n
+meas tran rise_time when v(hit)=$half rise=1
+meas tran fall_time when v(hit)=$half fall=1
+let tot_ns = (fall_time - rise_time) * 1e9
+print tot_ns
+.endc

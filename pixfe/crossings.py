@@ -1,0 +1,114 @@
+"""The block benches at the crossings of process, supply and temperature that the corners leave out.
+
+Each crossing runs the shortest bench of each block on the whole pixel: gain for the preamplifier, toa
+for the discriminator and the trim DAC (codes 0, 8 and 15), and function for the hysteresis and the
+charge sequence. The runs use the schematics in build/ and write into build/crossings.
+"""
+
+import os
+import re
+import shutil
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from . import hits, spice
+
+ROOT = Path(__file__).resolve().parent.parent
+MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice"
+
+# name: MOS, VDDA, VDDD, temperature, passives
+CROSSINGS = {
+    "ff_1v08_70c": ("ff", 1.08, 1.08, 70, "bcs"),
+    "ff_1v32_0c": ("ff", 1.32, 1.32, 0, "bcs"),
+    "sf_1v2_27c": ("sf", 1.2, 1.2, 27, "typ"),
+    "fs_1v2_27c": ("fs", 1.2, 1.2, 27, "typ"),
+    "tt_passives_wcs": ("tt", 1.2, 1.2, 27, "wcs"),
+    "tt_passives_bcs": ("tt", 1.2, 1.2, 27, "bcs"),
+    "ss_70c_vdda_low": ("ss", 1.08, 1.32, 70, "wcs"),
+    "ss_70c_vddd_low": ("ss", 1.32, 1.08, 70, "wcs"),
+    "ff_0c_vdda_low": ("ff", 1.08, 1.32, 0, "bcs"),
+    "ff_0c_vddd_low": ("ff", 1.32, 1.08, 0, "bcs"),
+}
+BENCHES = {
+    "gain": ["gain_mv_per_ke", "input_rest_mv"],
+    "toa": ["delay_ns_code_0", "delay_ns_code_8", "delay_ns_code_15", "delay_ns"],
+    "function": ["hysteresis_e_code_0", "hysteresis_e_code_8", "hysteresis_e_code_15"],
+}
+INCLUDE = re.compile(r"^(\.include\s+)(fixtures/\S+)", re.M | re.I)
+
+
+def header(name):
+    mos, vdda, vddd, temp, passives = CROSSINGS[name]
+    dio = {"tt": "tt", "ss": "ss", "ff": "ff"}.get(mos, "tt")
+    models = MODELS / "models"
+    return "\n".join([
+        f"* crossing {name}: {mos}, VDDA {vdda} V, VDDD {vddd} V, {temp} C, passives {passives}",
+        f".lib {models}/cornerMOSlv.lib mos_{mos}",
+        f".lib {models}/cornerMOShv.lib mos_{mos}",
+        f".lib {models}/cornerRES.lib res_{passives}",
+        f".lib {models}/cornerCAP.lib cap_{passives}",
+        f".lib {models}/cornerHBT.lib hbt_{passives}",
+        f".lib {models}/cornerDIO.lib dio_{dio}",
+        ".option seed=1 method=gear reltol=1e-4 num_threads=1",
+        f".temp {temp}",
+        f".param vdd={vdda}",
+        f".param vddd={vddd}",
+        "",
+    ])
+
+
+def run(name, bench):
+    """One bench at one crossing; its figures as a dict. A failed run raises."""
+    folder = ROOT / "build" / "crossings" / name / bench
+    shutil.rmtree(folder, ignore_errors=True)
+    folder.mkdir(parents=True)
+    shutil.copy(MODELS / ".spiceinit", folder)
+    body = (ROOT / "benches" / f"{bench}.sp").read_text().split("\n", 1)[1]
+    body = INCLUDE.sub(lambda match: match[1] + str(ROOT / "benches" / match[2]), body)
+    deck = folder / "run.sp"
+    deck.write_text(header(name) + body)
+    environment = dict(os.environ, PDK="ihp-sg13g2")
+    done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True,
+                          env=environment, timeout=30 * 60)
+    text = done.stdout + done.stderr
+    (folder / "run.log").write_text(text)
+    bad = [line.strip() for line in text.splitlines() if spice.FATAL.search(line)]
+    if done.returncode != 0 or bad:
+        raise spice.SimulationError(f"{name} {bench}: " + (bad[0] if bad else f"exit code {done.returncode}"))
+    figures = dict(zip(BENCHES[bench], spice.values(text, BENCHES[bench])))
+    if bench == "function":
+        for code in hits.CODES:
+            rising = hits.edges(folder / f"function_code_{code}")
+            figures[f"errors_code_{code}"] = hits.sequence_errors(rising)
+    return figures
+
+
+def attempt(name, bench):
+    try:
+        return name, bench, run(name, bench), ""
+    except (spice.SimulationError, subprocess.TimeoutExpired) as error:
+        return name, bench, {}, str(error)
+
+
+def main(workers):
+    jobs = [(name, bench) for name in CROSSINGS for bench in BENCHES]
+    with ThreadPoolExecutor(workers) as pool:
+        results = list(pool.map(lambda job: attempt(*job), jobs))
+    lines, failed = [], 0
+    for name, bench, figures, error in results:
+        if error:
+            failed += 1
+            lines.append(f"{name} {bench}: FAILED {error}")
+        else:
+            lines.append(f"{name} {bench}: " + ", ".join(f"{key} = {value:.4g}" for key, value in figures.items()))
+    report = "\n".join(lines) + "\n"
+    (ROOT / "build" / "crossings" / "results.txt").write_text(report)
+    print(report, end="")
+    print(f"{len(results) - failed} passed, {failed} failed")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(int(sys.argv[1]) if len(sys.argv) > 1 else 4))
