@@ -1,9 +1,4 @@
-"""The block benches at the crossings of process, supply and temperature that the corners leave out.
-
-Each crossing runs the shortest bench of each block on the whole pixel: gain for the preamplifier, toa
-for the discriminator and the trim DAC (codes 0, 8 and 15), and function for the hysteresis and the
-charge sequence. The runs use the schematics in build/ and write into build/crossings.
-"""
+"""The shortest bench of each block, on the whole pixel, at the crossings that the corners leave out."""
 
 import os
 import re
@@ -31,6 +26,7 @@ CROSSINGS = {
     "ff_0c_vdda_low": ("ff", 1.08, 1.32, 0, "bcs"),
     "ff_0c_vddd_low": ("ff", 1.32, 1.08, 0, "bcs"),
 }
+# gain for the preamplifier, toa for the discriminator and DAC, function for the hysteresis
 BENCHES = {
     "gain": ["gain_mv_per_ke", "input_rest_mv"],
     "toa": ["delay_ns_code_0", "delay_ns_code_8", "delay_ns_code_15", "delay_ns"],
@@ -59,18 +55,22 @@ def header(name):
     ])
 
 
+def deck(name, bench):
+    """The bench's deck under the crossing's models, with its fixtures found from anywhere."""
+    body = (ROOT / "benches" / f"{bench}.sp").read_text().split("\n", 1)[1]
+    return header(name) + INCLUDE.sub(lambda match: match[1] + str(ROOT / "benches" / match[2]), body)
+
+
 def run(name, bench):
-    """One bench at one crossing; its figures as a dict. A failed run raises."""
+    """One bench at one crossing, on the schematics in build/; its figures as a dict. A failed run raises."""
     folder = ROOT / "build" / "crossings" / name / bench
     shutil.rmtree(folder, ignore_errors=True)
     folder.mkdir(parents=True)
     shutil.copy(MODELS / ".spiceinit", folder)
-    body = (ROOT / "benches" / f"{bench}.sp").read_text().split("\n", 1)[1]
-    body = INCLUDE.sub(lambda match: match[1] + str(ROOT / "benches" / match[2]), body)
-    deck = folder / "run.sp"
-    deck.write_text(header(name) + body)
+    path = folder / "run.sp"
+    path.write_text(deck(name, bench))
     environment = dict(os.environ, PDK="ihp-sg13g2")
-    done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True,
+    done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True,
                           env=environment, timeout=30 * 60)
     text = done.stdout + done.stderr
     (folder / "run.log").write_text(text)
