@@ -6,11 +6,25 @@ XSCHEM := PDK=ihp-sg13g2 xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set 
 PYTHON ?= python3
 CORNER ?= typical
 
-.PHONY: all netlists test pytest signoff sim blocks clean
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-all: netlists
+.PHONY: all netlists layout picture test pytest signoff sim blocks clean
+
+all: netlists layout
 
 netlists: $(CELLS:%=build/%.spice)
+
+layout: build/gds/preamp.gds
+
+build/gds/preamp.gds: layout/preamp.py
+	@mkdir -p build/gds
+	$(KLAYOUT) -r layout/preamp.py
+
+# the committed picture of the preamplifier layout
+picture: doc/preamp_layout.png
+
+doc/preamp_layout.png: build/gds/preamp.gds layout/plot.py
+	$(KLAYOUT) -r layout/plot.py -rd gds=$< -rd png=$@
 
 # xschem needs its own folder in HOME, or some runs exit 1 with no netlist
 build/%.spice: xschem/%.sch $(SCHEMATICS)
@@ -23,11 +37,12 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists
+signoff: netlists layout
+	signoff run signoff/preamp.toml
 	signoff run signoff/pixel.toml
 
 # one bench at one corner, while designing: make sim BENCH=toa CORNER=typical
-sim: netlists
+sim: netlists layout
 	signoff sim signoff/pixel.toml $(BENCH) --corner $(CORNER)
 
 # each leaf cell's own bench at typical, outside sign-off; logs in build/block

@@ -132,7 +132,3 @@ C {sg13g2_pr/cap_cmim.sym} -500 1300 0 0 {name=C1 model=cap_cmim w=30e-6 l=30e-6
 C {lab_pin.sym} -500 1270 0 1 {name=l93 lab=COMP}
 C {lab_pin.sym} -500 1330 0 1 {name=l94 lab=VSS}
 T {Cc 1.35 pF: about 30 us of decay at Ikrum/2} 500 1290 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} -500 1500 0 0 {name=C2 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} -500 1470 0 1 {name=l95 lab=COMP}
-C {lab_pin.sym} -500 1530 0 1 {name=l96 lab=VSS}
-T {Cc node wiring} 500 1490 0 0 0.2 0.2 {}

@@ -49,13 +49,3 @@ C {lab_pin.sym} 800 80 0 1 {name=l23 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 1000 50 0 0 {name=C6 model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1000 20 0 1 {name=l24 lab=VFBK}
 C {lab_pin.sym} 1000 80 0 1 {name=l25 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 200 350 0 0 {name=C7 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 200 320 0 1 {name=l26 lab=IN}
-C {lab_pin.sym} 200 380 0 1 {name=l27 lab=VSS}
-T {estimated wiring} 140 400 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 400 350 0 0 {name=C8 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 400 320 0 1 {name=l28 lab=AMP}
-C {lab_pin.sym} 400 380 0 1 {name=l29 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 600 350 0 0 {name=C9 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 600 320 0 1 {name=l30 lab=OUT}
-C {lab_pin.sym} 600 380 0 1 {name=l31 lab=VSS}
