@@ -115,7 +115,8 @@ def mos_pitch(length):
 
 # Floorplan (um). Cc covers the left 31 um and two columns of 8 um capacitors the right, with
 # Cf in the lower slot of the first column. Beneath them: the Ikrum/2 mirror row (bottom left),
-# the Krummenacher pair and tail in one n-well (middle), the CSA stack (bottom right).
+# the CSA input device under Cf, the Krummenacher pair right above it with the tail in the same
+# n-well, and the rest of the CSA on the right.
 
 # capacitor grid
 CC_X, CC_Y = 1.0, 1.0
@@ -128,15 +129,14 @@ LANDING = 0.82        # half of a landing's TopMetal1 square
 MIRROR_Y = 3.0
 MIRROR_PITCH = 0.8
 MIRROR_RIGHT = 28.1   # Activ of D1, the segment next to the COMP contact
+COMP_X = MIRROR_RIGHT + 0.65
 
-# Krummenacher pair row and tail
-PAIR_Y = 14.0
-PAIR_DUMMY_LEFT = 1.0
-PAIR_X = 7.08
-PAIR_DUMMY_RIGHT = 29.3
-PAIR_PITCH = mos_pitch(5.0)
-TAIL_X, TAIL_Y = 22.0, 18.0
-VDDA_Y = 19.8
+# Krummenacher pair, rotated devices in the order dummy A B B A dummy
+PAIR_Y = 8.2
+PAIR_A2 = 39.21       # Activ of the right A device, whose gate contact sits over Cf's landing
+PAIR_TOP = PAIR_Y + 5.68
+TAIL_X, TAIL_Y = 27.0, 14.8
+VDDA_Y = 16.4
 
 # CSA stack
 INPUT_X, INPUT_Y = 34.6, 2.5
@@ -145,14 +145,11 @@ CASN_X, CASN_Y = 41.6, 1.6
 CASP_X, CASP_Y = 42.6, 7.4
 LOAD_X, LOAD_Y = 42.6, 11.4
 
-# buses
-IN_Y = 9.0
-OUT_Y = 14.85
-OUT_BUS_Y = 17.2
-TAIL_BUS_Y = 15.4
-COMP_BUS_Y = 16.0
-COMP_X = MIRROR_RIGHT + 0.65
-VFBK_X = 22.5
+# wiring heights
+IN_Y = 7.4
+OUT_Y = PAIR_Y + 3.8
+VFBK_Y = PAIR_Y + 1.8
+COMP_Y = PAIR_Y + 0.15
 
 
 # Capacitors
@@ -192,6 +189,9 @@ OUT_LANDING = (CF_X + 3.6, CF_Y + 0.68)
 via(*OUT_LANDING, "Metal5", "TopMetal1")
 rect("TopMetal1", CF_X + 0.05, CF_Y - 0.14, OUT_LANDING[0] + LANDING, CF_Y + 1.5)
 
+# a VSS strip on Metal5 between Cf's bottom plate and the OUT landing, tied to the plate above
+rect("Metal5", CF_X + 2.21, CF_Y - 1.0, CF_X + 2.51, ROWS[1] - 0.5)
+
 
 # Ikrum/2 mirror row
 
@@ -204,7 +204,7 @@ def segment(x, y):
     place("nmos", x + 0.5, y, 1, w="0.5u", l="1u", ng=1)
 
 
-bottom, top_strip = MIRROR_Y + 0.15, MIRROR_Y + 1.53
+bottom_mirror, top_strip_mirror = MIRROR_Y + 0.15, MIRROR_Y + 1.53
 for position in range(1, 21):
     segment(mirror_x(position), MIRROR_Y)
 
@@ -217,12 +217,12 @@ for k in range(1, 10):
     mirror_a, mirror_b = mirror_x(2 * k) + 0.25, mirror_x(2 * k + 2) + 0.25
     if k % 2:
         track = MIRROR_Y - 0.52
-        wire("Metal1", 0.16, (diode_a, bottom), (diode_a, track), (diode_b, track), (diode_b, bottom))
-        level = bottom
+        wire("Metal1", 0.16, (diode_a, bottom_mirror), (diode_a, track), (diode_b, track), (diode_b, bottom_mirror))
+        level = bottom_mirror
     else:
         track = MIRROR_Y + 2.2
-        wire("Metal1", 0.16, (diode_a, top_strip), (diode_a, track), (diode_b, track), (diode_b, top_strip))
-        level = top_strip
+        wire("Metal1", 0.16, (diode_a, top_strip_mirror), (diode_a, track), (diode_b, track), (diode_b, top_strip_mirror))
+        level = top_strip_mirror
     via(mirror_a, level, "Metal1", "Metal2")
     via(mirror_b, level, "Metal1", "Metal2")
     wire("Metal2", 0.2, (mirror_a, level), (mirror_b, level))
@@ -237,7 +237,7 @@ VSS_RAIL_Y = MIRROR_Y + 2.85
 place("ptap1", mirror_x(20) - 1.7, VSS_RAIL_Y - 0.25, w="19.9u", l="0.5u")
 for position in (19, 20):
     x = mirror_x(position) + 0.25
-    wire("Metal1", 0.16, (x, top_strip), (x, VSS_RAIL_Y))
+    wire("Metal1", 0.16, (x, top_strip_mirror), (x, VSS_RAIL_Y))
 
 # dummies at both ends, gate, source and drain on VSS
 for x0, side in ((mirror_x(1) + 1.3, 1), (mirror_x(20) - 1.1, -1)):
@@ -255,72 +255,72 @@ for x in (15.0, 20.0, 25.0):
     via(x, VSS_RAIL_Y, "Metal1", "Metal5")
 
 
-# Krummenacher pair: COMP | A | TAIL | B | IN | B | TAIL | A | COMP, A = M2 (gate OUT), B = M3 (gate VFBK)
-place("pmos", PAIR_X, PAIR_Y, w="2u", l="5u", ng=4)
-pair_top, pair_bottom = PAIR_Y + 0.5, PAIR_Y
-gates = [PAIR_X + 0.34 + i * PAIR_PITCH for i in range(4)]
-strips = [strip(PAIR_X, i, PAIR_PITCH) for i in range(5)]
 
-# OUT: both A gates contacted above the row and joined on Metal4, clear of the IN strip
-for gate in (gates[0], gates[3]):
-    gate_contact(gate + 2.5, OUT_Y, gate + 2.35, gate + 2.65, pair_top + 0.18)
-    via(gate + 2.5, OUT_Y, "Metal1", "Metal4")
-    wire("Metal4", 0.2, (gate + 2.5, OUT_Y), (gate + 2.5, OUT_BUS_Y))
-wire("Metal4", 0.2, (gates[0] + 2.5, OUT_BUS_Y), (OUT_LANDING[0], OUT_BUS_Y))
+# Krummenacher pair: A = M2 (gate OUT, drain COMP), B = M3 (gate VFBK, drain IN), sources on
+# TAIL at the top; each device is two 0.5u/5u halves in the order A B B A
 
-# VFBK: the B gates joined by poly below the row
-rect("GatPoly", gates[1], pair_bottom - 0.68, gates[2] + 5.0, pair_bottom - 0.18)
-gate_contact(VFBK_X, pair_bottom - 0.53, VFBK_X - 0.15, VFBK_X + 0.15, pair_bottom - 0.53)
+def half(x, y):
+    place("pmos", x + 0.5, y, 1, w="0.5u", l="5u", ng=1)
 
-# IN: the centre strip leaves downwards across the VFBK poly
-wire("Metal1", 0.16, (strips[2], pair_bottom), (strips[2], IN_Y))
-via(strips[2], IN_Y, "Metal1", "Metal2")
 
-# TAIL and COMP on Metal2 above the OUT bus
-strip_via = pair_bottom + 0.25
-for i in (0, 1, 3, 4):
-    via(strips[i], strip_via, "Metal1", "Metal2")
-for i in (1, 3):
-    wire("Metal2", 0.2, (strips[i], strip_via), (strips[i], TAIL_BUS_Y))
-for i in (0, 4):
-    wire("Metal2", 0.2, (strips[i], strip_via), (strips[i], COMP_BUS_Y))
-wire("Metal2", 0.2, (strips[1], TAIL_BUS_Y), (strips[3], TAIL_BUS_Y))
-wire("Metal2", 0.2, (strips[0], COMP_BUS_Y), (strips[4], COMP_BUS_Y))
+a1 = PAIR_A2 - 3.1
+b1, b2 = a1 + 1.08, a1 + 2.02
+dummies = (a1 - 1.28, PAIR_A2 + 1.28)
+for x in (a1, b1, b2, PAIR_A2) + dummies:
+    half(x, PAIR_Y)
+rect("pSD", dummies[0] - 0.3, PAIR_Y - 0.18, dummies[1] + 0.8, PAIR_TOP + 0.18)
+bottom, top_strip = PAIR_Y + 0.15, PAIR_Y + 5.53
 
-# dummies, gate, source and drain on VDDA; one pSD over the row
-rect("pSD", PAIR_DUMMY_LEFT - 0.18, PAIR_Y - 0.3, PAIR_DUMMY_RIGHT + 5.86, PAIR_Y + 0.8)
-place("pmos", PAIR_DUMMY_LEFT, PAIR_Y, w="0.5u", l="5u", ng=1)
-place("pmos", PAIR_DUMMY_RIGHT, PAIR_Y, w="0.5u", l="5u", ng=1)
-left = [strip(PAIR_DUMMY_LEFT, i, PAIR_PITCH) for i in range(2)]
-gate_contact(PAIR_DUMMY_LEFT + 2.84, OUT_Y, PAIR_DUMMY_LEFT + 2.69, PAIR_DUMMY_LEFT + 2.99, pair_top + 0.18)
-wire("Metal1", 0.2, (left[0], pair_top), (left[0], OUT_Y), (left[1], OUT_Y), (left[1], pair_top))
-wire("Metal1", 0.2, (left[0], OUT_Y), (left[0], VDDA_Y))
-right = [strip(PAIR_DUMMY_RIGHT, i, PAIR_PITCH) for i in range(2)]
-DUMMY_TIE_Y = pair_bottom - 0.45
-gate_contact(PAIR_DUMMY_RIGHT + 4.9, DUMMY_TIE_Y, PAIR_DUMMY_RIGHT + 4.75, PAIR_DUMMY_RIGHT + 5.05, pair_bottom - 0.18)
-wire("Metal1", 0.22, (right[0], pair_bottom), (right[0], DUMMY_TIE_Y), (right[1] + 0.4, DUMMY_TIE_Y))
-wire("Metal1", 0.2, (right[1], pair_bottom), (right[1], DUMMY_TIE_Y))
-via(right[1] + 0.4, DUMMY_TIE_Y, "Metal1", "Metal2")
-wire("Metal2", 0.2, (right[1] + 0.4, DUMMY_TIE_Y), (right[1] + 0.4, VDDA_Y))
-via(right[1] + 0.4, VDDA_Y, "Metal1", "Metal2")
+# OUT: A gates contacted on their outer sides, joined on Metal2 across the B halves
+OUT_A1, OUT_A2 = (a1 - 0.22, OUT_Y), (PAIR_A2 + 0.72, OUT_Y)
+gate_contact(*OUT_A1, a1 - 0.18, a1, OUT_Y)
+gate_contact(*OUT_A2, PAIR_A2 + 0.5, PAIR_A2 + 0.68, OUT_Y)
+OUT_DOWN = PAIR_A2 + 1.09
+for point in (OUT_A1, OUT_A2):
+    via(*point, "Metal1", "Metal2")
+wire("Metal2", 0.2, OUT_A1, (OUT_DOWN, OUT_Y))
 
-# tail current source, 0.5u/10u: drain on TAIL (left), source on VDDA (right)
+# VFBK: the B gates share one contact between them
+rect("GatPoly", b1 + 0.5, PAIR_Y + 0.34, b2, PAIR_Y + 5.34)
+VFBK_GATE = (b1 + 0.72, VFBK_Y)
+gate_contact(*VFBK_GATE, b1 + 0.5, b2, VFBK_Y)
+
+# IN on the B drains, TAIL on all four sources
+rect("Metal1", b1, PAIR_Y + 0.07, b2 + 0.5, PAIR_Y + 0.23)
+rect("Metal1", a1, PAIR_Y + 5.45, PAIR_A2 + 0.5, PAIR_Y + 5.61)
+IN_JOIN = (b1 + 0.72, bottom)
+via(*IN_JOIN, "Metal1", "Metal2")
+
+# COMP on the A drains, Metal3 to the mirror's COMP line
+for x in (a1, PAIR_A2):
+    via(x + 0.25, COMP_Y, "Metal1", "Metal3")
+wire("Metal3", 0.2, (COMP_X, COMP_Y), (PAIR_A2 + 0.25, COMP_Y))
+
+# dummies, gate, source and drain on VDDA
+for x0, side in ((dummies[0], -1), (dummies[1], 1)):
+    contact_x = x0 + 0.72 if side > 0 else x0 - 0.22
+    gate_contact(contact_x, PAIR_Y + 2.84, x0 - 0.18, x0 + 0.68, PAIR_Y + 2.84)
+    outer = x0 + 0.95 if side > 0 else x0 - 0.45
+    inner = x0 + 0.5 if side > 0 else x0
+    rect("Metal1", inner, PAIR_Y + 0.07, outer, PAIR_Y + 0.23)
+    rect("Metal1", inner, PAIR_Y + 5.45, outer, PAIR_Y + 5.61)
+    rect("Metal1", outer - 0.35 * side, PAIR_Y + 0.07, outer, VDDA_Y)
+
+# tail current source, 0.5u/10u: drain on TAIL (right), source on VDDA (left)
 place("pmos", TAIL_X, TAIL_Y, w="0.5u", l="10u", ng=1)
 tail = [strip(TAIL_X, i, mos_pitch(10.0)) for i in range(2)]
-wire("Metal1", 0.16, (tail[0], TAIL_Y), (tail[0], TAIL_BUS_Y))
-via(tail[0], TAIL_BUS_Y, "Metal1", "Metal2")
-wire("Metal1", 0.2, (tail[1], TAIL_Y + 0.5), (tail[1], VDDA_Y))
-TAIL_GATE = (TAIL_X + 9.9, TAIL_Y + 0.9)
+wire("Metal1", 0.16, (tail[1], PAIR_TOP - 0.27), (tail[1], TAIL_Y))
+wire("Metal1", 0.2, (tail[0], TAIL_Y + 0.5), (tail[0], VDDA_Y))
+TAIL_GATE = (TAIL_X + 0.8, TAIL_Y + 0.9)
 gate_contact(*TAIL_GATE, TAIL_GATE[0] - 0.15, TAIL_GATE[0] + 0.15, TAIL_Y + 0.68)
 
-# one n-well for pair and tail, tapped along the VDDA rail
-rect("NWell", 0.6, PAIR_Y - 0.7, 35.6, VDDA_Y + 1.0)
-for x in (3.0, 15.0, 27.0):
+# one n-well for pair and tail, joined to the CSA load's, tapped under the VDDA rail
+rect("NWell", TAIL_X - 0.5, PAIR_Y - 0.4, CASP_X - 0.3, VDDA_Y + 0.8)
+for x in (30.0, 33.5):
     place("ntap1", x, VDDA_Y - 0.5, w="1u", l="1u")
-wire("Metal1", 0.4, (0.97, VDDA_Y), (49.9, VDDA_Y))
+wire("Metal1", 0.4, (TAIL_X - 0.1, VDDA_Y), (49.9, VDDA_Y))
 
-# COMP: pair bus down to the mirror and up to Cc
-via(COMP_X, COMP_BUS_Y, "Metal2", "Metal3")
+# COMP: the mirror's line runs on to Cc's landing
 wire("Metal3", 0.2, (COMP_X, MIRROR_Y + 1.15), (COMP_X, CC_Y + 30 + TAB))
 via(COMP_X, CC_Y + 30 + TAB, "Metal3", "Metal5")
 
@@ -377,18 +377,19 @@ VBPRE_GATE = (LOAD_X + 1.34, LOAD_Y + 4.4)
 gate_contact(*VBPRE_GATE, LOAD_X + 1.19, LOAD_X + 1.49, LOAD_Y + 4.18)
 
 
-# IN: gate, Cf's bottom plate, pair centre strip and mirror drain
-via(IN_PAD[0], IN_PAD[1] + 0.1, "Metal1", "Metal5")
-IN_X = INPUT_X + 0.4
-wire("Metal2", 0.2, (IN_PAD[0], IN_PAD[1] + 0.1), (IN_X, IN_PAD[1] + 0.1), (IN_X, IN_Y), (strips[2], IN_Y))
-via(mirror_x(2) + 0.25, top_strip, "Metal1", "Metal2")
-rect("Metal1", mirror_x(2), top_strip - 0.08, mirror_x(2) + 0.5, top_strip + 0.2)
-wire("Metal2", 0.2, (mirror_x(2) + 0.25, top_strip), (mirror_x(2) + 0.25, IN_Y))
 
-# OUT: Cf's landing down to Metal3 and up to the pair's A gates
+
+# IN: gate, Cf's bottom plate, the B drains and the mirror drain
+via(IN_PAD[0], IN_PAD[1] + 0.1, "Metal1", "Metal5")
+wire("Metal2", 0.2, (IN_PAD[0], IN_PAD[1] + 0.1), (IN_PAD[0], IN_Y), (IN_JOIN[0], IN_Y), IN_JOIN)
+via(mirror_x(2) + 0.25, top_strip_mirror, "Metal1", "Metal2")
+rect("Metal1", mirror_x(2), top_strip_mirror - 0.08, mirror_x(2) + 0.5, top_strip_mirror + 0.2)
+wire("Metal2", 0.2, (mirror_x(2) + 0.25, top_strip_mirror), (mirror_x(2) + 0.25, IN_Y), (IN_PAD[0], IN_Y))
+
+# OUT: Cf's landing up to the A gates, clear of the COMP via at A2
 via(*OUT_LANDING, "Metal3", "Metal5")
-wire("Metal3", 0.2, OUT_LANDING, (OUT_LANDING[0], OUT_BUS_Y))
-via(OUT_LANDING[0], OUT_BUS_Y, "Metal3", "Metal4")
+via(OUT_DOWN, OUT_Y, "Metal2", "Metal3")
+wire("Metal3", 0.2, (OUT_DOWN, OUT_Y), (OUT_DOWN, CF_Y + 1.3), (OUT_LANDING[0], CF_Y + 1.3), OUT_LANDING)
 
 # bias lines from their landings to the gates
 via(*VCASN_GATE, "Metal1", "Metal3")
@@ -408,31 +409,32 @@ VBPRE_LANDING = (COLUMN2 + 2.0, ROWS[1] + 8 + TAB)
 via(*VBPRE_LANDING, "Metal3", "Metal5")
 wire("Metal3", 0.2, VBPRE_LANDING, (VBPRE_LANDING[0], VBPRE_GATE[1]), VBPRE_GATE)
 
-via(VFBK_X, PAIR_Y - 0.53, "Metal1", "Metal3")
+via(*VFBK_GATE, "Metal1", "Metal3")
 VFBK_LANDING = (COLUMN1 + 1.8, ROWS[2] - TAB)
-wire("Metal3", 0.2, (VFBK_X, PAIR_Y - 0.53), (VFBK_X, VFBK_LANDING[1]))
-via(VFBK_X, VFBK_LANDING[1], "Metal3", "Metal4")
-wire("Metal4", 0.2, (VFBK_X, VFBK_LANDING[1]), VFBK_LANDING)
+wire("Metal3", 0.2, VFBK_GATE, (VFBK_GATE[0], VFBK_LANDING[1]))
+via(VFBK_GATE[0], VFBK_LANDING[1], "Metal3", "Metal4")
+wire("Metal4", 0.2, (VFBK_GATE[0], VFBK_LANDING[1]), VFBK_LANDING)
 via(*VFBK_LANDING, "Metal4", "Metal5")
 
+VBKRUM_Y = 18.9
 via(*TAIL_GATE, "Metal1", "Metal4")
 VBKRUM_LANDING = (COLUMN2 + 6.0, ROWS[2] - TAB)
-wire("Metal4", 0.2, TAIL_GATE, (VBKRUM_LANDING[0], TAIL_GATE[1]), VBKRUM_LANDING)
+wire("Metal4", 0.2, TAIL_GATE, (TAIL_GATE[0], VBKRUM_Y), (VBKRUM_LANDING[0], VBKRUM_Y), VBKRUM_LANDING)
 via(*VBKRUM_LANDING, "Metal4", "Metal5")
 
 # supplies up to the plates
-for x in (COLUMN2 + 0.3, COLUMN2 + 7.6):
+for x in (COLUMN2 + 0.3, COLUMN2 + 7.4):
     via(x, VDDA_Y, "Metal1", "Metal5")
 rect("Metal1", RING[0] - 0.5, VSS_RAIL_Y - 0.25, RING[0], VSS_RAIL_Y + 0.25)
 rect("Metal1", mirror_x(1) + 1.8, VSS_RAIL_Y - 0.25, RING[0], VSS_RAIL_Y + 0.25)
 
 
 # ports
-label("Metal2", "IN", 25.0, IN_Y)
+label("Metal2", "IN", 32.0, IN_Y)
 label("Metal2", "AMP", AMP_X, CASN_Y + 4.0)
-label("Metal4", "OUT", 36.5, OUT_BUS_Y)
-label("Metal4", "VFBK", 30.0, VFBK_LANDING[1])
-label("Metal4", "VBKRUM", 40.0, TAIL_GATE[1])
+label("Metal2", "OUT", 38.0, OUT_Y)
+label("Metal4", "VFBK", 35.5, VFBK_LANDING[1])
+label("Metal4", "VBKRUM", 40.0, VBKRUM_Y)
 label("Metal3", "VBPRE", VBPRE_LANDING[0], 18.0)
 label("Metal3", "VCASP", VCASP_LANDING[0], 8.5)
 label("Metal3", "VCASN", 41.0, 8.0)
