@@ -8,7 +8,7 @@ sys.path[:0] = [KIT, os.path.join(KIT, "pycell4klayout-api/source/python")]
 import klayout.db as db
 import sg13g2_pycell_lib  # noqa: F401  (registers the SG13_dev library)
 
-OUTPUT = os.environ.get("PREAMP_GDS", "build/gds/preamp.gds")
+OUTPUT = "build/gds/preamp.gds"
 
 LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0),
@@ -204,7 +204,7 @@ def segment(x, y):
     place("nmos", x + 0.5, y, 1, w="0.5u", l="1u", ng=1)
 
 
-bottom_mirror, top_strip_mirror = MIRROR_Y + 0.15, MIRROR_Y + 1.53
+mirror_low, mirror_high = MIRROR_Y + 0.15, MIRROR_Y + 1.53
 for position in range(1, 21):
     segment(mirror_x(position), MIRROR_Y)
 
@@ -217,12 +217,12 @@ for k in range(1, 10):
     mirror_a, mirror_b = mirror_x(2 * k) + 0.25, mirror_x(2 * k + 2) + 0.25
     if k % 2:
         track = MIRROR_Y - 0.52
-        wire("Metal1", 0.16, (diode_a, bottom_mirror), (diode_a, track), (diode_b, track), (diode_b, bottom_mirror))
-        level = bottom_mirror
+        wire("Metal1", 0.16, (diode_a, mirror_low), (diode_a, track), (diode_b, track), (diode_b, mirror_low))
+        level = mirror_low
     else:
         track = MIRROR_Y + 2.2
-        wire("Metal1", 0.16, (diode_a, top_strip_mirror), (diode_a, track), (diode_b, track), (diode_b, top_strip_mirror))
-        level = top_strip_mirror
+        wire("Metal1", 0.16, (diode_a, mirror_high), (diode_a, track), (diode_b, track), (diode_b, mirror_high))
+        level = mirror_high
     via(mirror_a, level, "Metal1", "Metal2")
     via(mirror_b, level, "Metal1", "Metal2")
     wire("Metal2", 0.2, (mirror_a, level), (mirror_b, level))
@@ -237,7 +237,7 @@ VSS_RAIL_Y = MIRROR_Y + 2.85
 place("ptap1", mirror_x(20) - 1.7, VSS_RAIL_Y - 0.25, w="19.9u", l="0.5u")
 for position in (19, 20):
     x = mirror_x(position) + 0.25
-    wire("Metal1", 0.16, (x, top_strip_mirror), (x, VSS_RAIL_Y))
+    wire("Metal1", 0.16, (x, mirror_high), (x, VSS_RAIL_Y))
 
 # dummies at both ends, gate, source and drain on VSS
 for x0, side in ((mirror_x(1) + 1.3, 1), (mirror_x(20) - 1.1, -1)):
@@ -255,7 +255,6 @@ for x in (15.0, 20.0, 25.0):
     via(x, VSS_RAIL_Y, "Metal1", "Metal5")
 
 
-
 # Krummenacher pair: A = M2 (gate OUT, drain COMP), B = M3 (gate VFBK, drain IN), sources on
 # TAIL at the top; each device is two 0.5u/5u halves in the order A B B A
 
@@ -263,13 +262,13 @@ def half(x, y):
     place("pmos", x + 0.5, y, 1, w="0.5u", l="5u", ng=1)
 
 
-a1 = PAIR_A2 - 3.1
-b1, b2 = a1 + 1.08, a1 + 2.02
-dummies = (a1 - 1.28, PAIR_A2 + 1.28)
+# the A halves keep 0.6 um from their neighbours' poly, since the 5 um gates face each other
+a1 = PAIR_A2 - 3.94
+b1, b2 = a1 + 1.5, a1 + 2.44
+dummies = (a1 - 1.7, PAIR_A2 + 1.7)
 for x in (a1, b1, b2, PAIR_A2) + dummies:
     half(x, PAIR_Y)
 rect("pSD", dummies[0] - 0.3, PAIR_Y - 0.18, dummies[1] + 0.8, PAIR_TOP + 0.18)
-bottom, top_strip = PAIR_Y + 0.15, PAIR_Y + 5.53
 
 # OUT: A gates contacted on their outer sides, joined on Metal2 across the B halves
 OUT_A1, OUT_A2 = (a1 - 0.22, OUT_Y), (PAIR_A2 + 0.72, OUT_Y)
@@ -288,7 +287,7 @@ gate_contact(*VFBK_GATE, b1 + 0.5, b2, VFBK_Y)
 # IN on the B drains, TAIL on all four sources
 rect("Metal1", b1, PAIR_Y + 0.07, b2 + 0.5, PAIR_Y + 0.23)
 rect("Metal1", a1, PAIR_Y + 5.45, PAIR_A2 + 0.5, PAIR_Y + 5.61)
-IN_JOIN = (b1 + 0.72, bottom)
+IN_JOIN = (b1 + 0.72, PAIR_Y + 0.15)
 via(*IN_JOIN, "Metal1", "Metal2")
 
 # COMP on the A drains, Metal3 to the mirror's COMP line
@@ -316,13 +315,14 @@ gate_contact(*TAIL_GATE, TAIL_GATE[0] - 0.15, TAIL_GATE[0] + 0.15, TAIL_Y + 0.68
 
 # one n-well for pair and tail, joined to the CSA load's, tapped under the VDDA rail
 rect("NWell", TAIL_X - 0.5, PAIR_Y - 0.4, CASP_X - 0.3, VDDA_Y + 0.8)
-for x in (30.0, 33.5):
+for x in (28.5, 32.0):
     place("ntap1", x, VDDA_Y - 0.5, w="1u", l="1u")
 wire("Metal1", 0.4, (TAIL_X - 0.1, VDDA_Y), (49.9, VDDA_Y))
 
 # COMP: the mirror's line runs on to Cc's landing
 wire("Metal3", 0.2, (COMP_X, MIRROR_Y + 1.15), (COMP_X, CC_Y + 30 + TAB))
 via(COMP_X, CC_Y + 30 + TAB, "Metal3", "Metal5")
+
 
 # CSA input device: two fingers with a dummy at each end, VSS | d | VSS | IN | DRAIN | IN | VSS | d | VSS
 place("nmos", INPUT_X, INPUT_Y, w="9u", l="0.75u", ng=4)
@@ -382,9 +382,9 @@ gate_contact(*VBPRE_GATE, LOAD_X + 1.19, LOAD_X + 1.49, LOAD_Y + 4.18)
 # IN: gate, Cf's bottom plate, the B drains and the mirror drain
 via(IN_PAD[0], IN_PAD[1] + 0.1, "Metal1", "Metal5")
 wire("Metal2", 0.2, (IN_PAD[0], IN_PAD[1] + 0.1), (IN_PAD[0], IN_Y), (IN_JOIN[0], IN_Y), IN_JOIN)
-via(mirror_x(2) + 0.25, top_strip_mirror, "Metal1", "Metal2")
-rect("Metal1", mirror_x(2), top_strip_mirror - 0.08, mirror_x(2) + 0.5, top_strip_mirror + 0.2)
-wire("Metal2", 0.2, (mirror_x(2) + 0.25, top_strip_mirror), (mirror_x(2) + 0.25, IN_Y), (IN_PAD[0], IN_Y))
+via(mirror_x(2) + 0.25, mirror_high, "Metal1", "Metal2")
+rect("Metal1", mirror_x(2), mirror_high - 0.08, mirror_x(2) + 0.5, mirror_high + 0.2)
+wire("Metal2", 0.2, (mirror_x(2) + 0.25, mirror_high), (mirror_x(2) + 0.25, IN_Y), (IN_PAD[0], IN_Y))
 
 # OUT: Cf's landing up to the A gates, clear of the COMP via at A2
 via(*OUT_LANDING, "Metal3", "Metal5")
@@ -395,9 +395,10 @@ wire("Metal3", 0.2, (OUT_DOWN, OUT_Y), (OUT_DOWN, CF_Y + 1.3), (OUT_LANDING[0], 
 via(*VCASN_GATE, "Metal1", "Metal3")
 VCASN_LANDING = (36.5, ROWS[1] - TAB)
 via(*VCASN_LANDING, "Metal4", "Metal5")
-wire("Metal4", 0.2, VCASN_LANDING, (41.0, VCASN_LANDING[1]))
-via(41.0, VCASN_LANDING[1], "Metal3", "Metal4")
-wire("Metal3", 0.2, (41.0, VCASN_LANDING[1]), (41.0, VCASN_GATE[1]), VCASN_GATE)
+VCASN_DOWN = 41.5
+wire("Metal4", 0.2, VCASN_LANDING, (VCASN_DOWN, VCASN_LANDING[1]))
+via(VCASN_DOWN, VCASN_LANDING[1], "Metal3", "Metal4")
+wire("Metal3", 0.2, (VCASN_DOWN, VCASN_LANDING[1]), (VCASN_DOWN, VCASN_GATE[1]), VCASN_GATE)
 
 via(*VCASP_GATE, "Metal1", "Metal3")
 VCASP_LANDING = (COLUMN2 + 2.0, ROWS[0] + 8 + TAB)
@@ -437,7 +438,7 @@ label("Metal4", "VFBK", 35.5, VFBK_LANDING[1])
 label("Metal4", "VBKRUM", 40.0, VBKRUM_Y)
 label("Metal3", "VBPRE", VBPRE_LANDING[0], 18.0)
 label("Metal3", "VCASP", VCASP_LANDING[0], 8.5)
-label("Metal3", "VCASN", 41.0, 8.0)
+label("Metal3", "VCASN", VCASN_DOWN, 8.0)
 label("Metal1", "VDDA", 38.0, VDDA_Y)
 label("Metal1", "VSS", 20.0, VSS_RAIL_Y)
 
