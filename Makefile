@@ -53,12 +53,14 @@ blocks: netlists
 	  echo "$$bench: build/block/$$bench.log" || exit 1; \
 	done
 
-# the block benches at the crossings outside the corners, on the schematics; results in build/crossings
-crossings: netlists
+# the block benches at the crossings outside the corners, with the extracted preamplifier and the
+# other blocks' schematics; results in build/crossings
+crossings: netlists layout
+	signoff extract signoff/preamp.toml preamp
 	$(PYTHON) -m pixfe.crossings 4
 
 # the 30-sample trim search at the hot corners and with 1 nA of leakage; results in build/trim-corners
-trim-corners: netlists
+trim-corners: netlists layout
 	signoff sim signoff/pixel.toml trim --corner slow_hot,fast_hot --out build/trim-corners/hot
 	signoff sim signoff/pixel.toml trim --corner typical --at ileak=1e-9 --out build/trim-corners/leakage
 

@@ -33,6 +33,7 @@ BENCHES = {
     "function": ["hysteresis_e_code_0", "hysteresis_e_code_8", "hysteresis_e_code_15"],
 }
 INCLUDE = re.compile(r"^(\.include\s+)(fixtures/\S+)", re.M | re.I)
+EXTRACTED = ROOT / "build" / "extracted" / "preamp.spice"
 
 
 def header(name):
@@ -55,14 +56,21 @@ def header(name):
     ])
 
 
-def deck(name, bench):
-    """The bench's deck under the crossing's models, with its fixtures found from anywhere."""
+def deck(name, bench, preamp=EXTRACTED):
+    """The bench's deck under the crossing's models, with its fixtures found from anywhere.
+
+    The drawn preamplifier's extraction comes first, so that ngspice keeps it over the schematic
+    that the cell fixture includes after it.
+    """
     body = (ROOT / "benches" / f"{bench}.sp").read_text().split("\n", 1)[1]
-    return header(name) + INCLUDE.sub(lambda match: match[1] + str(ROOT / "benches" / match[2]), body)
+    body = INCLUDE.sub(lambda match: match[1] + str(ROOT / "benches" / match[2]), body)
+    return header(name) + f".include {preamp}\n" + body
 
 
 def run(name, bench):
-    """One bench at one crossing, on the schematics in build/; its figures as a dict. A failed run raises."""
+    """One bench at one crossing, with the extracted preamplifier; its figures as a dict. A failed run raises."""
+    if not EXTRACTED.is_file():
+        raise spice.SimulationError(f"{EXTRACTED.relative_to(ROOT)} is missing; run signoff extract first")
     folder = ROOT / "build" / "crossings" / name / bench
     shutil.rmtree(folder, ignore_errors=True)
     folder.mkdir(parents=True)

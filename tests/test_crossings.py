@@ -19,3 +19,8 @@ def test_deck_finds_its_fixtures():
     assert text.startswith("* crossing sf_1v2_27c")
     assert f".include {crossings.ROOT}/benches/fixtures/pixel_fixture.spice" in text
     assert "\n.include fixtures/" not in text
+
+
+def test_extracted_preamplifier_comes_first(tmp_path):
+    text = crossings.deck("tt_passives_wcs", "gain", tmp_path / "preamp.spice")
+    assert text.index(f".include {tmp_path / 'preamp.spice'}") < text.index("fixtures/pixel_fixture.spice")
