@@ -35,6 +35,24 @@ No noise output after a narrow save
    A ``save`` of a few nodes before ``noise`` leaves ngspice with no noise vectors. The enc
    bench saves everything for its noise run.
 
+Two HIT pulses at Ikrum 10 nA
+   With the Krummenacher pair's n-well on TAIL, a 10 ke- hit at typical with Ikrum 10 nA made
+   OUT peak at 0.84 V and fall back to 0.48 V within 40 ns, more than five times faster than
+   Ikrum/2 on Cf allows. The gate-to-well capacitance of the OUT-side device carried the fast
+   step at OUT into TAIL, which rose by 120 mV, and the VFBK-side device then emptied that
+   charge into IN. The pair's well now sits on VDDA. TAIL rests 70 mV higher (0.77 V at typical,
+   0.82 V at slow_cold, which still leaves 0.26 V across the tail device), and the same hit
+   falls at 1.45 mV/ns against 1.67 mV/ns for 5 nA on 3 fF. ToT at typical is now monotonic with
+   one HIT pulse at Ikrum 1, 3 and 10 nA (``signoff sim`` of the tot bench at typical,
+   slow_hot and fast_hot, schematic): 28.7, 9.59 and 2.92 us at 100 ke- at typical.
+
+Discharge slowed by leakage
+   With 1 nA of leakage the OUT-side pair device rests at (Ikrum - Ileak)/2, and Cc holds the
+   mirror there during a hit, so the discharge falls from 1.5 to 1 nA. ToT at 100 ke- at
+   typical is 14.3 us against 9.59 us at 0 nA (tot bench, schematic). The tot bench therefore
+   also runs at 1 nA, where ToT stays monotonic. The 8.8 to 13.2 us range of the specification
+   holds at 0 nA, and is printed at 1 nA as a stretch row.
+
 Discriminator
 -------------
 
