@@ -49,6 +49,6 @@ set level = $&level
 alterparam startup_level = 0
 reset
 alter @vthreshold[pwl] = [ 0 0 10u $level ]
-tran 10n 1200u 0 0.25u uic
+tran 10n 1200u 0 1u uic
 wrdata startup v(xdut.out) v(hit) v(vddd)
 .endc

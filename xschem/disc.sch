@@ -21,7 +21,7 @@ C {lab_pin.sym} 20 -790 0 1 {name=l1 lab=VDDA}
 C {lab_pin.sym} -20 -760 0 0 {name=l2 lab=VBOTA}
 C {lab_pin.sym} 20 -730 0 1 {name=l3 lab=TAIL}
 C {lab_pin.sym} 20 -760 0 1 {name=l4 lab=VDDA}
-T {2 uA tail, long and in weak inversion for a low saturation voltage, 14 fingers like M6} 160 -770 0 0 0.2 0.2 {}
+T {2 uA tail, long and in weak inversion for a low saturation voltage, 14 fingers of 0.5u so that M6 can copy them} 160 -770 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -640 0 0 {name=M2 l=0.5u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -670 0 1 {name=l5 lab=TAIL}
 C {lab_pin.sym} -20 -640 0 0 {name=l6 lab=OUT}
@@ -34,44 +34,44 @@ C {lab_pin.sym} -20 -520 0 0 {name=l10 lab=VTHR}
 C {lab_pin.sym} 20 -490 0 1 {name=l11 lab=DACN}
 C {lab_pin.sym} 20 -520 0 1 {name=l12 lab=TAIL}
 T {copy of M2 so that OUT and VTHR couple alike} 160 -530 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -400 0 0 {name=M4 l=2.4u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -400 0 0 {name=M4 l=1.2u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -430 0 1 {name=l13 lab=DACP}
 C {lab_pin.sym} -20 -400 0 0 {name=l14 lab=DACP}
 C {lab_pin.sym} 20 -370 0 1 {name=l15 lab=VSS}
 C {lab_pin.sym} 20 -400 0 1 {name=l16 lab=VSS}
-T {moderate inversion holds DACP near 0.48 V and gives an OTA gain of about 2} 160 -410 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -280 0 0 {name=M5 l=2.4u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {0.96 um2 for matching. W/L of 2/3 gives about 18 uS, so DACP settles in about 1.6 ns and the OTA gain is about 1.3} 160 -410 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -280 0 0 {name=M5 l=1.2u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -310 0 1 {name=l17 lab=DACN}
 C {lab_pin.sym} -20 -280 0 0 {name=l18 lab=DACN}
 C {lab_pin.sym} 20 -250 0 1 {name=l19 lab=VSS}
 C {lab_pin.sym} 20 -280 0 1 {name=l20 lab=VSS}
 T {copy of M4} 160 -290 0 0 0.2 0.2 {}
 T {Hysteresis} 960 -880 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -760 0 0 {name=M6 l=2u w=0.7u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -760 0 0 {name=M6 l=2u w=0.75u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 -790 0 1 {name=l21 lab=VDDA}
 C {lab_pin.sym} 980 -760 0 0 {name=l22 lab=VBOTA}
 C {lab_pin.sym} 1020 -730 0 1 {name=l23 lab=HYS}
 C {lab_pin.sym} 1020 -760 0 1 {name=l24 lab=VDDA}
-T {1.4 fingers of M1, so Ih tracks the tail. Ih is 40% above the 2 Ih / gm estimate, because the soft steering of M7 and M8 moves part of it before the trip} 1160 -770 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -640 0 0 {name=M7 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {one and a half fingers of M1, so Ih follows the tail. The soft steering of M7 and M8 leaves about half of 2 Ih / gm as hysteresis} 1160 -770 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -640 0 0 {name=M7 l=0.3u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 -670 0 1 {name=l25 lab=HYS}
 C {lab_pin.sym} 980 -640 0 0 {name=l26 lab=GAIN}
 C {lab_pin.sym} 1020 -610 0 1 {name=l27 lab=DACP}
 C {lab_pin.sym} 1020 -640 0 1 {name=l28 lab=VDDA}
-T {minimum switch, Ih into DACP while HIT is low} 1160 -650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -520 0 0 {name=M8 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {Ih into DACP while HIT is low. Not minimum size: with 0.15u/0.13u switches the power-up run at typical with 1 nA stopped with timestep too small at the first release of HIT} 1160 -650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -520 0 0 {name=M8 l=0.3u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 -550 0 1 {name=l29 lab=HYS}
 C {lab_pin.sym} 980 -520 0 0 {name=l30 lab=MIR}
 C {lab_pin.sym} 1020 -490 0 1 {name=l31 lab=DACN}
 C {lab_pin.sym} 1020 -520 0 1 {name=l32 lab=VDDA}
-T {minimum switch, Ih into DACN while HIT is high. Gate on MIR rather than GAINB, so M7 and M8 are one pair steered by the gain stage alone. Through the GAINB inverter the hysteresis loop had a gain near 300 at the trip, and the operating point of the whole pixel would not converge} 1160 -530 0 0 0.2 0.2 {}
+T {copy of M7, Ih into DACN while HIT is high. Gated by MIR so that the gain stage alone steers Ih. A steering loop through SHN or HIT has a gain in the hundreds, and the whole pixel then has no operating point at some codes} 1160 -530 0 0 0.2 0.2 {}
 T {Gain stage} 1960 -880 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -760 0 0 {name=M9 l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -760 0 0 {name=M9 l=2u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 -790 0 1 {name=l33 lab=VDDA}
 C {lab_pin.sym} 1980 -760 0 0 {name=l34 lab=VBGAIN}
 C {lab_pin.sym} 2020 -730 0 1 {name=l35 lab=TAILG}
 C {lab_pin.sym} 2020 -760 0 1 {name=l36 lab=VDDA}
-T {1.2 uA tail} 2160 -770 0 0 0.2 0.2 {}
+T {2.4 uA tail, two fingers like its master. The current sets how fast GAIN reaches the level shift} 2160 -770 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -640 0 0 {name=M10 l=0.4u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 -670 0 1 {name=l37 lab=TAILG}
 C {lab_pin.sym} 1980 -640 0 0 {name=l38 lab=DACP}
@@ -95,125 +95,83 @@ C {lab_pin.sym} 2020 -310 0 1 {name=l49 lab=GAIN}
 C {lab_pin.sym} 1980 -280 0 0 {name=l50 lab=MIR}
 C {lab_pin.sym} 2020 -250 0 1 {name=l51 lab=VSS}
 C {lab_pin.sym} 2020 -280 0 1 {name=l52 lab=VSS}
-T {holds GAIN at VSS at rest} 2160 -290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -160 0 0 {name=M14 l=2u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2020 -190 0 1 {name=l53 lab=VDDA}
-C {lab_pin.sym} 1980 -160 0 0 {name=l54 lab=VBGAIN}
-C {lab_pin.sym} 2020 -130 0 1 {name=l55 lab=GAINB}
-C {lab_pin.sym} 2020 -160 0 1 {name=l56 lab=VDDA}
-T {0.15 uA pull-up, flows only while HIT is high} 2160 -170 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -40 0 0 {name=M15 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2020 -70 0 1 {name=l57 lab=GAINB}
-C {lab_pin.sym} 1980 -40 0 0 {name=l58 lab=GAIN}
-C {lab_pin.sym} 2020 -10 0 1 {name=l59 lab=VSS}
-C {lab_pin.sym} 2020 -40 0 1 {name=l60 lab=VSS}
-T {complement of GAIN for the level shift} 2160 -50 0 0 0.2 0.2 {}
+T {holds GAIN near VSS at rest} 2160 -290 0 0 0.2 0.2 {}
 T {Level shift} 2960 -880 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3000 -760 0 0 {name=M16 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3020 -790 0 1 {name=l61 lab=SHN}
-C {lab_pin.sym} 2980 -760 0 0 {name=l62 lab=GAIN}
-C {lab_pin.sym} 3020 -730 0 1 {name=l63 lab=VSS}
-C {lab_pin.sym} 3020 -760 0 1 {name=l64 lab=VSS}
-T {beats the limiter once GAIN passes about 0.3 V} 3160 -770 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3000 -640 0 0 {name=M17 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3020 -670 0 1 {name=l65 lab=SHP}
-C {lab_pin.sym} 2980 -640 0 0 {name=l66 lab=GAINB}
-C {lab_pin.sym} 3020 -610 0 1 {name=l67 lab=VSS}
-C {lab_pin.sym} 3020 -640 0 1 {name=l68 lab=VSS}
-T {copy of M16} 3160 -650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3000 -520 0 0 {name=M18 l=0.13u w=0.22u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3020 -550 0 1 {name=l69 lab=LIMN}
-C {lab_pin.sym} 2980 -520 0 0 {name=l70 lab=SHP}
-C {lab_pin.sym} 3020 -490 0 1 {name=l71 lab=SHN}
-C {lab_pin.sym} 3020 -520 0 1 {name=l72 lab=VDDD}
-T {small latch device, light load on SHP} 3160 -530 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3000 -400 0 0 {name=M19 l=0.13u w=0.22u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3020 -430 0 1 {name=l73 lab=LIMP}
-C {lab_pin.sym} 2980 -400 0 0 {name=l74 lab=SHN}
-C {lab_pin.sym} 3020 -370 0 1 {name=l75 lab=SHP}
-C {lab_pin.sym} 3020 -400 0 1 {name=l76 lab=VDDD}
-T {small latch device, light load on SHN} 3160 -410 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3000 -280 0 0 {name=M20 l=16u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3020 -310 0 1 {name=l77 lab=VDDD}
-C {lab_pin.sym} 2980 -280 0 0 {name=l78 lab=VSS}
-C {lab_pin.sym} 3020 -250 0 1 {name=l79 lab=LIMN}
-C {lab_pin.sym} 3020 -280 0 1 {name=l80 lab=VDDD}
-T {limiter below 0.5 uA at fast_hot, its gate never moves} 3160 -290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3000 -160 0 0 {name=M21 l=16u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3020 -190 0 1 {name=l81 lab=VDDD}
-C {lab_pin.sym} 2980 -160 0 0 {name=l82 lab=VSS}
-C {lab_pin.sym} 3020 -130 0 1 {name=l83 lab=LIMP}
-C {lab_pin.sym} 3020 -160 0 1 {name=l84 lab=VDDD}
-T {copy of M20} 3160 -170 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3000 -760 0 0 {name=M14 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3020 -790 0 1 {name=l53 lab=SHN}
+C {lab_pin.sym} 2980 -760 0 0 {name=l54 lab=GAIN}
+C {lab_pin.sym} 3020 -730 0 1 {name=l55 lab=VSS}
+C {lab_pin.sym} 3020 -760 0 1 {name=l56 lab=VSS}
+T {L of 0.5u has the lowest threshold per area here, so SHN falls once GAIN passes about 0.35 V} 3160 -770 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3000 -640 0 0 {name=M15 l=6u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3020 -670 0 1 {name=l57 lab=VDDD}
+C {lab_pin.sym} 2980 -640 0 0 {name=l58 lab=VSS}
+C {lab_pin.sym} 3020 -610 0 1 {name=l59 lab=SHN}
+C {lab_pin.sym} 3020 -640 0 1 {name=l60 lab=VDDD}
+T {gate on VSS, so the level shift holds no state. Carries 0.6 to 1.2 uA, and only while HIT is high} 3160 -650 0 0 0.2 0.2 {}
 T {Output} 3960 -880 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4000 -760 0 0 {name=M22 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 4020 -790 0 1 {name=l85 lab=VDDD}
-C {lab_pin.sym} 3980 -760 0 0 {name=l86 lab=SHN}
-C {lab_pin.sym} 4020 -730 0 1 {name=l87 lab=HIT}
-C {lab_pin.sym} 4020 -760 0 1 {name=l88 lab=VDDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4000 -760 0 0 {name=M16 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4020 -790 0 1 {name=l61 lab=VDDD}
+C {lab_pin.sym} 3980 -760 0 0 {name=l62 lab=SHN}
+C {lab_pin.sym} 4020 -730 0 1 {name=l63 lab=HIT}
+C {lab_pin.sym} 4020 -760 0 1 {name=l64 lab=VDDD}
 T {pull-up left unstarved for a fast rising edge} 4160 -770 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4000 -640 0 0 {name=M23 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 4020 -670 0 1 {name=l89 lab=HIT}
-C {lab_pin.sym} 3980 -640 0 0 {name=l90 lab=SHN}
-C {lab_pin.sym} 4020 -610 0 1 {name=l91 lab=STARVE}
-C {lab_pin.sym} 4020 -640 0 1 {name=l92 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4000 -640 0 0 {name=M17 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4020 -670 0 1 {name=l65 lab=HIT}
+C {lab_pin.sym} 3980 -640 0 0 {name=l66 lab=SHN}
+C {lab_pin.sym} 4020 -610 0 1 {name=l67 lab=STARVE}
+C {lab_pin.sym} 4020 -640 0 1 {name=l68 lab=VSS}
 T {pull-down} 4160 -650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4000 -520 0 0 {name=M24 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 4020 -550 0 1 {name=l93 lab=STARVE}
-C {lab_pin.sym} 3980 -520 0 0 {name=l94 lab=VBINV}
-C {lab_pin.sym} 4020 -490 0 1 {name=l95 lab=VSS}
-C {lab_pin.sym} 4020 -520 0 1 {name=l96 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4000 -520 0 0 {name=M18 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4020 -550 0 1 {name=l69 lab=STARVE}
+C {lab_pin.sym} 3980 -520 0 0 {name=l70 lab=VBINV}
+C {lab_pin.sym} 4020 -490 0 1 {name=l71 lab=VSS}
+C {lab_pin.sym} 4020 -520 0 1 {name=l72 lab=VSS}
 T {1.5 uA starving source, copy of the VBINV master} 4160 -530 0 0 0.2 0.2 {}
 T {Decoupling and wiring} 4960 -880 0 0 0.4 0.4 {}
 C {sg13g2_pr/cap_cmim.sym} 5000 -760 0 0 {name=C1 model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
-C {lab_pin.sym} 5000 -790 0 0 {name=l97 lab=VBOTA}
-C {lab_pin.sym} 5000 -730 0 0 {name=l98 lab=VDDA}
+C {lab_pin.sym} 5000 -790 0 0 {name=l73 lab=VBOTA}
+C {lab_pin.sym} 5000 -730 0 0 {name=l74 lab=VDDA}
 T {about 100 fF, bottom plate on VDDA} 5160 -770 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 5000 -640 0 0 {name=C2 model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
-C {lab_pin.sym} 5000 -670 0 0 {name=l99 lab=VBGAIN}
-C {lab_pin.sym} 5000 -610 0 0 {name=l100 lab=VDDA}
+C {lab_pin.sym} 5000 -670 0 0 {name=l75 lab=VBGAIN}
+C {lab_pin.sym} 5000 -610 0 0 {name=l76 lab=VDDA}
 T {about 100 fF, bottom plate on VDDA} 5160 -650 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 5000 -520 0 0 {name=C3 model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
-C {lab_pin.sym} 5000 -550 0 0 {name=l101 lab=VBINV}
-C {lab_pin.sym} 5000 -490 0 0 {name=l102 lab=VSS}
+C {lab_pin.sym} 5000 -550 0 0 {name=l77 lab=VBINV}
+C {lab_pin.sym} 5000 -490 0 0 {name=l78 lab=VSS}
 T {about 100 fF} 5160 -530 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 5000 -400 0 0 {name=C4 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 5000 -430 0 0 {name=l103 lab=OUT}
-C {lab_pin.sym} 5000 -370 0 0 {name=l104 lab=VSS}
+C {lab_pin.sym} 5000 -430 0 0 {name=l79 lab=OUT}
+C {lab_pin.sym} 5000 -370 0 0 {name=l80 lab=VSS}
 T {same wire load on OUT and VTHR} 5160 -410 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 5000 -280 0 0 {name=C5 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 5000 -310 0 0 {name=l105 lab=VTHR}
-C {lab_pin.sym} 5000 -250 0 0 {name=l106 lab=VSS}
+C {lab_pin.sym} 5000 -310 0 0 {name=l81 lab=VTHR}
+C {lab_pin.sym} 5000 -250 0 0 {name=l82 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 5000 -160 0 0 {name=C6 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 5000 -190 0 0 {name=l107 lab=DACP}
-C {lab_pin.sym} 5000 -130 0 0 {name=l108 lab=VSS}
+C {lab_pin.sym} 5000 -190 0 0 {name=l83 lab=DACP}
+C {lab_pin.sym} 5000 -130 0 0 {name=l84 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 5000 -40 0 0 {name=C7 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 5000 -70 0 0 {name=l109 lab=DACN}
-C {lab_pin.sym} 5000 -10 0 0 {name=l110 lab=VSS}
+C {lab_pin.sym} 5000 -70 0 0 {name=l85 lab=DACN}
+C {lab_pin.sym} 5000 -10 0 0 {name=l86 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 5000 80 0 0 {name=C8 model=cparasitic C=0.5f spiceprefix=X}
-C {lab_pin.sym} 5000 50 0 0 {name=l111 lab=TAIL}
-C {lab_pin.sym} 5000 110 0 0 {name=l112 lab=VSS}
+C {lab_pin.sym} 5000 50 0 0 {name=l87 lab=TAIL}
+C {lab_pin.sym} 5000 110 0 0 {name=l88 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 5000 200 0 0 {name=C9 model=cparasitic C=0.5f spiceprefix=X}
-C {lab_pin.sym} 5000 170 0 0 {name=l113 lab=HYS}
-C {lab_pin.sym} 5000 230 0 0 {name=l114 lab=VSS}
+C {lab_pin.sym} 5000 170 0 0 {name=l89 lab=HYS}
+C {lab_pin.sym} 5000 230 0 0 {name=l90 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 5000 320 0 0 {name=C10 model=cparasitic C=0.5f spiceprefix=X}
-C {lab_pin.sym} 5000 290 0 0 {name=l115 lab=TAILG}
-C {lab_pin.sym} 5000 350 0 0 {name=l116 lab=VSS}
+C {lab_pin.sym} 5000 290 0 0 {name=l91 lab=TAILG}
+C {lab_pin.sym} 5000 350 0 0 {name=l92 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 5000 440 0 0 {name=C11 model=cparasitic C=0.5f spiceprefix=X}
-C {lab_pin.sym} 5000 410 0 0 {name=l117 lab=MIR}
-C {lab_pin.sym} 5000 470 0 0 {name=l118 lab=VSS}
+C {lab_pin.sym} 5000 410 0 0 {name=l93 lab=MIR}
+C {lab_pin.sym} 5000 470 0 0 {name=l94 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 5000 560 0 0 {name=C12 model=cparasitic C=0.5f spiceprefix=X}
-C {lab_pin.sym} 5000 530 0 0 {name=l119 lab=GAIN}
-C {lab_pin.sym} 5000 590 0 0 {name=l120 lab=VSS}
+C {lab_pin.sym} 5000 530 0 0 {name=l95 lab=GAIN}
+C {lab_pin.sym} 5000 590 0 0 {name=l96 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 5000 680 0 0 {name=C13 model=cparasitic C=0.5f spiceprefix=X}
-C {lab_pin.sym} 5000 650 0 0 {name=l121 lab=GAINB}
-C {lab_pin.sym} 5000 710 0 0 {name=l122 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 5000 800 0 0 {name=C14 model=cparasitic C=0.5f spiceprefix=X}
-C {lab_pin.sym} 5000 770 0 0 {name=l123 lab=SHN}
-C {lab_pin.sym} 5000 830 0 0 {name=l124 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 5000 920 0 0 {name=C15 model=cparasitic C=0.5f spiceprefix=X}
-C {lab_pin.sym} 5000 890 0 0 {name=l125 lab=SHP}
-C {lab_pin.sym} 5000 950 0 0 {name=l126 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 5000 1040 0 0 {name=C16 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 5000 1010 0 0 {name=l127 lab=HIT}
-C {lab_pin.sym} 5000 1070 0 0 {name=l128 lab=VSS}
+C {lab_pin.sym} 5000 650 0 0 {name=l97 lab=SHN}
+C {lab_pin.sym} 5000 710 0 0 {name=l98 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 5000 800 0 0 {name=C14 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 5000 770 0 0 {name=l99 lab=HIT}
+C {lab_pin.sym} 5000 830 0 0 {name=l100 lab=VSS}

@@ -9,7 +9,7 @@ Discriminator block bench
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include ../../build/disc.spice
 
-.param baseline=0.45 step=44m iunit=60n
+.param baseline=0.45 step=44m iunit=53n
 .param thr0=0.472 thr8=0.472 thr15=0.472
 .param ktri=1 kstep=0 kend=0 kripple=0
 
@@ -24,8 +24,8 @@ Rddd vddd_src vddd 1
 Xmota vbota_m vbota_m vdda vdda sg13_lv_pmos w=7u l=2u ng=14
 Iota vbota_m 0 2u
 Cota vbota_m vdda 10p
-Xmgain vbgain_m vbgain_m vdda vdda sg13_lv_pmos w=4u l=2u ng=1
-Igain vbgain_m 0 1.2u
+Xmgain vbgain_m vbgain_m vdda vdda sg13_lv_pmos w=8u l=2u ng=2
+Igain vbgain_m 0 2.4u
 Cgain vbgain_m vdda 10p
 Xminv vbinv_m vbinv_m 0 0 sg13_lv_nmos w=1u l=1u ng=1
 Iinv vdda vbinv_m 1.5u
@@ -203,7 +203,9 @@ foreach c 0 8 15
   let vn = vdacn_$c
   let r = ripple_ok_$c
   echo "$c  $&a  $&b  $&h  $&o  $&d  $&ia  $&id  $&vp  $&vn  $&r"
-  if h lt 8 or h gt 15 or d gt 14 or r lt 1
+  * The slow triangle gives the static hysteresis. The function bench of the pixel
+  * adds about 2 mV of ramp delay, so 4.5 to 9 mV here lands within 150 to 300 e-.
+  if h lt 4.5 or h gt 9 or d gt 14 or r lt 1
     let ok = 0
   end
 end
