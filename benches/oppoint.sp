@@ -1,10 +1,10 @@
-* oppoint: operating point of the whole pixel at every trim code, with HIT low, near its trip and high
+* oppoint: operating point of the whole pixel at every trim code, with HIT low and with HIT high
 .include fixtures/pixel_fixture.spice
 .include fixtures/cells.spice
 
-* VTHR 80 mV off the baseline clears the trim range and the hysteresis, and 22 mV
-* above it is the 500 e- threshold at code 8
-.param ileak=0 offset=0.022
+* VTHR 80 mV off the baseline clears the trim range and the hysteresis. Inside the
+* hysteresis window the pixel has two stable states, and no bench starts there.
+.param ileak=0 offset=0.08
 vdda_source vdda_s 0 {vdd}
 rdda vdda_s vdda_bus 1
 vddd_source vddd_s 0 {vddd}
@@ -23,13 +23,6 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alterparam offset = 0.08
   reset
   echo "operating_point = low_$code"
-  op
-  let hit_v = v(hit)
-  echo "hit_v = $&hit_v"
-
-  alterparam offset = 0.022
-  reset
-  echo "operating_point = near_$code"
   op
   let hit_v = v(hit)
   echo "hit_v = $&hit_v"

@@ -89,10 +89,91 @@ Operating point of the whole pixel
    hysteresis loop and raised its gain at the trip point from about 3 to about 300. Whenever
    the preamplifier's OUT crossed VTHR during stepping, the continuation failed. M8 is now
    gated by MIR, so M7 and M8 form one pair steered by the gain stage alone, and Ih is 0.20 uA
-   (M6 0.7u/2u) to keep the hysteresis at 9 to 13 mV. The operating point now converges by
-   gmin stepping at every corner for codes 0, 8 and 15, in 1 to 2 s. A few mid codes at
-   slow_cold and slow_hot still fall back (3 of 64 code and corner cases); they come from the
-   cross-coupled level shift and are not fixed yet.
+   (M6 0.7u/2u) to keep the hysteresis at 9 to 13 mV. The operating point then converged by
+   gmin stepping at every corner for codes 0, 8 and 15, in 1 to 2 s, but a few mid codes at
+   slow_cold and slow_hot still fell back (3 of 64 code and corner cases). They came from the
+   cross-coupled level shift (see "Cross-coupled level shift holds a state" below).
+
+Hysteresis steered by the output state
+   Gating M7 and M8 from HIT and SHN makes the hysteresis exactly 2 Ih / gm, and it tracked
+   well (10.3 mV at slow_hot against 10.5 mV at fast_hot). The whole pixel then had no
+   operating point at three of four codes tried at slow_cold, and even the transient fallback
+   stopped with 'timestep too small', because the steering loop has a gain in the hundreds.
+   Gating one switch that way failed too. M7 and M8 stay on GAIN and MIR.
+
+Soft steering takes part of the hysteresis
+   A DC sweep at slow_hot showed that switching Ih moves DACN - DACP by 23 mV, but the gain
+   stage's own switching window takes about 14 mV of it, so the static hysteresis was 7 mV
+   against 19 mV for 2 Ih / gm. The share depends on the gain stage's loop gain, so the
+   hysteresis grows faster than Ih. It is set by trial with Ih at one and a half fingers of the
+   OTA tail (M6 0.75u/2u, about 0.2 uA).
+
+Ramp delay counted as hysteresis
+   The function bench reads the hysteresis from a VTHR ramp, so the discriminator's delay adds
+   to it. On the first cut a ramp ten times slower gave 301 e- instead of 417 e- at slow_hot.
+   The faster comparator below adds only about 2 mV (45 e-).
+
+Cross-coupled level shift holds a state
+   The level shift was a cross-coupled PMOS pair on 0.5 fF nodes under long limiters. It sent
+   three of 64 operating points into the transient fallback, needed a 0.25 us maximum step at
+   power-up, and stopped a long run with 'timestep too small' at the falling edge of HIT. It is
+   now a single NMOS pull-down (M14, 1u/0.5u) gated by GAIN against a PMOS pull-up to VDDD
+   (M15, 0.15u/6u) whose gate sits on VSS. It has no state, carries 0.6 to 1.2 uA only while
+   HIT is high, and no PMOS gate is driven from the VDDA side, so neither supply order leaves
+   a device half on. With it every trim code at every corner reaches its operating point by
+   dynamic gmin stepping (oppoint bench), and HIT stays below 0.1 mV at rest with VDDA and
+   VDDD at opposite ends at fast_hot.
+
+Minimum hysteresis switches stop the power-up run
+   With the 1 us maximum step, the power-up run at typical with 1 nA stopped with 'timestep
+   too small' at 139.9 us, when OUT came down from the rail through the first release of HIT.
+   Switches of 0.3u/0.3u instead of 0.15u/0.13u removed it. This was found by trial and the
+   cause inside the devices is not known.
+
+Time of arrival at slow_hot
+   The first cut took 25.8 ns at slow_hot with code 15 once the Krummenacher wells moved to
+   VDDA, against 22 ns to be reached before layout. The time was split as below, from the
+   injection edge at 200.5 ns (``signoff sim`` of the toa bench, schematic). The OTA's diode
+   loads went from 0.4u/2.4u to 0.8u/1.2u (same area, about 18 uS, DACP settles in about
+   half the time) and the gain-stage tail from 1.2 to 2.4 uA, which bought most of the gain
+   stage's time. Power at typical rose from 11.0 to 12.3 uW.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Case
+        - OUT at VTHR
+        - DACP = DACN
+        - GAIN at 0.3 V
+        - SHN at VDDD/2
+        - HIT at VDDD/2
+      * - slow_hot, code 15, first cut
+        - 9.58
+        - 15.64
+        - 22.08
+        - 25.06
+        - 25.81
+      * - slow_hot, code 15, now
+        - 9.43
+        - 14.82
+        - 17.05
+        - 19.52
+        - 20.43
+      * - typical, code 8, first cut
+        - 8.85
+        - 12.68
+        - 18.59
+        - 20.82
+        - 21.20
+      * - typical, code 8, now
+        - 8.54
+        - 11.91
+        - 15.37
+        - 17.20
+        - 17.63
+
+   Times are in ns. A wider M14 with a weaker M15 was tried and was slower, because the gate
+   load on GAIN cost more than the faster switching gained.
 
 Trim DAC
 --------
@@ -135,9 +216,9 @@ Column bias that holds the pixel off at power-up
 Startup transient stops at some corners
    The power-up run from rest stopped with 'timestep too small' at the supply node, at 174 us
    at slow_cold with 1 nA and at 88 us at fast_hot with 0 nA, when the maximum step was 1 us
-   or 0.5 us. With 0.25 us all eight startup runs finish. The cause inside the circuit has not
-   been found yet; the level shift is the likely place, as it is for the remaining fallbacks
-   of the operating point.
+   or 0.5 us, and the deck ran at 0.25 us. The cause was the cross-coupled level shift (see
+   the discriminator entries). Since it was replaced, the startup deck runs at a 1 us maximum
+   step at every corner.
 
 Trim search time
    A VTHR sweep at every code, each from its own operating point, took 100 s for one sample,

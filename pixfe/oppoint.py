@@ -38,7 +38,7 @@ def fallbacks(text, expected):
 
 
 def labels():
-    return [f"{state}_{code}" for code in range(16) for state in ("low", "near", "high")]
+    return [f"{state}_{code}" for code in range(16) for state in ("low", "high")]
 
 
 def main(folder):

@@ -53,5 +53,5 @@ def test_missing_log_exits_non_zero(tmp_path):
 
 def test_every_code_in_every_state():
     labels = oppoint.labels()
-    assert len(labels) == 48 and len(set(labels)) == 48
-    assert labels[:3] == ["low_0", "near_0", "high_0"] and labels[-1] == "high_15"
+    assert len(labels) == 32 and len(set(labels)) == 32
+    assert labels[:2] == ["low_0", "high_0"] and labels[-1] == "high_15"
