@@ -175,6 +175,19 @@ Time of arrival at slow_hot
    Times are in ns. A wider M14 with a weaker M15 was tried and was slower, because the gate
    load on GAIN cost more than the faster switching gained.
 
+Untrimmed dispersion doubled by the gain stage
+   After the faster OTA loads went in, the 30-sample trim run at typical gave an untrimmed
+   dispersion of 268 e- rms against 143 e- before, and a half span of 743 e-, so the reach
+   was 2.77 sigma against 3. The OTA's gain fell from about 2 to 1.3, so the offset of the
+   gain stage, which is divided by it, counted far more, and its mirror (M12, M13) was only
+   0.5u/0.5u. Mirror devices of 1u/1u gave 200 e- and 3.67 sigma, and a wider pair
+   (M10, M11 at 2u/0.4u) on top gave 192 e-. A 1.5u/1u mirror with a 3u/0.4u pair gave 179 e-
+   but 23.9 ns of toa at slow_hot. We kept the 1u/1u mirror alone (toa 22.1 ns at slow_hot on
+   the extracted preamplifier, 21.1 ns on its schematic). The larger mirror raised the gain
+   stage's gain and with it the hysteresis (324 e- at slow_hot), so Ih was trimmed from
+   0.75u to 0.65u of M6, for 173 to 277 e- over the corners and codes (``signoff sim`` of
+   function and trim, extracted preamplifier).
+
 Trim DAC
 --------
 

@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before design work started, by reading the requirements and the plan
 only. Each finding below came with a concrete failing case, and the plan carries its fix. The
 last column names the test or run of this project that covers it. A second reading of the plan
-added the finding R1 on the trim end codes.
+added the finding R1 on the trim end codes. The first cut was then reviewed at its netlists and
+waveforms, which gave DR14 to DR23.
 
 .. list-table::
    :header-rows: 1
@@ -62,9 +63,10 @@ added the finding R1 on the trim end codes.
    * - DR7
      - A configuration of kind analog cannot include the kind models limits file.
      - serious
-     - The drawn preamplifier gets its own locked limits file of kind analog when the layout
-       is started.
-     - Not covered yet. The layout has not been started, and ``signoff/pending`` lists it.
+     - The drawn preamplifier has its own configuration ``signoff/preamp.toml`` of kind
+       analog, which includes the locked ``signoff/preamp.limits.toml``.
+     - ``signoff run signoff/preamp.toml`` in CI: DRC, LVS, capacitance extraction and the
+       gain row on the extracted cell at every corner.
    * - DR8
      - The power bench read the bench VDDA source, which also feeds the PMOS masters, and
        reported about 21 uW.
@@ -111,7 +113,79 @@ added the finding R1 on the trim end codes.
      - toa, ripple and function run at codes 0, 8 and 15 and report the worst. The
        hysteresis is measured at each of these codes and must stay below the 500 e-
        threshold with margin.
-     - toa, ripple and function benches at codes 0, 8 and 15, and the row hysteresis_margin
-       of ``signoff/pixel.toml``. toa and function hold at every corner. The hysteresis is
-       429 e- at slow_hot and 352 e- at slow_cold against 350, so the row stands in
-       ``signoff/pending``.
+     - toa, ripple and function benches at codes 0, 8 and 15, and the rows hysteresis_margin
+       and hysteresis_floor of ``signoff/pixel.toml`` (see DR15).
+   * - DR14
+     - toa at slow_hot with code 15 took 24.6 ns against 25 on the schematic, which left no
+       room for the drawn preamplifier.
+     - serious
+     - Faster OTA loads (0.8u/1.2u) and a 2.4 uA gain-stage tail in ``disc``. Power at
+       typical rose from 11.0 to 12.3 uW, under the 13.5 uW allowed. The time by stage is in
+       ``doc/design_notes.rst``.
+     - toa at codes 0, 8 and 15, every corner, on the extracted preamplifier; power at
+       typical.
+   * - DR15
+     - The hysteresis reached 429 e- at slow_hot with code 0, so the release point sat
+       71 e- above the baseline.
+     - serious
+     - The hysteresis is held between 150 and 300 e- at every corner and code by the sizes
+       of the steering switches and of Ih against the gain stage.
+     - rows hysteresis_margin (at most 300 e-) and hysteresis_floor (at least 150 e-) of the
+       function bench, and the ripple bench, at every corner.
+   * - DR16
+     - At Ikrum 10 nA a 10 ke- hit gave two HIT pulses and a ToT at 10 ke- below the one at
+       3 ke-.
+     - serious
+     - The step at OUT reached TAIL through the gate-to-well capacitance of the pair, whose
+       well sat on TAIL. The pair's well is now on VDDA (``doc/design_notes.rst``).
+     - rows tot_monotonic_ikrum and tot_single_pulse_ikrum (Ikrum 1 and 10 nA) and
+       tot_single_pulse (3 nA), every corner.
+   * - DR17
+     - The cross-coupled level shift sent 3 of 64 operating points into the transient
+       fallback, needed a 0.25 us step at power-up and stopped a long run at the falling
+       edge of HIT.
+     - serious
+     - A level shift with no state: one NMOS pull-down against a PMOS pull-up to VDDD.
+       The startup deck runs at a 1 us maximum step.
+     - row operating_point (the oppoint bench: every trim code at every corner, HIT low and
+       high, with no transient fallback), startup at every corner.
+   * - DR18
+     - At slow_hot the 4.9 mV LSB alone gave 34 e- of quantization against 40, and the
+       trim row runs at typical only.
+     - minor
+     - LSB of 4.2 mV (unit current 53 nA). ``make trim-corners`` runs the 30-sample search at
+       slow_hot, fast_hot and at typical with 1 nA.
+     - ``make trim-corners``, recorded in ``doc/design_notes.rst``.
+   * - DR19
+     - Leakage moves the baseline by 22 mV at 1 nA, so the trim span must hold mismatch and
+       leakage together.
+     - minor
+     - The trim search takes the sample's leakage from the run, and ``make trim-corners``
+       runs it at 1 nA. The datasheet's baseline against leakage is not written yet.
+     - ``make trim-corners``; the datasheet stands in ``signoff/pending``.
+   * - DR20
+     - With 1 nA of leakage the discharge falls to (Ikrum - Ileak)/2, and ToT at 100 ke-
+       rose from 9.6 to 14.4 us at typical.
+     - serious
+     - Nothing in the circuit. The tot bench runs at 1 nA as well, and the model and the
+       datasheet will carry Ileak.
+     - rows tot_monotonic_leakage (every corner) and the stretch row tot_longest_leakage.
+       The model and datasheet stand in ``signoff/pending``.
+   * - DR21
+     - A large hit pulls IN down, and the neighbour collects the inter-pixel capacitance times
+       that swing, so a 500 e- threshold fires above about 1.5 fF at 30 ke-.
+     - serious
+     - The pixel-pair study records the induced charge and states the quiet capacitance.
+     - Not built yet, listed in ``signoff/pending`` (crosstalk_study).
+   * - DR22
+     - At fast_hot the Ikrum/2 mirror ratio is about 1.11, and a model with an ideal mirror
+       is 5.5 % short. A fault inside a measured block is measured into the model.
+     - serious
+     - The measured discharge is a model parameter, and the model fault sits in the wiring
+       above the blocks.
+     - Not built yet, listed in ``signoff/pending`` (verilog_a_model, model_tot).
+   * - DR23
+     - An LSB of 3.7 mV covers only about 2.6 sigma of mismatch and leakage together.
+     - minor
+     - LSB of 4.1 to 4.3 mV (4.2 mV at typical).
+     - trim rows (dispersion_trimmed, goal trim_reach_sigma) and ``make trim-corners``.

@@ -47,12 +47,12 @@ C {lab_pin.sym} 20 -250 0 1 {name=l19 lab=VSS}
 C {lab_pin.sym} 20 -280 0 1 {name=l20 lab=VSS}
 T {copy of M4} 160 -290 0 0 0.2 0.2 {}
 T {Hysteresis} 960 -880 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -760 0 0 {name=M6 l=2u w=0.75u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -760 0 0 {name=M6 l=2u w=0.65u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 -790 0 1 {name=l21 lab=VDDA}
 C {lab_pin.sym} 980 -760 0 0 {name=l22 lab=VBOTA}
 C {lab_pin.sym} 1020 -730 0 1 {name=l23 lab=HYS}
 C {lab_pin.sym} 1020 -760 0 1 {name=l24 lab=VDDA}
-T {one and a half fingers of M1, so Ih follows the tail. The soft steering of M7 and M8 leaves about half of 2 Ih / gm as hysteresis} 1160 -770 0 0 0.2 0.2 {}
+T {1.3 fingers of M1, so Ih follows the tail. The soft steering of M7 and M8 leaves about half of 2 Ih / gm as hysteresis, and that share grows with the gain of the gain stage} 1160 -770 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -640 0 0 {name=M7 l=0.3u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 -670 0 1 {name=l25 lab=HYS}
 C {lab_pin.sym} 980 -640 0 0 {name=l26 lab=GAIN}
@@ -84,18 +84,18 @@ C {lab_pin.sym} 1980 -520 0 0 {name=l42 lab=DACN}
 C {lab_pin.sym} 2020 -490 0 1 {name=l43 lab=MIR}
 C {lab_pin.sym} 2020 -520 0 1 {name=l44 lab=TAILG}
 T {copy of M10} 2160 -530 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -400 0 0 {name=M12 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -400 0 0 {name=M12 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 -430 0 1 {name=l45 lab=MIR}
 C {lab_pin.sym} 1980 -400 0 0 {name=l46 lab=MIR}
 C {lab_pin.sym} 2020 -370 0 1 {name=l47 lab=VSS}
 C {lab_pin.sym} 2020 -400 0 1 {name=l48 lab=VSS}
-T {mirror diode} 2160 -410 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -280 0 0 {name=M13 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {mirror diode, 1 um2. At 0.25 um2 its offset, divided by an OTA gain of only 1.3, doubled the untrimmed dispersion} 2160 -410 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -280 0 0 {name=M13 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 -310 0 1 {name=l49 lab=GAIN}
 C {lab_pin.sym} 1980 -280 0 0 {name=l50 lab=MIR}
 C {lab_pin.sym} 2020 -250 0 1 {name=l51 lab=VSS}
 C {lab_pin.sym} 2020 -280 0 1 {name=l52 lab=VSS}
-T {holds GAIN near VSS at rest} 2160 -290 0 0 0.2 0.2 {}
+T {copy of M12, holds GAIN near VSS at rest} 2160 -290 0 0 0.2 0.2 {}
 T {Level shift} 2960 -880 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3000 -760 0 0 {name=M14 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3020 -790 0 1 {name=l53 lab=SHN}
