@@ -130,6 +130,15 @@ Minimum hysteresis switches stop the power-up run
    Switches of 0.3u/0.3u instead of 0.15u/0.13u removed it. This was found by trial and the
    cause inside the devices is not known.
 
+Power-up run stops at the release of HIT
+   After the gain-stage mirror grew, the power-up run at slow_cold with 1 nA stopped again
+   with 'timestep too small' at 170.5 us, where OUT falls from the rail through VTHR and HIT
+   is released. Each of four small changes let it through (wider Ih switches, the old mirror,
+   more Ih, or more capacitance on HYS), so the event is numerically marginal rather than
+   a fault of one device. HYS joins M6, M7 and M8 and had only 0.5 fF of wiring estimate.
+   It now has 2 fF, which moves no figure, and all eight startup runs finish at a 1 us
+   maximum step (``signoff sim`` of startup at every corner, 0 and 1 nA).
+
 Time of arrival at slow_hot
    The first cut took 25.8 ns at slow_hot with code 15 once the Krummenacher wells moved to
    VDDA, against 22 ns to be reached before layout. The time was split as below, from the
