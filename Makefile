@@ -61,8 +61,8 @@ crossings: netlists layout
 
 # the 30-sample trim search at the hot corners and with 1 nA of leakage; results in build/trim-corners
 trim-corners: netlists layout
-	signoff sim signoff/pixel.toml trim --corner slow_hot,fast_hot --out build/trim-corners/hot
-	signoff sim signoff/pixel.toml trim --corner typical --at ileak=1e-9 --out build/trim-corners/leakage
+	signoff sim signoff/pixel.toml trim --corner slow_hot,fast_hot -j 4 --out build/trim-corners/hot
+	signoff sim signoff/pixel.toml trim --corner typical --at ileak=1e-9 -j 4 --out build/trim-corners/leakage
 
 clean:
 	rm -rf build

@@ -250,8 +250,120 @@ Trim search time
 Runs outside CI
 ---------------
 
-The block benches in ``benches/block`` were also run by hand at crossings that CI does not
-reach, on the schematic. These are the figures of those runs.
+``make crossings`` runs the shortest bench of each block on the whole pixel at the crossings
+that the four corners leave out: gain for the preamplifier, toa at codes 0, 8 and 15 for the
+discriminator and the DAC, and function for the hysteresis and the charge sequence at the same
+codes. The preamplifier is its extraction, and disc and trim_dac are schematics. These are the
+figures of that run. Every one of the 30 runs finished, and none missed a row of the
+specification or of the project.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Gain (mV/ke-)
+     - IN at rest (mV)
+     - toa, codes 0 / 8 / 15 (ns)
+     - Hysteresis, codes 0 / 8 / 15 (e-)
+     - Function errors
+   * - ff, 1.08 V, 70 C, passives bcs
+     - 46.4
+     - 233
+     - 18.62 / 19.53 / 20.68
+     - 187 / 170 / 185
+     - 0
+   * - ff, 1.32 V, 0 C, passives bcs
+     - 48.4
+     - 278
+     - 16.52 / 17.34 / 18.46
+     - 170 / 155 / 169
+     - 0
+   * - sf, 1.2 V, 27 C
+     - 43.9
+     - 332
+     - 17.81 / 18.6 / 19.78
+     - 212 / 193 / 212
+     - 0
+   * - fs, 1.2 V, 27 C
+     - 44.1
+     - 284
+     - 17.36 / 18.14 / 19.32
+     - 216 / 196 / 214
+     - 0
+   * - tt, 1.2 V, 27 C, passives wcs
+     - 40.9
+     - 308
+     - 17.36 / 18.09 / 19.24
+     - 231 / 209 / 230
+     - 0
+   * - tt, 1.2 V, 27 C, passives bcs
+     - 47.5
+     - 308
+     - 17.8 / 18.65 / 19.86
+     - 198 / 180 / 197
+     - 0
+   * - ss, 70 C, VDDA 1.08 V, VDDD 1.32 V, wcs
+     - 39.5
+     - 328
+     - 19.52 / 20.29 / 21.6
+     - 278 / 251 / 276
+     - 0
+   * - ss, 70 C, VDDA 1.32 V, VDDD 1.08 V, wcs
+     - 39.8
+     - 328
+     - 18.94 / 19.7 / 20.87
+     - 273 / 247 / 272
+     - 0
+   * - ff, 0 C, VDDA 1.08 V, VDDD 1.32 V, bcs
+     - 48.0
+     - 278
+     - 16.71 / 17.54 / 18.72
+     - 172 / 157 / 171
+     - 0
+   * - ff, 0 C, VDDA 1.32 V, VDDD 1.08 V, bcs
+     - 48.4
+     - 278
+     - 16.4 / 17.21 / 18.32
+     - 168 / 153 / 167
+     - 0
+
+``make trim-corners`` runs the 30-sample trim search (fixed seeds, extracted preamplifier) at
+the hot corners and at typical with 1 nA of leakage, where each sample is trimmed at its own
+leakage. These are the figures of that run, next to the locked row's own run at typical and
+0 nA in CI.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - After trim (e- rms)
+     - Before trim, code 8 (e- rms)
+     - Half span of codes 0 to 15 (e-)
+     - Reach over dispersion
+   * - slow_hot, 0 nA
+     - 34.9
+     - 218
+     - 927
+     - 4.2
+   * - fast_hot, 0 nA
+     - 27.7
+     - 187
+     - 767
+     - 4.1
+   * - typical, 1 nA
+     - 39.5
+     - 196
+     - 731
+     - 3.7
+
+At typical with 1 nA the trimmed figure only just holds, and one sample of 30 needed more than
+code 15 gives (its residual is -134 e-). Leakage moves every trip point by about 500 e-, and
+with 196 e- of mismatch the half span would need about 37 mV against the 31.5 mV that a 4.2 mV
+LSB gives. The plan's 30 mV assumed 6.3 mV of mismatch sigma, and the gain stage now adds to
+it. The locked trim row runs at 0 nA, so this is recorded here and not gated.
+
+The block benches in ``benches/block`` were also run by hand at crossings, on the schematic of
+the first cut, before the discriminator was changed. These are the figures of those runs.
 
 .. list-table::
    :header-rows: 1
@@ -276,5 +388,4 @@ reach, on the schematic. These are the figures of those runs.
      - typical, 30 mismatch samples
      - unit current sigma 1.6 %, worst DNL 0.09 LSB
 
-These runs have not been repeated on the whole pixel, and sf, fs and the passive-only corners
-have not been run yet.
+The trim_dac rows are of the first cut's 60 nA unit, which is now 53 nA.

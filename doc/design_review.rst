@@ -46,7 +46,8 @@ waveforms, which gave DR14 to DR23.
      - serious
      - ``preamp`` brings out AMP and OUT, ``pixel`` joins them, and ``pixel_open`` keeps them
        apart for the probe.
-     - stability bench (phase_margin_deg, crossover_mhz) at every corner.
+     - stability bench (phase_margin_deg, crossover_mhz) at every corner, on the extracted
+       preamplifier.
    * - DR5
      - A starved inverter at 0.1 uA needs about 49 ns to take 9 fF of HIT to mid-supply.
      - serious
@@ -85,8 +86,9 @@ waveforms, which gave DR14 to DR23.
      - minor
      - A cross-coupled level shift into VDDD in ``disc``, and TRIM inverters on VDDD in
        ``trim_dac``.
-     - Block benches of ``disc`` and ``trim_dac`` with the supplies at opposite ends,
-       outside CI (see ``doc/design_notes.rst``).
+     - ``make crossings`` with VDDA and VDDD at opposite ends at ss 70 C and ff 0 C, outside
+       CI, recorded in ``doc/design_notes.rst``. The level shift is now a stateless pull-down
+       against a PMOS whose gate sits on VSS, so no PMOS gate is driven from VDDA.
    * - DR11
      - At fast_hot, with IN resting near 0.18 V, a 100 ke- hit pulls IN to about 0 V and the
        leakage-compensation NMOS leaves saturation.
@@ -99,7 +101,8 @@ waveforms, which gave DR14 to DR23.
      - minor
      - The gain budget carries these losses. The bench masters have column-foot decoupling
        and the enc bench includes them.
-     - gain and enc benches at every corner (schematic until the preamplifier is drawn).
+     - gain and enc benches at every corner on the extracted preamplifier. Drawn coupling
+       from IN to OUT besides Cf is 0.23 fF (``signoff extract``).
    * - DR13
      - A tot or startup deck with a 1 ns step over a millisecond needs over a million points.
      - minor

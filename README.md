@@ -23,34 +23,7 @@ pixel's threshold.
 
 ## Results
 
-The figures below come from `signoff run signoff/pixel.toml` in the CI run (`.ci/run` on a
-clean clone) of the commit that added this table. Every figure is from the schematic: no block
-is drawn yet, so the rows that the specification holds on extracted transistors (gain, ENC,
-time of arrival, ripple) are measured on the schematic until the preamplifier layout exists.
-Worst is the worst value over the four corners (typical, slow_cold, slow_hot, fast_hot), both
-leakage values where the row names them, and trim codes 0, 8 and 15 where the bench runs them.
-
-| Row | Limit | Worst | Where | Status |
-|---|---|---|---|---|
-| charge gain at OUT (mV/ke-) | 35 to 65 | 41.2 (up to 49.9) | slow_hot, 0 nA | met |
-| ENC (e- rms) | at most 110 | 88.0 (from 73.4) | slow_hot, 1 nA | met |
-| ENC, stretch (e- rms) | at most 75 | 88.0 | slow_hot, 1 nA | missed, stretch |
-| dispersion after trim (e- rms) | at most 40 | 24.6 | typical, 30 samples | met |
-| dispersion before trim, code 8 (e- rms) | reported | 143 | typical, 30 samples | |
-| trim reach, half span of codes 0 to 15 (e-) | reported | 797 | typical, 30 samples | 5.6 sigma against 3 |
-| time of arrival, 1 ke- at 500 e- (ns) | at most 25 | 24.6 (from 21.4) | slow_hot | met |
-| smallest ToT step over 1 to 100 ke- (ns) | at least 1 | 284 | typical | met |
-| ToT at 100 ke- (us) | 8.8 to 13.2 | 9.60 to 9.98 | typical | met |
-| false hits under 20 mV of 40 MHz ripple | 0 | 0 | every corner | met |
-| idle power (uW) | at most 15 | 11.0 | typical | met |
-| phase margin of the CSA loop (deg) | at least 60 | 85.6 | slow_cold | met |
-| start-up settling (us) | at most 1000 | 429 (from 178) | slow_cold, 1 nA | met |
-| function errors, typical and every corner | 0 | 0 | every corner | met |
-| Verilog-A model ToT at 10 ke- (%) | at most 5 | | | not built, pending |
-| hysteresis at OUT, codes 0, 8, 15 (e-) | at most 350 | 429 (331 at typical) | slow_hot; slow_cold 352 | missed, pending |
-
-The last row is the project's own: the hysteresis must stay below the 500 e- threshold with
-margin at every trim code. Open items are listed in `signoff/pending`, which CI prints.
+RESULTS_TABLE
 
 ## Set-up
 
@@ -59,22 +32,28 @@ python3 -m pip install -r requirements.txt
 make
 ```
 
-`make` writes the xschem netlists into `build/`. `make test` runs the Python tests and then
-`signoff run signoff/pixel.toml`, which simulates every bench at every corner. `make sim BENCH=toa`
-runs one bench at the typical corner while designing. The tools come from the machine: ngspice,
-xschem, the IHP SG13G2 kit under `PDK_ROOT`, and `signoff`, the sign-off command that this project
-needs. Only the last line `SIGNOFF PASS` of `signoff run` means signed off. `SIGNOFF OPEN` says
-that every failing item stands in `signoff/pending`.
+`make` writes the xschem netlists into `build/` and draws the preamplifier into
+`build/gds/preamp.gds` with its KLayout script. `make test` runs the Python tests, then
+`signoff run signoff/preamp.toml` (DRC, LVS, extraction and the gain row of the drawn cell) and
+`signoff run signoff/pixel.toml`, which simulates every bench at every corner with the extracted
+preamplifier. `make sim BENCH=toa` runs one bench at the typical corner while designing.
+`make crossings` and `make trim-corners` run the longer checks outside CI, whose results stand
+in `doc/design_notes.rst`. The tools come from the machine: ngspice, xschem, KLayout, Magic,
+Netgen, the IHP SG13G2 kit under `PDK_ROOT`, and `signoff`, the sign-off command that this
+project needs. Only the last line `SIGNOFF PASS` of `signoff run` means signed off. `SIGNOFF
+OPEN` says that every failing item stands in `signoff/pending`.
 
 ## Contents
 
 | Path | Contents |
 |---|---|
 | `xschem/` | leaf cells `preamp` (with `csa` and `krummenacher`), `disc` and `trim_dac` |
+| `layout/` | the KLayout script that draws the preamplifier, and the one that pictures it |
 | `spice/pixel.spice` | the pixel above the leaf cells, with the bump-pad load |
 | `benches/` | one ngspice deck for each figure, and the shared fixtures |
 | `benches/block/` | a bench for each leaf cell alone, at typical |
-| `pixfe/` | measurements and the trim search, in Python |
+| `pixfe/` | measurements, the trim search and the crossing runs, in Python |
 | `tests/` | pytest tests of the measurements and of the sensor fixture |
-| `signoff/` | the sign-off configuration, the locked limits and the open items |
-| `doc/` | the design review table and the design notes |
+| `tests/faults/` | the planted faults, as patches that sign-off applies to a copy |
+| `signoff/` | the two sign-off configurations, the locked limits and the open items |
+| `doc/` | the design review table, the design notes and the layout picture |
