@@ -209,6 +209,36 @@ Short cascode master
    A 0.5u/4u cascode master at 60 nA left the unit source about 0.08 V, and the unit current
    fell from 60 nA to 46 nA. The fixture's master is 0.5u/20u at 120 nA.
 
+Preamplifier layout
+-------------------
+
+``layout/preamp.py`` draws the cell at 50.4 um x 32.6 um (1642 um2), about 4 % over the
+planned 45 um x 35 um. Cc covers the left of the cell, and two columns of 8 um capacitors the
+right. Cf sits in the lower slot of the first column, over the CSA input device, whose fingers
+lie between two dummies in a p+ ring on VSS. The Krummenacher pair is eight 0.5u/5u halves in
+the order dummy A B B A dummy, in one n-well with the tail, and the twenty Ikrum/2 segments
+alternate diode and mirror between two VSS dummies. The extraction
+(``signoff extract signoff/preamp.toml preamp``) gives 4.05 fF of wiring on IN, 1.34 fF on AMP
+and 4.31 fF on OUT, 0.225 fF from IN to OUT besides Cf and 0.020 fF from AMP to IN.
+
+TopMetal1 over a small MIM
+   TopMetal1 needs 1.64 um of width and space over a MIM too, so the 1.36 um Cf carries a wider
+   TopMetal1 patch, and every top plate needs a 1.64 um tab to its own landing. The tabs set
+   the gaps between the capacitors and most of the extra width. The patch's edges over Cf's
+   bottom-plate margin couple about 0.19 fF from OUT to IN, which no drawing can remove. A VSS
+   strip on Metal5 between Cf's bottom plate and the OUT landing took another 0.06 fF off.
+
+Long OUT wire
+   The first floorplan ran OUT 30 um on Metal4 under the VSS plate, for 10 fF on OUT. The pair
+   now sits in a compact block beside Cf, and OUT carries 4.3 fF. Rotated 5 um gates couple
+   along their whole length, so the pair's OUT gates keep a wider space to their neighbours.
+
+Kit via stacks and taps
+   The kit's ``via_stack`` leaves the metals in between under their minimum area, so the
+   script adds 0.39 um pads, and each gate contact gets a 0.31 um Metal1 pad for the 0.09 um2
+   minimum. Abutting PMOS devices need one pSD drawn over the row (pSD.b), and each ntap1
+   draws nBuLay, so ntaps keep 1.5 um apart (NBL.b).
+
 Tools
 -----
 
