@@ -23,7 +23,62 @@ pixel's threshold.
 
 ## Results
 
-RESULTS_TABLE
+The figures below come from `signoff run signoff/preamp.toml` and `signoff run
+signoff/pixel.toml` in the CI run (`.ci/run` on a clean clone) of the commit that added this
+table. The preamplifier is drawn, and every pixel figure is simulated with its extraction
+(capacitance only) and with the discriminator and the DAC as schematic transistors, which is
+how the specification's extracted rows are defined. Worst is the worst value over the four
+corners (typical, slow_cold, slow_hot, fast_hot), both leakage values or both Ikrum values
+where the row names them, and trim codes 0, 8 and 15 where the bench runs them.
+
+| Row | Limit | Worst | Range | Where | Status |
+|---|---|---|---|---|---|
+| charge gain at OUT (mV/ke-), drawn preamplifier alone | 35 to 65 | 39.5 | 39.5 to 47.0 | slow_hot, 0 nA | met |
+| charge gain at OUT (mV/ke-), whole pixel | 35 to 65 | 39.5 | 39.5 to 47.0 | slow_hot, 0 nA | met |
+| ENC (e- rms) | at most 110 | 91.9 | 73.8 to 91.9 | slow_hot, 1 nA | met |
+| ENC, stretch (e- rms) | at most 75 | 91.9 | | slow_hot, 1 nA | missed, stretch |
+| dispersion after trim (e- rms) | at most 40 | 28.6 | | typical, 30 samples | met |
+| dispersion before trim, code 8 (e- rms) | reported | 198.5 | | typical, 30 samples | |
+| trim reach, half span of codes 0 to 15 (e-) | reported | 731 | | typical, 30 samples | 3.68 sigma against 3 |
+| time of arrival, 1 ke- at 500 e- (ns) | at most 25 | 21.3 | 18.6 to 21.3 | slow_hot, code 15 | met |
+| smallest ToT step over 1 to 100 ke- (ns) | at least 1 | 240 | 240 to 260 | slow_cold | met |
+| ToT at 100 ke- (us) | 8.8 to 13.2 | 9.58 | 9.58 to 9.86 | typical | met |
+| false hits under 20 mV of 40 MHz ripple | 0 | 0 | | every corner | met |
+| idle power (uW) | at most 15 | 12.3 | | typical | met |
+| phase margin of the CSA loop (deg) | at least 60 | 88.1 | 88.1 to 91.4 | slow_cold | met |
+| start-up settling (us) | at most 1000 | 427 | 175 to 427 | slow_cold, 1 nA | met |
+| function errors, typical and every corner | 0 | 0 | | every corner | met |
+| Verilog-A model ToT at 10 ke- (%) | at most 5 | | | | not built, pending |
+
+The project adds rows of its own, which gate CI like the specification's:
+
+| Row | Limit | Worst | Range | Where | Status |
+|---|---|---|---|---|---|
+| hysteresis at OUT, largest of codes 0, 8, 15 (e-) | at most 300 | 275 | 188 to 275 | slow_hot | met |
+| hysteresis at OUT, smallest of codes 0, 8, 15 (e-) | at least 150 | 172 | 172 to 248 | fast_hot | met |
+| extra HIT pulses of one hit, 1 to 100 ke- | 0 | 0 | | every corner | met |
+| smallest ToT step at Ikrum 1 and 10 nA (ns) | at least 1 | 62.7 | 62.7 to 876 | fast_hot, 10 nA | met |
+| extra HIT pulses at Ikrum 1 and 10 nA | 0 | 0 | | every corner | met |
+| smallest ToT step with 1 nA of leakage (ns) | at least 1 | 357 | 357 to 388 | slow_cold | met |
+| ToT at 100 ke- with 1 nA of leakage (us), stretch | 8.8 to 13.2 | 15.0 | 14.3 to 15.0 | fast_hot | missed, stretch |
+| ToT spread at 10 ke- (sigma over mean), stretch | reported | 0.060 | | typical, 30 samples | |
+| operating points needing the transient fallback, codes 0 to 15 | 0 | 0 | | every corner | met |
+
+With 1 nA of leakage the Krummenacher discharge is (Ikrum - Ileak)/2, so ToT at 100 ke- grows
+by half, and the stretch row shows it against the range that the specification sets at 0 nA.
+Open items are listed in `signoff/pending`, which CI prints. Results of the longer runs outside
+CI (the crossings and the trim search at the hot corners and with leakage) are in
+`doc/design_notes.rst`.
+
+## Layout
+
+The preamplifier with Cf and its Krummenacher network is drawn by `layout/preamp.py` from the
+kit's PCells, at 50.4 um x 32.6 um. Cc and the bias decoupling lie in MIM over the devices, Cf
+sits beside the input device, the Krummenacher pair is common-centroid in one n-well, and the
+Ikrum/2 mirror stacks are interleaved between dummies. The extraction gives 0.225 fF from IN to
+OUT besides Cf.
+
+![Preamplifier layout](doc/preamp_layout.png)
 
 ## Set-up
 
