@@ -77,6 +77,18 @@ def gate_contact(x, y, gate_x1, gate_x2, gate_edge):
     rect("Metal1", x - 0.155, y - 0.155, x + 0.155, y + 0.155)
 
 
+def tie_dummy(x0, side, y0, length, rail_y):
+    """Gate, source and drain of a rotated dummy at x0 to the rail at rail_y, on its outer side."""
+    contact_x = x0 + 0.72 if side > 0 else x0 - 0.22
+    gate_y = y0 + length / 2 + 0.34
+    gate_contact(contact_x, gate_y, x0 - 0.18, x0 + 0.68, gate_y)
+    outer = x0 + 0.95 if side > 0 else x0 - 0.45
+    inner = x0 + 0.5 if side > 0 else x0
+    rect("Metal1", inner, y0 + 0.07, outer, y0 + 0.23)
+    rect("Metal1", inner, y0 + length + 0.45, outer, y0 + length + 0.61)
+    rect("Metal1", outer - 0.35 * side, y0 + 0.07, outer, rail_y)
+
+
 def substrate_ring(x1, y1, x2, y2, width=0.5):
     """p+ guard ring on VSS: Activ, pSD, contacts and Metal1, inner edge at the given box."""
     sides = [(x1 - width, y1 - width, x2 + width, y1), (x1 - width, y2, x2 + width, y2 + width),
@@ -242,13 +254,7 @@ for position in (19, 20):
 # dummies at both ends, gate, source and drain on VSS
 for x0, side in ((mirror_x(1) + 1.3, 1), (mirror_x(20) - 1.1, -1)):
     segment(x0, MIRROR_Y)
-    contact_x = x0 + 0.72 if side > 0 else x0 - 0.22
-    gate_contact(contact_x, MIRROR_Y + 0.84, x0 - 0.18, x0 + 0.68, MIRROR_Y + 0.84)
-    outer = x0 + 0.95 if side > 0 else x0 - 0.45
-    inner = x0 + 0.5 if side > 0 else x0
-    rect("Metal1", inner, MIRROR_Y + 0.07, outer, MIRROR_Y + 0.23)
-    rect("Metal1", inner, MIRROR_Y + 1.45, outer, MIRROR_Y + 1.61)
-    rect("Metal1", outer - 0.35 * side, MIRROR_Y + 0.07, outer, VSS_RAIL_Y)
+    tie_dummy(x0, side, MIRROR_Y, 1.0, VSS_RAIL_Y)
 
 # VSS up to Cc's bottom plate
 for x in (15.0, 20.0, 25.0):
@@ -297,13 +303,7 @@ wire("Metal3", 0.2, (COMP_X, COMP_Y), (PAIR_A2 + 0.25, COMP_Y))
 
 # dummies, gate, source and drain on VDDA
 for x0, side in ((dummies[0], -1), (dummies[1], 1)):
-    contact_x = x0 + 0.72 if side > 0 else x0 - 0.22
-    gate_contact(contact_x, PAIR_Y + 2.84, x0 - 0.18, x0 + 0.68, PAIR_Y + 2.84)
-    outer = x0 + 0.95 if side > 0 else x0 - 0.45
-    inner = x0 + 0.5 if side > 0 else x0
-    rect("Metal1", inner, PAIR_Y + 0.07, outer, PAIR_Y + 0.23)
-    rect("Metal1", inner, PAIR_Y + 5.45, outer, PAIR_Y + 5.61)
-    rect("Metal1", outer - 0.35 * side, PAIR_Y + 0.07, outer, VDDA_Y)
+    tie_dummy(x0, side, PAIR_Y, 5.0, VDDA_Y)
 
 # tail current source, 0.5u/10u: drain on TAIL (right), source on VDDA (left)
 place("pmos", TAIL_X, TAIL_Y, w="0.5u", l="10u", ng=1)
