@@ -3,7 +3,6 @@
 import os
 import re
 import shutil
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -77,14 +76,7 @@ def run(name, bench):
     shutil.copy(MODELS / ".spiceinit", folder)
     path = folder / "run.sp"
     path.write_text(deck(name, bench))
-    environment = dict(os.environ, PDK="ihp-sg13g2")
-    done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True,
-                          env=environment, timeout=30 * 60)
-    text = done.stdout + done.stderr
-    (folder / "run.log").write_text(text)
-    bad = [line.strip() for line in text.splitlines() if spice.FATAL.search(line)]
-    if done.returncode != 0 or bad:
-        raise spice.SimulationError(f"{name} {bench}: " + (bad[0] if bad else f"exit code {done.returncode}"))
+    text = spice.run(path, folder, minutes=30)
     figures = dict(zip(BENCHES[bench], spice.values(text, BENCHES[bench])))
     if bench == "function":
         for code in hits.CODES:
@@ -96,11 +88,13 @@ def run(name, bench):
 def attempt(name, bench):
     try:
         return name, bench, run(name, bench), ""
-    except (spice.SimulationError, subprocess.TimeoutExpired) as error:
+    except spice.SimulationError as error:
         return name, bench, {}, str(error)
 
 
 def main(workers):
+    # the kit's .spiceinit names the kit through PDK
+    os.environ["PDK"] = "ihp-sg13g2"
     jobs = [(name, bench) for name in CROSSINGS for bench in BENCHES]
     with ThreadPoolExecutor(workers) as pool:
         results = list(pool.map(lambda job: attempt(*job), jobs))
