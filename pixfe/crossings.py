@@ -8,23 +8,10 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from . import hits, spice
+from .corners import CROSSINGS, MODELS, header
 
 ROOT = Path(__file__).resolve().parent.parent
-MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice"
 
-# name: MOS, VDDA, VDDD, temperature, passives
-CROSSINGS = {
-    "ff_1v08_70c": ("ff", 1.08, 1.08, 70, "bcs"),
-    "ff_1v32_0c": ("ff", 1.32, 1.32, 0, "bcs"),
-    "sf_1v2_27c": ("sf", 1.2, 1.2, 27, "typ"),
-    "fs_1v2_27c": ("fs", 1.2, 1.2, 27, "typ"),
-    "tt_passives_wcs": ("tt", 1.2, 1.2, 27, "wcs"),
-    "tt_passives_bcs": ("tt", 1.2, 1.2, 27, "bcs"),
-    "ss_70c_vdda_low": ("ss", 1.08, 1.32, 70, "wcs"),
-    "ss_70c_vddd_low": ("ss", 1.32, 1.08, 70, "wcs"),
-    "ff_0c_vdda_low": ("ff", 1.08, 1.32, 0, "bcs"),
-    "ff_0c_vddd_low": ("ff", 1.32, 1.08, 0, "bcs"),
-}
 # gain for the preamplifier, toa for the discriminator and DAC, function for the hysteresis
 BENCHES = {
     "gain": ["gain_mv_per_ke", "input_rest_mv"],
@@ -33,26 +20,6 @@ BENCHES = {
 }
 INCLUDE = re.compile(r"^(\.include\s+)(fixtures/\S+)", re.M | re.I)
 EXTRACTED = ROOT / "build" / "extracted" / "preamp.spice"
-
-
-def header(name):
-    mos, vdda, vddd, temp, passives = CROSSINGS[name]
-    dio = {"tt": "tt", "ss": "ss", "ff": "ff"}.get(mos, "tt")
-    models = MODELS / "models"
-    return "\n".join([
-        f"* crossing {name}: {mos}, VDDA {vdda} V, VDDD {vddd} V, {temp} C, passives {passives}",
-        f".lib {models}/cornerMOSlv.lib mos_{mos}",
-        f".lib {models}/cornerMOShv.lib mos_{mos}",
-        f".lib {models}/cornerRES.lib res_{passives}",
-        f".lib {models}/cornerCAP.lib cap_{passives}",
-        f".lib {models}/cornerHBT.lib hbt_{passives}",
-        f".lib {models}/cornerDIO.lib dio_{dio}",
-        ".option seed=1 method=gear reltol=1e-4 num_threads=1",
-        f".temp {temp}",
-        f".param vdd={vdda}",
-        f".param vddd={vddd}",
-        "",
-    ])
 
 
 def deck(name, bench, preamp=EXTRACTED):
