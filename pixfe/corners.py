@@ -32,7 +32,7 @@ def header(name):
     dio = {"tt": "tt", "ss": "ss", "ff": "ff"}.get(mos, "tt")
     models = MODELS / "models"
     return "\n".join([
-        f"* {name}: {mos}, VDDA {vdda} V, VDDD {vddd} V, {temp} C, passives {passives}",
+        f"* {'corner' if name in CORNERS else 'crossing'} {name}: {mos}, VDDA {vdda} V, VDDD {vddd} V, {temp} C, passives {passives}",
         f".lib {models}/cornerMOSlv.lib mos_{mos}",
         f".lib {models}/cornerMOShv.lib mos_{mos}",
         f".lib {models}/cornerRES.lib res_{passives}",
