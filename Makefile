@@ -8,11 +8,17 @@ CORNER ?= typical
 
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all netlists layout picture test pytest signoff sim blocks crossings trim-corners clean
+.PHONY: all netlists model layout picture test pytest signoff sim blocks crossings trim-corners clean
 
-all: netlists layout
+all: netlists model layout
 
 netlists: $(CELLS:%=build/%.spice)
+
+model: build/pixel_fe.osdi
+
+build/pixel_fe.osdi: model/pixel_fe.va
+	@mkdir -p build
+	openvaf $< -o $@
 
 layout: build/gds/preamp.gds
 
