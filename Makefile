@@ -8,7 +8,7 @@ CORNER ?= typical
 
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all netlists layout picture test pytest signoff sim blocks crossings trim-corners clean
+.PHONY: all netlists layout picture test pytest signoff sim blocks crossings double-pulse trim-corners clean
 
 all: netlists layout
 
@@ -58,6 +58,11 @@ blocks: netlists
 crossings: netlists layout
 	signoff extract signoff/preamp.toml preamp
 	$(PYTHON) -m pixfe.crossings 4
+
+# a 1 ke- hit 2 to 50 us after a 30 ke- or 100 ke- hit, at typical and slow_hot; results in build/double-pulse
+double-pulse: netlists layout
+	signoff extract signoff/preamp.toml preamp
+	$(PYTHON) -m pixfe.double_pulse 2
 
 # the 30-sample trim search at the hot corners and with 1 nA of leakage; results in build/trim-corners
 trim-corners: netlists layout
