@@ -8,7 +8,7 @@ CORNER ?= typical
 
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all netlists layout picture test pytest signoff sim blocks crossings trim-corners clean
+.PHONY: all netlists layout picture test pytest signoff sim blocks crossings pair trim-corners clean
 
 all: netlists layout
 
@@ -58,6 +58,11 @@ blocks: netlists
 crossings: netlists layout
 	signoff extract signoff/preamp.toml preamp
 	$(PYTHON) -m pixfe.crossings 4
+
+# two neighbours on one column: crosstalk through Cip and the shared lines; results in build/pair
+pair: netlists layout
+	signoff extract signoff/preamp.toml preamp
+	$(PYTHON) -m pixfe.pair 2
 
 # the 30-sample trim search at the hot corners and with 1 nA of leakage; results in build/trim-corners
 trim-corners: netlists layout
