@@ -8,7 +8,7 @@ CORNER ?= typical
 
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all netlists layout picture test pytest signoff sim blocks crossings trim-corners clean
+.PHONY: all netlists layout picture test pytest signoff sim blocks crossings trim-corners curves plots clean
 
 all: netlists layout
 
@@ -63,6 +63,17 @@ crossings: netlists layout
 trim-corners: netlists layout
 	signoff sim signoff/pixel.toml trim --corner slow_hot,fast_hot -j 4 --out build/trim-corners/hot
 	signoff sim signoff/pixel.toml trim --corner typical --at ileak=1e-9 -j 4 --out build/trim-corners/leakage
+
+# ToT, time of arrival and leakage curves on transistors with the extracted preamplifier, CSVs in build/curves
+curves: netlists layout
+	signoff extract signoff/preamp.toml preamp
+	$(PYTHON) -m pixfe.curves 2
+
+# the committed datasheet pictures, from the curves and a sign-off values.csv
+VALUES ?= build/signoff/pixel/spec/values.csv
+
+plots:
+	$(PYTHON) -m pixfe.plots $(VALUES)
 
 clean:
 	rm -rf build
