@@ -8,7 +8,7 @@ CORNER ?= typical
 
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all netlists model layout picture test pytest signoff sim blocks crossings double-pulse pair trim-corners curves plots clean
+.PHONY: all netlists model layout picture test pytest signoff sim blocks crossings double-pulse pair linearity scan trim-corners curves plots model-plots clean
 
 all: netlists model layout
 
@@ -85,11 +85,25 @@ curves: netlists layout
 	signoff extract signoff/preamp.toml preamp
 	$(PYTHON) -m pixfe.curves 2
 
+# ToT from 0.5 to 300 ke- and threshold scans on the Verilog-A model, with transistor points;
+# results in build/linearity and build/scan
+linearity: netlists model layout
+	signoff extract signoff/preamp.toml preamp
+	$(PYTHON) -m pixfe.linearity linearity 4
+
+scan: netlists model layout
+	signoff extract signoff/preamp.toml preamp
+	$(PYTHON) -m pixfe.linearity scan 4
+
 # the committed datasheet pictures, from the curves and a sign-off values.csv
 VALUES ?= build/signoff/pixel/spec/values.csv
 
 plots:
 	$(PYTHON) -m pixfe.plots $(VALUES)
+
+# the model's pictures, from make linearity and make scan
+model-plots:
+	$(PYTHON) -m pixfe.plots model
 
 clean:
 	rm -rf build

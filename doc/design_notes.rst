@@ -239,6 +239,47 @@ Kit via stacks and taps
    minimum. Abutting PMOS devices need one pSD drawn over the row (pSD.b), and each ntap1
    draws nBuLay, so ntaps keep 1.5 um apart (NBL.b).
 
+Model
+-----
+
+The Verilog-A model (``model/pixel_fe.va``) takes its parameters from block runs of the model
+bench (``pixfe/model.py``). The figures below come from ``signoff sim signoff/pixel.toml model``
+at the corner named, with the extracted preamplifier.
+
+Saturation clipped by limexp
+   The first saturation knee was ``out_max - w ln(1 + limexp((out_max - V) / w))`` with w = 10 mV.
+   limexp turns linear above an argument of about 80, so the knee bent 0.8 V below out_max, and
+   the operating point put the charge node at -2.53 V. A 10 ke- hit then moved OUT by 2 mV. The
+   knee is now the exact softplus with a branch on the sign of its argument, and the sigmoids are
+   written with tanh. The virtual ground had been changed from a current probe of a voltage branch
+   to a 1 mS conductance at the same time, before the cause was found, and stays so.
+
+Interleaved waveform columns
+   wrdata with more than one vector writes a time column before each of them unless
+   ``wr_singlescale`` is set. The discriminator run read OUT minus VTHR as 1.2 V and found no
+   HIT edge. Every deck of the model bench now sets it.
+
+Model 3 % short at typical
+   With Cf taken from the peak of a small hit (3.12 fF) the model's ToT at 10 ke- was 1138 ns
+   against 1175 ns on the transistors. OUT fell at 0.49 mV/ns in the model and 0.38 mV/ns on the
+   transistors, and all of the 37 ns was spent between 100 mV above the baseline and the release
+   point. An AC run with IN held gave 2.58 fF from OUT into IN at rest and 3.63 fF with the
+   OUT-side pair device off. TAIL follows OUT while both pair devices conduct and takes its charge
+   from the tail current, and once the OUT-side device is off its gate charge reaches IN through
+   the VFBK side. The capacitance fits cf + c_gate s^2 - c_tail s (1 - s) in the VFBK side's share s
+   to within 0.01 fF (3.15, 0.44 and 2.73 fF), and the model carries that charge. The CSA's gain
+   of 371 at rest also holds 0.385 fF worth of charge on the 143 fF at IN (the input device alone
+   is 77 fF). With both, the error at 10 ke- is -1.1 % at typical and between -1.4 % and +0.1 %
+   over the corners.
+
+Trim bits swapped, HIT stuck at slow_hot
+   The first candidate for the model fault swapped TRIM2 and TRIM3 in ``spice/pixel.spice``.
+   Code 8 becomes code 4 and the threshold falls by 16.8 mV. That moved ToT at 10 ke- by 18 % at
+   three corners, but at slow_hot the 500 e- threshold is only 19.8 mV above the trip point, so
+   HIT stayed high at rest and the bench stopped, which does not count as a catch. The fault now
+   draws the bump-pad load from IN to OUT instead (``tests/faults/pad_across_feedback.patch``),
+   which moves the model error to 14.6 % to 23.2 % at every corner.
+
 Tools
 -----
 

@@ -21,8 +21,8 @@ module pixel_fe(in, out, hit, vfbk, vthr, vddd, vss);
     parameter real vos = 0;                           // OUT - VFBK where the pair splits evenly
     parameter real mirror = 1 from (0:inf);           // IN-side over diode-side current of the mirror
     parameter real qc = 50e-15 from (0:inf);          // Cc n UT of the mirror diode
-    parameter real c_gate = 0.5e-15 from [0:inf);     // OUT-side gate, passed to IN as that device turns off
-    parameter real c_tail = 2.5e-15 from [0:inf);     // TAIL, drawn from the tail while it follows OUT
+    parameter real c_gate = 0.5e-15;                  // OUT-side gate, passed to IN as that device turns off
+    parameter real c_tail = 2.5e-15;                  // TAIL, drawn from the tail while it follows OUT
     parameter real c_loop = 0.3e-15 from [0:inf);     // capacitance at IN over the CSA's gain
 
     // discriminator

@@ -41,6 +41,11 @@ STEP_READ = 0.3e-6
 SATURATED_STEP = 4e-6
 SATURATED_SWING = 0.3
 DROOP_READS = (0.3e-6, 2e-6, 20e-6)
+
+
+def slowing(ikrum):
+    """The pair's internal nodes settle at the tail current, so below 3 nA the held-OUT run stretches."""
+    return max(1.0, 3e-9 / ikrum)
 # between the Cc pole (a few kHz) and the TAIL node's (a few MHz)
 PAIR_FREQUENCIES = (0.3e6, 0.6e6, 1.2e6)
 PAIR_LEVELS = (-20e-3, 0, 20e-3, 40e-3, 80e-3, 300e-3)
@@ -100,12 +105,14 @@ wrdata gain_hit v(out)
 
 
 def krummenacher_deck(header, netlist, ileak, ikrum, baseline, input_rest):
+    scale = slowing(ikrum)
     points = [(0, 0)]
     for start, swing in STEPS:
-        points += [(start, 0), (start + 1e-9, swing), (start + STEP_HOLD, swing), (start + STEP_HOLD + 1e-9, 0)]
-    points += [(SATURATED_STEP, 0), (SATURATED_STEP + 1e-9, SATURATED_SWING)]
+        start *= scale
+        points += [(start, 0), (start + 1e-9, swing), (start + STEP_HOLD * scale, swing), (start + STEP_HOLD * scale + 1e-9, 0)]
+    points += [(SATURATED_STEP * scale, 0), (SATURATED_STEP * scale + 1e-9, SATURATED_SWING)]
     shape = " ".join(f"{time:.6g} {baseline + swing:.6g}" for time, swing in points)
-    reads = [start + STEP_READ for start, _ in STEPS] + [SATURATED_STEP + delay for delay in DROOP_READS]
+    reads = [(start + STEP_READ) * scale for start, _ in STEPS] + [(SATURATED_STEP + delay) * scale for delay in DROOP_READS]
     lines = "\n".join(f"meas tran current_{index} find i(vhold) at={time:.6g}" for index, time in enumerate(reads))
     echoes = "\n".join(f'echo "current_{index} = $&current_{index}"' for index in range(len(reads)))
     return f"""* model bench: Krummenacher currents with IN and OUT held
@@ -118,7 +125,7 @@ xpreamp in amp out vfbk vbkrum vbpre vcasp vcasn vdda 0 preamp
 .control
 set wr_singlescale
 save i(vhold)
-tran 1n {SATURATED_STEP + DROOP_READS[-1] + 0.1e-6:.6g} 0 20n
+tran 1n {(SATURATED_STEP + DROOP_READS[-1] + 0.1e-6) * scale:.6g} 0 20n
 meas tran current_rest avg i(vhold) from=0.5u to=0.99u
 {lines}
 echo "current_rest = $&current_rest"
@@ -173,12 +180,12 @@ def quasi_static(capacitances, frequencies=None):
 
 
 def disc_deck(header, netlist, ileak, ikrum, baseline, threshold, slope):
-    """Trip and release with OUT at rest, then one step of OUT over a fixed VTHR and a ramp back
-    down at the slope that the discharge has near the threshold."""
+    """Trip and release with OUT at rest and VTHR moving at 0.01 mV/ns, then one step of OUT over a
+    fixed VTHR and a ramp back down at the slope that the discharge has near the threshold."""
     ramp_end = 4.5e-6 + 0.22 / slope
     return f"""* model bench: discriminator and trim DAC at code 8, OUT driven
 {_header(header, netlist, ileak, ikrum)}
-vthreshold threshold 0 pwl(0 {baseline + 0.06:.6g} 0.2u {baseline + 0.06:.6g} 2.6u {baseline - 0.06:.6g} 5u {baseline + 0.06:.6g})
+vthreshold threshold 0 pwl(0 {baseline + 0.02:.6g} 0.2u {baseline + 0.02:.6g} 4.2u {baseline - 0.02:.6g} 8.2u {baseline + 0.02:.6g})
 rthreshold threshold vthr 2k
 vout out 0 {baseline:.6g}
 vtrim0 trim0 0 0
@@ -193,7 +200,7 @@ xload hit vddd 0 hit_load
 .control
 set wr_singlescale
 save v(hit) v(vthr) v(vddd) v(out)
-tran 0.5n 5u 0 5n
+tran 0.5n 8.2u 0 5n
 meas tran supply avg v(vddd) from=0.1u to=0.2u
 let half = supply / 2
 meas tran trip_time when v(hit)=$&half rise=1
@@ -360,6 +367,7 @@ class Blocks:
     capacitances: list
     input_capacitance: float
     loop_gain: float
+    slowing: float = 1.0
     supply: float = 0.0
     trip_level: float = 0.0
     release_level: float = 0.0
@@ -376,7 +384,7 @@ def share(parameters, blocks, swing):
 
 def preamp_parameters(blocks):
     """Model parameters of the preamplifier and the Krummenacher network."""
-    tail, mirror_rest, tau = fit_droop(DROOP_READS, blocks.droop_currents)
+    tail, mirror_rest, tau = fit_droop([time * blocks.slowing for time in DROOP_READS], blocks.droop_currents)
     diode_rest = tail - mirror_rest - blocks.current_rest
     if diode_rest <= 0:
         raise spice.SimulationError(f"the mirror diode carries {diode_rest:.4g} A at rest")
@@ -411,6 +419,12 @@ def disc_parameters(blocks):
         "tau_on": blocks.rise_delay / math.log(2),
         "tau_off": blocks.fall_delay / math.log(2),
     }
+
+
+def pulses(path):
+    """Rising HIT edges in a wrdata file of time, HIT and VDDD."""
+    time, hit, supply = read(path, 3)[:3]
+    return len(crossings(time, hit, numpy.median(supply) / 2))
 
 
 def tot(path):
@@ -456,7 +470,7 @@ def measure(folder, header, netlist, ileak=0.0, ikrum=3e-9):
                     for index in range(len(PAIR_LEVELS))]
     blocks = Blocks(pre["baseline"], pre["input_rest"], pre["reference"], pre["gain_v_per_e"], pre["saturated"], rise,
                     krum["current_rest"], currents[:len(STEPS)], currents[len(STEPS):], capacitances,
-                    pair["input_capacitance"], pair["loop_gain"])
+                    pair["input_capacitance"], pair["loop_gain"], slowing(ikrum))
     parameters = preamp_parameters(blocks)
 
     # the disc ramp falls as OUT does where it crosses the threshold

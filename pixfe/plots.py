@@ -141,7 +141,64 @@ def leakage(rows):
     save(plot, "leakage.png")
 
 
+MODEL_SOURCE = "Verilog-A model (lines) and transistors (points), make linearity and make scan"
+
+
+def linearity(rows):
+    plot, (typical_axes, corner_axes) = pyplot.subplots(1, 2, figsize=SIZE, dpi=DPI)
+    plot.suptitle(f"ToT at a 500 e- threshold: {MODEL_SOURCE}", fontsize=8)
+    for ikrum in sorted({row["ikrum_na"] for row in rows}, key=float):
+        for ileak, style in (("0.0", "-"), ("1.0", "--")):
+            charge, tot = series(rows, "charge_e", "tot_model_ns", corner="typical", ikrum_na=ikrum, ileak_na=ileak)
+            if not charge:
+                continue
+            line, = typical_axes.plot([value / 1000 for value in charge], [value / 1000 for value in tot], linestyle=style,
+                                      label=f"{float(ikrum):g} nA, {float(ileak):g} nA")
+            charge, tot = series(rows, "charge_e", "tot_transistors_ns", corner="typical", ikrum_na=ikrum, ileak_na=ileak)
+            typical_axes.plot([value / 1000 for value in charge], [value / 1000 for value in tot], marker="o",
+                              markersize=4, linestyle="none", color=line.get_color())
+    typical_axes.set_title("typical, Ikrum and leakage", fontsize=8)
+    for corner in CORNERS:
+        charge, tot = series(rows, "charge_e", "tot_model_ns", corner=corner, ikrum_na="3.0", ileak_na="0.0")
+        line, = corner_axes.plot([value / 1000 for value in charge], [value / 1000 for value in tot], label=corner)
+        charge, tot = series(rows, "charge_e", "tot_transistors_ns", corner=corner, ikrum_na="3.0", ileak_na="0.0")
+        corner_axes.plot([value / 1000 for value in charge], [value / 1000 for value in tot], marker="o", markersize=4,
+                         linestyle="none", color=line.get_color())
+    corner_axes.set_title("3 nA, 0 nA, every corner", fontsize=8)
+    for axes in (typical_axes, corner_axes):
+        axes.set_xscale("log")
+        axes.set_yscale("log")
+        axes.set_xlabel("charge (ke-)")
+        axes.set_ylabel("ToT (us)")
+        axes.grid(True, which="both", alpha=0.3)
+        axes.legend(fontsize=6)
+    save(plot, "linearity.png")
+
+
+def scan(rows):
+    from .linearity import s_curve
+    plot, axes = figure(f"threshold scans at typical: {MODEL_SOURCE}")
+    for row in rows:
+        if row["corner"] != "typical":
+            continue
+        centre, width = number(row, "boundary_model_e"), number(row, "width_e")
+        charges = [centre + width * (step / 10 - 4) for step in range(81)]
+        line, = axes.plot([value / 1000 for value in charges], [s_curve(value, centre, width) for value in charges],
+                          label=f"{row['threshold_e']} e-, VTHR {float(row['vthr_mv']):.1f} mV")
+        if (measured := number(row, "boundary_transistors_e")) is not None:
+            axes.plot([measured / 1000], [0.5], marker="o", color=line.get_color())
+    axes.set_xscale("log")
+    axes.set_xlabel("charge (ke-)")
+    axes.set_ylabel("share of hits that fire")
+    axes.legend(fontsize=7)
+    save(plot, "scan.png")
+
+
 def main(values):
+    if values == "model":
+        linearity(table(ROOT / "build" / "linearity" / "results.csv"))
+        scan(table(ROOT / "build" / "scan" / "results.csv"))
+        return
     tot_vs_charge(table(CURVES / "tot_vs_charge.csv"))
     timewalk(table(CURVES / "timewalk.csv"))
     gain_enc_corners(table(values))
