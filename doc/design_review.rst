@@ -22,8 +22,9 @@ waveforms, which gave DR14 to DR23.
        against the 8.8 us floor, with about 20 mV of undershoot after each large hit.
      - serious
      - Cc is a 1.35 pF MIM (30 um x 30 um) on the mirror node of ``krummenacher``.
-     - tot bench at every corner (tot_longest, tot_monotonic). The Verilog-A model and the
-       double-pulse sweep are not built yet and stand in ``signoff/pending``.
+     - tot bench at every corner (tot_longest, tot_monotonic); model_tot, whose model carries
+       the Cc node as a state with its droop measured at each corner; ``make double-pulse``,
+       recorded in ``doc/datasheet.rst`` (undershoot of 14.4 mV 10 us after 100 ke- at typical).
    * - DR2
      - Trim reach measured from the target's nearer side gives about 2.7 sigma, and an
        Ikrum/2 mirror of 0.5 x 4 um alone has a sigma of 9.5 mV.
@@ -164,29 +165,33 @@ waveforms, which gave DR14 to DR23.
        leakage together.
      - minor
      - The trim search takes the sample's leakage from the run, and ``make trim-corners``
-       runs it at 1 nA. The datasheet's baseline against leakage is not written yet.
-     - ``make trim-corners``; the datasheet stands in ``signoff/pending``.
+       runs it at 1 nA. The datasheet gives the baseline against leakage from ``make curves``.
+     - ``make trim-corners`` and ``make curves``, recorded in ``doc/datasheet.rst``.
    * - DR20
      - With 1 nA of leakage the discharge falls to (Ikrum - Ileak)/2, and ToT at 100 ke-
        rose from 9.6 to 14.4 us at typical.
      - serious
-     - Nothing in the circuit. The tot bench runs at 1 nA as well, and the model and the
-       datasheet will carry Ileak.
-     - rows tot_monotonic_leakage (every corner) and the stretch row tot_longest_leakage.
-       The model and datasheet stand in ``signoff/pending``.
+     - Nothing in the circuit. The tot bench runs at 1 nA as well, the model draws Ileak from
+       IN, and the datasheet states the usable Ikrum against leakage (up to Ikrum/3).
+     - rows tot_monotonic_leakage (every corner) and the stretch row tot_longest_leakage;
+       ``make linearity`` at 0 and 1 nA; ``make curves`` (leakage.csv).
    * - DR21
      - A large hit pulls IN down, and the neighbour collects the inter-pixel capacitance times
        that swing, so a 500 e- threshold fires above about 1.5 fF at 30 ke-.
      - serious
-     - The pixel-pair study records the induced charge and states the quiet capacitance.
-     - Not built yet, listed in ``signoff/pending`` (crosstalk_study).
+     - The pixel-pair study records the induced charge and states the quiet capacitance: a
+       30 ke- hit leaves its neighbour quiet up to 2 fF and fires it at 5 fF. The input clamp
+       is left for after the specification is built.
+     - ``make pair``, recorded in ``doc/datasheet.rst``.
    * - DR22
      - At fast_hot the Ikrum/2 mirror ratio is about 1.11, and a model with an ideal mirror
        is 5.5 % short. A fault inside a measured block is measured into the model.
      - serious
      - The measured discharge is a model parameter, and the model fault sits in the wiring
        above the blocks.
-     - Not built yet, listed in ``signoff/pending`` (verilog_a_model, model_tot).
+     - model_tot at every corner (the measured ratio is 1.11 at fast_hot and 1.14 at
+       slow_hot), and the fault pad_across_feedback in ``spice/pixel.spice``, caught by
+       model_tot. The bench prints the parameters that it measures.
    * - DR23
      - An LSB of 3.7 mV covers only about 2.6 sigma of mismatch and leakage together.
      - minor

@@ -48,7 +48,7 @@ where the row names them, and trim codes 0, 8 and 15 where the bench runs them.
 | phase margin of the CSA loop (deg) | at least 60 | 88.1 | 88.1 to 91.4 | slow_cold | met |
 | start-up settling (us) | at most 1000 | 427 | 175 to 427 | slow_cold, 1 nA | met |
 | function errors, typical and every corner | 0 | 0 | | every corner | met |
-| Verilog-A model ToT at 10 ke- (%) | at most 5 | | | | not built, pending |
+| Verilog-A model ToT at 10 ke- against the transistors (%) | at most 5 | 1.34 | 0.14 to 1.34 | fast_hot | met |
 
 The project adds rows of its own, which gate CI like the specification's:
 
@@ -66,9 +66,11 @@ The project adds rows of its own, which gate CI like the specification's:
 
 With 1 nA of leakage the Krummenacher discharge is (Ikrum - Ileak)/2, so ToT at 100 ke- grows
 by half, and the stretch row shows it against the range that the specification sets at 0 nA.
-Open items are listed in `signoff/pending`, which CI prints. Results of the longer runs outside
-CI (the crossings and the trim search at the hot corners and with leakage) are in
-`doc/design_notes.rst`.
+`signoff/pending`, which CI prints, is empty: every row, cell and fault of the specification is
+built. The datasheet, `doc/datasheet.rst`, gives the ports and biases, every row with its source,
+the main curves, the usable Ikrum against leakage, the pixel-pair and double-pulse results and
+what changed from the 1.5 V original. Results of the crossings and of the trim search at the hot
+corners and with leakage are in `doc/design_notes.rst`.
 
 ## Layout
 
@@ -87,13 +89,16 @@ python3 -m pip install -r requirements.txt
 make
 ```
 
-`make` writes the xschem netlists into `build/` and draws the preamplifier into
-`build/gds/preamp.gds` with its KLayout script. `make test` runs the Python tests, then
+`make` writes the xschem netlists into `build/`, compiles the Verilog-A model into
+`build/pixel_fe.osdi` with OpenVAF, and draws the preamplifier into `build/gds/preamp.gds` with
+its KLayout script. `make test` runs the Python tests, then
 `signoff run signoff/preamp.toml` (DRC, LVS, extraction and the gain row of the drawn cell) and
 `signoff run signoff/pixel.toml`, which simulates every bench at every corner with the extracted
 preamplifier. `make sim BENCH=toa` runs one bench at the typical corner while designing.
-`make crossings` and `make trim-corners` run the longer checks outside CI, whose results stand
-in `doc/design_notes.rst`. The tools come from the machine: ngspice, xschem, KLayout, Magic,
+The longer runs outside CI are make targets: `crossings` and `trim-corners` (recorded in
+`doc/design_notes.rst`), and `pair`, `double-pulse`, `curves`, `linearity` and `scan` (recorded
+in the datasheet). `make plots` and `make model-plots` redraw the datasheet's pictures from
+their results. The tools come from the machine: ngspice, OpenVAF, xschem, KLayout, Magic,
 Netgen, the IHP SG13G2 kit under `PDK_ROOT`, and `signoff`, the sign-off command that this
 project needs. Only the last line `SIGNOFF PASS` of `signoff run` means signed off. `SIGNOFF
 OPEN` says that every failing item stands in `signoff/pending`.
@@ -103,12 +108,13 @@ OPEN` says that every failing item stands in `signoff/pending`.
 | Path | Contents |
 |---|---|
 | `xschem/` | leaf cells `preamp` (with `csa` and `krummenacher`), `disc` and `trim_dac` |
+| `model/` | the Verilog-A model of the pixel |
 | `layout/` | the KLayout script that draws the preamplifier, and the one that pictures it |
 | `spice/pixel.spice` | the pixel above the leaf cells, with the bump-pad load |
 | `benches/` | one ngspice deck for each figure, and the shared fixtures |
 | `benches/block/` | a bench for each leaf cell alone, at typical |
-| `pixfe/` | measurements, the trim search and the crossing runs, in Python |
+| `pixfe/` | measurements, the trim search, the model bench and the studies outside CI, in Python |
 | `tests/` | pytest tests of the measurements and of the sensor fixture |
 | `tests/faults/` | the planted faults, as patches that sign-off applies to a copy |
 | `signoff/` | the two sign-off configurations, the locked limits and the open items |
-| `doc/` | the design review table, the design notes and the layout picture |
+| `doc/` | the datasheet with its pictures, the design review table and the design notes |
