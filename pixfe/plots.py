@@ -141,12 +141,9 @@ def leakage(rows):
     save(plot, "leakage.png")
 
 
-MODEL_SOURCE = "Verilog-A model (lines) and transistors (points), make linearity and make scan"
-
-
 def linearity(rows):
     plot, (typical_axes, corner_axes) = pyplot.subplots(1, 2, figsize=SIZE, dpi=DPI)
-    plot.suptitle(f"ToT at a 500 e- threshold: {MODEL_SOURCE}", fontsize=8)
+    plot.suptitle("ToT at a 500 e- threshold: model (lines), transistors (points), make linearity", fontsize=8)
     for ikrum in sorted({row["ikrum_na"] for row in rows}, key=float):
         for ileak, style in (("0.0", "-"), ("1.0", "--")):
             charge, tot = series(rows, "charge_e", "tot_model_ns", corner="typical", ikrum_na=ikrum, ileak_na=ileak)
@@ -177,17 +174,17 @@ def linearity(rows):
 
 def scan(rows):
     from .linearity import s_curve
-    plot, axes = figure(f"threshold scans at typical: {MODEL_SOURCE}")
+    plot, axes = figure("threshold scans at typical: model (lines), transistors (points), make scan")
     for row in rows:
         if row["corner"] != "typical":
             continue
         centre, width = number(row, "boundary_model_e"), number(row, "width_e")
-        charges = [centre + width * (step / 10 - 4) for step in range(81)]
+        charges = [max(centre + width * (step / 10 - 4), 0) for step in range(81)]
         line, = axes.plot([value / 1000 for value in charges], [s_curve(value, centre, width) for value in charges],
                           label=f"{row['threshold_e']} e-, VTHR {float(row['vthr_mv']):.1f} mV")
         if (measured := number(row, "boundary_transistors_e")) is not None:
             axes.plot([measured / 1000], [0.5], marker="o", color=line.get_color())
-    axes.set_xscale("log")
+    axes.set_xlim(0, 6)
     axes.set_xlabel("charge (ke-)")
     axes.set_ylabel("share of hits that fire")
     axes.legend(fontsize=7)

@@ -1,0 +1,554 @@
+Pixel front end datasheet
+=========================
+
+This IP is the analog front end of one pixel of a photon-counting CdTe X-ray imager, in IHP
+SG13G2 with 1.2 V sg13_lv devices. Electrons from the sensor arrive at IN, a cascoded charge
+preamplifier with a 3 fF feedback capacitor steps OUT up by about 44 mV per ke-, and a
+Krummenacher network discharges the capacitor at Ikrum/2 while it holds the baseline at VFBK
+against the sensor leakage. A continuous-time discriminator holds HIT high while OUT is above the
+global threshold VTHR, so the rising edge of HIT marks the time of arrival and its width (time
+over threshold, ToT) measures the charge. A 4-bit DAC moves each pixel's threshold to cancel its
+offset. The pixel draws 12.3 uW and its noise is 74 to 92 e- rms over the corners, against 110 e-
+at 15 uW.
+
+::
+
+                VFBK  VBKRUM                          VTHR
+                  |     |                               |
+   sensor --> IN --[ csa + Cf + krummenacher ]-- OUT -->[ OTA -> gain stage -> starved inverter ]--> HIT
+                                                         ^ DACP   ^ DACN
+                                                         [ trim_dac ] <-- TRIM[3:0]
+
+The three leaf cells are ``preamp`` (with ``csa`` and ``krummenacher``), ``disc`` and
+``trim_dac`` in ``xschem/``, joined in ``spice/pixel.spice``. The preamplifier is drawn
+(``layout/preamp.py``, 50.4 um x 32.6 um), and the figures below use its extraction
+(capacitance only) with the discriminator and the DAC as schematic transistors, unless a figure
+says otherwise.
+
+Ports and biases
+----------------
+
+Every bias pin is a voltage from a column generator. The nominal values are those of the bench
+fixture (``benches/fixtures/bias.spice``), where each generator is a kit transistor fed by the
+reference current below, with column-foot decoupling and 2 kOhm of line to the pixel.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Kind
+     - Function
+     - Nominal
+   * - IN
+     - analog input
+     - sensor input at the bump pad, rests near 0.31 V
+     - 50 fF sensor, 0 to 1 nA of electron leakage
+   * - HIT
+     - digital output, VDDD levels
+     - high while OUT is above the threshold
+     - drives one sg13g2 input and 5 fF
+   * - TRIM[3:0]
+     - digital inputs, static
+     - threshold trim code
+     - 0 to 15
+   * - VFBK
+     - bias voltage
+     - baseline of OUT
+     - 0.45 V
+   * - VTHR
+     - bias voltage
+     - global threshold, about 6 mV below the baseline plus 44 mV per ke- at code 8
+     - 0.467 V for 500 e- at typical
+   * - VBKRUM
+     - bias voltage, PMOS
+     - Krummenacher tail, one tenth of its master
+     - Ikrum 3 nA (1 to 10 nA usable)
+   * - VBPRE, VCASP, VCASN
+     - bias voltages
+     - CSA load and its cascodes
+     - 5 uA references
+   * - VBOTA, VBGAIN, VBINV
+     - bias voltages
+     - OTA tail, gain stage tail, inverter starving current
+     - 2, 2.4 and 1.5 uA references
+   * - VBDAC, VCASDAC
+     - bias voltages
+     - DAC unit source (four units for the master) and its cascode
+     - 212 nA (unit 53 nA) and 120 nA
+   * - VDDA, VDDD, VSS
+     - supplies
+     - analog, HIT driver and level shift, common ground
+     - 1.08 to 1.32 V
+
+Operating conditions
+--------------------
+
+The specification's corners are typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C), slow_hot
+(ss, 1.08 V, 70 C) and fast_hot (ff, 1.32 V, 70 C), with the kit's worst-case passives at the
+slow corners and best-case at fast_hot. The sensor is 50 fF with 0 to 1 nA of leakage, Ikrum is
+3 nA, and the threshold is 500 e- above the pixel's own trip point. The crossings between the
+corners (ff at 1.08 V, ff at 0 C, sf, fs, passives alone, opposite supplies) were run outside CI
+with ``make crossings`` and met every row (see the design notes).
+
+Performance
+-----------
+
+These figures come from ``signoff run signoff/preamp.toml`` and ``signoff run
+signoff/pixel.toml`` in the CI run of the commit that added this page (``.ci/run`` on a clean
+clone, 8 cores). Worst is over the four corners, both leakage values or Ikrum values where the
+row names them, and trim codes 0, 8 and 15 where the bench runs them. Source says what was
+simulated: "extracted" is the drawn preamplifier's extraction with disc and trim_dac as
+schematics, "schematic" is all three as schematics, and "model" is the Verilog-A model.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst
+     - Range
+     - Where
+     - Source
+   * - gain of the drawn preamplifier alone (mV/ke-)
+     - 35 to 65
+     - 39.5
+     - 39.5 to 47.0
+     - slow_hot, 0 nA
+     - extracted
+   * - gain at OUT in the pixel (mV/ke-)
+     - 35 to 65
+     - 39.5
+     - 39.5 to 47.0
+     - slow_hot, 0 nA
+     - extracted
+   * - ENC (e- rms)
+     - at most 110
+     - 91.9
+     - 73.8 to 91.9
+     - slow_hot, 1 nA
+     - extracted
+   * - ENC, stretch (e- rms)
+     - at most 75
+     - 91.9
+     - 73.8 to 91.9
+     - slow_hot, 1 nA
+     - extracted, missed
+   * - dispersion after trim (e- rms)
+     - at most 40
+     - 28.6
+     -
+     - typical, 30 samples
+     - extracted
+   * - dispersion before trim, code 8 (e- rms)
+     - reported
+     - 198.5
+     -
+     - typical, 30 samples
+     - extracted
+   * - trim reach, half span of codes 0 to 15 (e-)
+     - reported, at least 3 sigma
+     - 731 (3.68 sigma)
+     -
+     - typical, 30 samples
+     - extracted
+   * - time of arrival, 1 ke- at 500 e- (ns)
+     - at most 25
+     - 21.3
+     - 18.6 to 21.3
+     - slow_hot, code 15
+     - extracted
+   * - smallest ToT step over 1 to 100 ke- (ns)
+     - at least 1
+     - 240
+     - 240 to 260
+     - slow_cold
+     - extracted
+   * - ToT at 100 ke- (us)
+     - 8.8 to 13.2
+     - 9.58
+     - 9.58 to 9.86
+     - typical
+     - extracted
+   * - false hits with 20 mV of 40 MHz ripple on VDDA
+     - 0
+     - 0
+     -
+     - every corner, codes 0, 8, 15
+     - extracted
+   * - idle power (uW)
+     - at most 15
+     - 12.3
+     -
+     - typical
+     - extracted
+   * - phase margin of the CSA loop (deg)
+     - at least 60
+     - 88.1
+     - 88.1 to 91.4
+     - slow_cold
+     - extracted
+   * - start-up (us)
+     - at most 1000
+     - 427
+     - 175 to 427
+     - slow_cold, 1 nA
+     - extracted
+   * - function errors, typical and every corner
+     - 0
+     - 0
+     -
+     - every corner, codes 0, 8, 15
+     - extracted
+   * - model ToT at 10 ke- against the transistors (%)
+     - at most 5
+     - 1.37
+     - 0.08 to 1.37
+     - fast_hot
+     - model and extracted
+
+The project holds the pixel to rows of its own as well, which gate CI like the specification's.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst
+     - Range
+     - Where
+   * - hysteresis at OUT, largest of codes 0, 8, 15 (e-)
+     - at most 300
+     - 275
+     - 188 to 275
+     - slow_hot
+   * - hysteresis at OUT, smallest of codes 0, 8, 15 (e-)
+     - at least 150
+     - 172
+     - 172 to 248
+     - fast_hot
+   * - extra HIT pulses of one hit, 1 to 100 ke-
+     - 0
+     - 0
+     -
+     - every corner
+   * - smallest ToT step at Ikrum 1 and 10 nA (ns)
+     - at least 1
+     - 62.7
+     - 62.7 to 876
+     - fast_hot, 10 nA
+   * - extra HIT pulses at Ikrum 1 and 10 nA
+     - 0
+     - 0
+     -
+     - every corner
+   * - smallest ToT step with 1 nA of leakage (ns)
+     - at least 1
+     - 357
+     - 357 to 388
+     - slow_cold
+   * - ToT at 100 ke- with 1 nA of leakage (us), stretch
+     - 8.8 to 13.2
+     - 15.0
+     - 14.3 to 15.0
+     - fast_hot, missed
+   * - ToT spread at 10 ke-, sigma over mean
+     - reported
+     - 0.060
+     -
+     - typical, 30 samples
+   * - operating points that needed the transient fallback
+     - 0
+     - 0
+     -
+     - every corner, codes 0 to 15
+
+Rows still unmet
+   Two stretch rows are missed and stay printed as such. ENC reaches 73.8 to 91.9 e- against the
+   75 e- stretch goal, and ToT at 100 ke- with 1 nA of leakage is 14.3 to 15.0 us against the
+   8.8 to 13.2 us that the specification sets at 0 nA, because the discharge falls to
+   (Ikrum - Ileak)/2. Outside CI, ``make trim-corners`` gave 39.5 e- after trim at typical with
+   1 nA of leakage, just inside 40 e-, with one sample of 30 past code 15.
+
+Curves
+------
+
+ToT against charge on the transistors, at the four corners (``make curves``, one run of 47
+simulations). ToT rises by 240 ns or more per step up to 100 ke-. Above that IN falls below
+ground (-0.27 V at 300 ke-), charge leaves through the junctions on IN, and ToT flattens to
+16.0 us at 200 ke- and 16.5 us at 300 ke- at typical. The specification asks for monotony to
+100 ke-.
+
+.. image:: tot_vs_charge.png
+
+Time of arrival against charge at a 500 e- threshold (``make curves``). The timewalk from 1 ke- to
+100 ke- is 14 ns at typical and 15 ns at slow_hot, and 0.6 ke- (100 e- above the threshold)
+arrives after 32 to 37 ns.
+
+.. image:: timewalk.png
+
+Gain and ENC over the corners at 0 and 1 nA, from the CI run's values.
+
+.. image:: gain_enc_corners.png
+
+Baseline shift and ToT against leakage at typical, one line per Ikrum (``make curves``).
+
+.. image:: leakage.png
+
+ToT from 0.5 to 300 ke- on the Verilog-A model, with transistor points, at every corner and at
+Ikrum 1, 3 and 10 nA with 0 and 1 nA of leakage (``make linearity``), and threshold scans on the
+model, whose S-curve width is the ENC of the enc bench at that corner (``make scan``).
+
+.. image:: linearity.png
+
+.. image:: scan.png
+
+Preamplifier layout, 50.4 um x 32.6 um (``make picture``).
+
+.. image:: preamp_layout.png
+
+Usable Ikrum against leakage
+----------------------------
+
+At rest the OUT-side Krummenacher device carries (Ikrum - Ileak)/2, so the baseline rises with
+leakage and the discharge during a hit falls to (Ikrum - Ileak)/2. The compensation ends at
+Ileak = Ikrum. The table comes from ``make curves`` at typical (threshold 500 e- above each run's
+own trip point). HIT stayed low at rest in every one of its 39 runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Ikrum (nA)
+     - Leakage (nA)
+     - Baseline - VFBK (mV)
+     - ToT 10 ke- (us)
+     - ToT 100 ke- (us)
+   * - 1
+     - 0 / 0.25 / 0.5
+     - 0.7 / 16.1 / 33.8
+     - 3.48 / 4.54 / 6.72
+     - 28.7 / 38.2 / 57.3
+   * - 3
+     - 0 / 1 / 1.5
+     - 0.5 / 21.8 / 34.2
+     - 1.18 / 1.71 / 2.26
+     - 9.58 / 14.3 / 19.1
+   * - 10
+     - 0 / 3 / 5
+     - 0.3 / 20.7 / 36.3
+     - 0.37 / 0.51 / 0.70
+     - 2.91 / 4.13 / 5.76
+
+We state the pixel as usable for leakage up to Ikrum/3. There the baseline has moved by about
+21 mV, which the trim DAC can still take up between pixels (its half span is 31.5 mV), and ToT
+is 1.5 times its 0 nA value. At Ikrum/2 the shift reaches 34 to 36 mV at every Ikrum, beyond the
+trim's span.
+
+Power by branch
+---------------
+
+The pixel's branches are 1:1 mirrors of their column references. The power bench reads
+10.24 uA from VDDA and 2 nA from VDDD at typical (12.3 uW), and the references add up to
+10.2 uA.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Branch
+     - Current
+     - Power at 1.2 V
+   * - CSA input branch
+     - 5.0 uA
+     - 6.0 uW
+   * - Krummenacher tail (the Ikrum/2 mirror runs on it)
+     - 3.1 nA
+     - 0.004 uW
+   * - OTA tail
+     - 2.0 uA
+     - 2.4 uW
+   * - gain stage tail
+     - 2.4 uA
+     - 2.88 uW
+   * - trim DAC, 15 units at any code
+     - 0.80 uA
+     - 0.96 uW
+   * - starved inverter and HIT, idle
+     - 2 nA from VDDD
+     - 0.002 uW
+
+The column masters are shared by a column and are not counted. The starved inverter draws its
+1.5 uA only while HIT switches.
+
+Verilog-A model
+---------------
+
+``model/pixel_fe.va`` (compiled by ``make`` into ``build/pixel_fe.osdi``) describes the pixel in
+continuous time. Its states are the charge on Cf, the CSA output with its rise time constant, the
+mirror node on Cc, and HIT with its lags and hysteresis. The pair splits the tail as
+Ikrum / (1 + exp(-(OUT - VFBK - vos) / n UT)), the mirror sinks ``mirror`` times the diode current
+that Cc holds, and the sensor leakage is drawn from IN. The model bench measures every parameter
+at the corner it runs: Cf with the pair's gate and TAIL charge and the CSA's finite gain (AC and DC
+runs of the preamplifier with IN held), the tail current, mirror ratio and Cc droop (the current
+into IN after OUT jumps 0.3 V high), n UT and vos (small steps of OUT), the rise time, the
+saturation level, and the discriminator's trip point, hysteresis and delays (disc and trim_dac at
+code 8 with OUT driven). The measured mirror ratio is 1.04 at typical, 1.11 at fast_hot and 1.14
+at slow_hot.
+
+At 10 ke- the model's ToT is within 1.4 % of the transistors at every corner (CI run). ``make
+linearity`` (one run of 20 parameter sets and 22 transistor points) puts the model within 4.1 %
+of the transistors at 10 and 100 ke- for every Ikrum and leakage it ran. At 1 ke- the model is
+1.0 to 5.2 % short at Ikrum 1 and 3 nA and 6.8 to 9.7 % short at 10 nA, where the discriminator's
+delays are a larger share of a 78 ns ToT. At 300 ke- the transistors' ToT flattens, as IN falls
+below ground, and the model, which holds IN at its rest, is 53 % long. The model is meant for hits
+up to 100 ke-, and its ToT rises with charge over the whole range in every set.
+
+``make scan`` (one run, four corners) sets the threshold 300, 500, 1000, 2000 and 5000 e- above
+the trip point through the block gain and finds the charge at which the model starts to fire,
+by bisection. At typical that is 269, 458, 934, 1994 and 5382 e-. The transistors, bisected to
+about 11 e- at 500 e- and 44 e- at 2000 e-, fire from 543 e- and 2128 e- at every corner, so
+the model fires 16 % early at 500 e- and 6 % early at 2000 e-. Its peak for a small hit is
+higher than the transistors'. We have not traced why; the pair's charge is measured between the
+Cc and TAIL poles, which a fast hit outruns, and that is the likely cause. The model therefore
+serves ToT and not the firing point near 500 e-. The S-curve width is the ENC of the enc bench at
+0 nA on the same cells, 75.5 e- at typical and 73.8 to 83.5 e- over the corners.
+
+Pixel pair
+----------
+
+``make pair`` puts two pixels on one bias column and on shared supplies, one 55 um pitch apart
+(0.97 ohm of Metal4 on each supply and 9.7 ohm of Metal3 on each bias line and VTHR between
+them), with the inter-pixel capacitance Cip between the two inputs. The aggressor receives the
+charge and the victim none. Induced charge is the victim's OUT excursion over its own gain, in
+the polarity of a real hit. One run of 30 simulations, extracted preamplifier.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cip (fF)
+     - 10 ke- (e-)
+     - 30 ke- (e-)
+     - 100 ke- (e-)
+     - Victim fires at 500 e-
+   * - 0 (shared lines only)
+     - 3 / 2
+     - 7 / 5
+     - 11 / 7
+     - never
+   * - 0.5
+     - 20 / 19
+     - 74 / 83
+     - 440 / 451
+     - never
+   * - 1
+     - 44 / 42
+     - 150 / 171
+     - 883 / 895
+     - 100 ke-
+   * - 2
+     - 90 / 89
+     - 311 / 350
+     - 1783 / 1818
+     - 100 ke-
+   * - 5
+     - 223 / 222
+     - 785 / 870
+     - 4428 / 4490
+     - 30 and 100 ke-
+
+Each cell gives typical / slow_hot. A 30 ke- hit leaves its neighbour quiet up to Cip = 2 fF at
+both corners, and it fires the neighbour at 5 fF (values between 2 and 5 fF were not run). A
+100 ke- hit is quiet only up to 0.5 fF. Through the shared lines alone the victim's OUT dips by
+183 e- just after a 100 ke- hit (85 e- after 30 ke-), in the opposite polarity to a hit, so a
+hit arriving in the neighbour at that moment loses that much of its margin. The pair shares only
+the bench's 1 ohm supply sources besides the pitch wiring, so this figure is a lower bound for a
+full column.
+
+Double pulses
+-------------
+
+``make double-pulse`` sends a 1 ke- hit at a delay after a 30 ke- or 100 ke- hit (one run of 26
+simulations, extracted preamplifier, code 8, 0 nA). Alone, the 1 ke- hit arrives after 18.3 ns
+with a ToT of 208 ns at typical (20.0 ns and 276 ns at slow_hot). The baseline shift is the mean
+of OUT over the 100 ns before the second hit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - First hit
+     - Delay (us)
+     - Arrival (ns)
+     - ToT (ns)
+     - Baseline shift (mV)
+   * - 30 ke-
+     - 2
+     - merged
+     - merged
+     -
+   * - 30 ke-
+     - 5 / 10 / 20 / 50
+     - 21.9 / 20.9 / 19.6 / 18.5
+     - 165 / 175 / 190 / 205
+     - -5.2 / -3.8 / -2.0 / -0.3
+   * - 100 ke-
+     - 2 and 5
+     - merged
+     - merged
+     -
+   * - 100 ke-
+     - 10 / 20 / 50
+     - 32.7 / 24.8 / 19.2
+     - 102 / 142 / 196
+     - -14.4 / -8.6 / -1.3
+
+The figures are for typical. At slow_hot the same trend holds (after 100 ke-: 29.5, 29.2 and
+21.6 ns, ToT 145, 171 and 248 ns). A hit that lands while HIT is still high from the large one
+merges with it and lengthens its ToT by 85 to 100 ns. After a large hit the Cc node has drained,
+the compensation current stays low for tens of microseconds, and OUT undershoots by up to 15 mV
+(330 e-), so a small hit that follows arrives later and with a shorter ToT.
+
+Changes from the 1.5 V original
+-------------------------------
+
+The pixel follows the Timepix3 front end (A front-end for hybrid pixel readout chips, developed
+for Timepix3 and Smallpix, sections 2 and 5). What changed, and what it cost here:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Why
+     - Cost, from this project's runs
+   * - 1.2 V supply instead of 1.5 V
+     - the process's core devices
+     - a 10 ke- hit already takes OUT to 0.87 V at typical, where the CSA's gain is falling
+       (model bench), and IN falls 188 mV at 100 ke- (``make pair``). ToT stays monotonic to
+       100 ke- but flattens above it (16.5 us at 300 ke-), where the original asked for monotony
+       to 300 ke- (Table 1).
+   * - electrons only, no polarity switches
+     - CdTe is read out on its electrons
+     - none measured; holes are not handled
+   * - discriminator current raised (OTA 2 uA, gain stage 2.4 uA, inverter starving 1.5 uA
+       on edges)
+     - 25 ns time of arrival at 1.08 V and slow_hot
+     - 12.3 uW against the original's 10.3 uW measured at 1.5 V (Table 2), and 10.2 uA against
+       6.87 uA
+   * - hysteresis of 150 to 300 e- at OUT in the gain stage
+     - the counting logic above the pixel puts ripple on the supplies, and a slow falling edge
+       would chatter
+     - the release point lies 172 to 275 e- below the trip point (CI run), which lengthens
+       every ToT, and the gain stage needs its own bias current
+   * - Ikrum/2 mirror in every pixel, ten-segment stacks, Cc of 1.35 pF
+     - the mirror diode must stay saturated at fast_hot with 1.08 V of headroom, and the Cc
+       droop needs at least 30 us
+     - the preamplifier alone is 50.4 um x 32.6 um, against 55 um x 13.5 um for the whole
+       original front end (Table 1); the mirror ratio still reaches 1.11 to 1.14 at the hot
+       corners
+   * - leakage compensated to Ikrum/3 (1 nA at 3 nA)
+     - the specification's 0 to 1 nA of CdTe leakage
+     - the original took -5 to +20 nA (Table 1); here 1 nA already lengthens ToT by half
+   * - trim LSB of 4.2 mV
+     - hold 1 nA of leakage and 3 sigma of mismatch
+     - 28.6 e- after trim and 198.5 e- before, against 29 e- and 190 e- measured on Timepix3
+       (Table 2)
+
+The noise (73.8 to 91.9 e-) is above the original's 58 e- average (Table 2), which was measured
+on its own sensor capacitance, so the two are not directly comparable.
