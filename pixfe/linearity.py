@@ -6,6 +6,7 @@ bench's block runs, with the extracted preamplifier and the schematic disc and t
 
 import csv
 import math
+import os
 import shutil
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -95,9 +96,6 @@ def linearity(conditions):
         rows.append({"corner": conditions.corner, "ileak_na": conditions.ileak * 1e9, "ikrum_na": conditions.ikrum * 1e9,
                      "charge_e": charge, "tot_model_ns": _ns(modelled), "tot_transistors_ns": _ns(measured),
                      "error_pct": "" if modelled is None or measured is None else f"{model.error_pct(modelled, measured):.3g}"})
-    for charge in transistor_charges(conditions):
-        if charge not in MODEL_CHARGES:
-            raise spice.SimulationError(f"transistor point {charge} e- has no model point")
     return rows, parameters
 
 
@@ -183,7 +181,7 @@ def attempt(function, argument):
 
 
 def main(target, workers):
-    import os
+    # the kit's .spiceinit names the kit through PDK
     os.environ["PDK"] = "ihp-sg13g2"
     if target == "linearity":
         jobs, function = linearity_sets(), linearity

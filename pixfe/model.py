@@ -8,7 +8,7 @@ transistor pixel and the model the same charge and the same threshold voltage.
 import math
 import os
 import sys
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy
@@ -496,7 +496,7 @@ def measure(folder, header, netlist, ileak=0.0, ikrum=3e-9):
     return parameters, blocks, blocks.trip_level + threshold
 
 
-def compare(folder, header, netlist, ileak=0.0, ikrum=3e-9, charge=CHARGE, vddd=None):
+def compare(folder, header, netlist, ileak=0.0, ikrum=3e-9, charge=CHARGE):
     folder = Path(folder)
     parameters, blocks, vthr = measure(folder, header, netlist, ileak, ikrum)
     (folder / "pixel.sp").write_text(pixel_deck(header, netlist, ileak, ikrum, vthr, charge))
