@@ -5,7 +5,7 @@
 module pixel_fe(in, out, hit, vfbk, vthr, vddd, vss);
     inout in, out, hit, vfbk, vthr, vddd, vss;
     electrical in, out, hit, vfbk, vthr, vddd, vss;
-    electrical charge, comp, state;
+    electrical charge, comp, tail, state;
 
     // preamplifier
     parameter real cf = 3e-15 from (0:inf);           // feedback capacitance, IN to OUT
@@ -32,7 +32,7 @@ module pixel_fe(in, out, hit, vfbk, vthr, vddd, vss);
     parameter real tau_on = 10e-9 from (0:inf);       // HIT rising lag
     parameter real tau_off = 20e-9 from (0:inf);      // HIT falling lag
 
-    real i_in, out_target, x_pair, share, softplus, q_pair, i_vfbk_side, i_out_side, i_diode, i_mirror;
+    real i_in, out_target, x_pair, share, x_tail, share_tail, softplus, q_pair, i_vfbk_side, i_out_side, i_diode, i_mirror;
     real headroom, drive, target, lag;
 
     analog begin
@@ -46,12 +46,16 @@ module pixel_fe(in, out, hit, vfbk, vthr, vddd, vss);
         i_vfbk_side = ikrum * share;
         i_out_side = ikrum - i_vfbk_side;
 
-        // charge that the pair moves into IN as OUT moves: dq/dV = c_gate share^2 - c_tail share (1 - share)
-        if (x_pair > 0)
-            softplus = x_pair + ln(1 + exp(-x_pair));
+        // charge that the pair moves into IN as OUT moves, dq/dV = c_gate s^2 - c_tail s (1 - s), behind
+        // the TAIL node's own lag of c_tail n UT / ikrum
+        I(tail, vss) <+ 1e-12 * (c_tail * n_ut / ikrum * ddt(V(tail, vss)) + V(tail, vss) - V(out, vss));
+        x_tail = (V(tail, vss) - V(vfbk, vss) - vos) / n_ut;
+        share_tail = 0.5 * (1 + tanh(x_tail / 2));
+        if (x_tail > 0)
+            softplus = x_tail + ln(1 + exp(-x_tail));
         else
-            softplus = ln(1 + exp(x_pair));
-        q_pair = n_ut * (c_gate * (softplus - share) - c_tail * share);
+            softplus = ln(1 + exp(x_tail));
+        q_pair = n_ut * (c_gate * (softplus - share_tail) - c_tail * share_tail);
 
         // V(comp) is the diode's gate on Cc in units of n UT, 0 where the diode carries ikrum / (1 + mirror)
         i_diode = ikrum / (1 + mirror) * limexp(V(comp, vss));
