@@ -11,6 +11,7 @@ from pathlib import Path
 import numpy
 
 from . import spice, waves
+from .calibration import threshold_lines
 from .corners import CORNERS, MODELS, header
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -76,6 +77,7 @@ def deck(job, preamp=EXTRACTED):
     point with VTHR falling and no charge, sets the threshold 500 e- above it and injects each charge
     from rest. HIT is written for each charge, and we take its edges in pulse()."""
     charges = " ".join(str(charge) for charge in job.charges)
+    calibration = "\n".join(f"  {line}" if line else "" for line in threshold_lines(electrons=THRESHOLD_E))
     return header(job.corner) + f"""* curves: {job.curve}, Ikrum {job.ikrum:g} A, leakage {job.ileak:g} A
 .include {preamp}
 .include {FIXTURES / "pixel_fixture.spice"}
@@ -112,21 +114,7 @@ print baseline rest_low rest_high vfbk_rest rest_hit peak supply quiet
 
 * a pixel that fires at rest or has no steady baseline gets no threshold
 if quiet
-  let gain = (peak - baseline) / 1000
-  let high = baseline + 0.06
-  let low = baseline - 0.06
-  set gain = $&gain
-  set half = $&half
-  set high = $&high
-  set low = $&low
-
-  * trip point with VTHR falling, no charge
-  alter @vtest[pwl] = [ 0 0 1 0 ]
-  alter @vthreshold[pwl] = [ 0 $high 200n $high 2.6u $low ]
-  tran 0.5n 2.6u 0 5n
-  meas tran trip_time when v(hit)=$half rise=1
-  meas tran trip find v(vthr) at=trip_time
-  let level = trip + {THRESHOLD_E} * $gain
+{calibration}
   print trip level
   alter @vthreshold[pwl] = [ 0 $&level 1 $&level ]
 

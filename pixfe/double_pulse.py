@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy
 
 from . import spice
+from .calibration import gain_lines, threshold_lines
 from .corners import MODELS, header
 from .waves import crossings, read
 
@@ -66,6 +67,7 @@ def grid_source(hits):
 def deck(corner, hits, preamp=EXTRACTED):
     fixtures = ROOT / "benches" / "fixtures"
     stop = stop_time(hits)
+    calibration = "\n".join(gain_lines() + threshold_lines())
     return f"""* double pulse at {corner}: {', '.join(f'{charge} e- at {time * 1e6:.4g} us' for time, charge in hits)}
 {header(corner)}.include {preamp}
 .include {fixtures}/pixel_fixture.spice
@@ -88,26 +90,7 @@ save v(xdut.out) v(vthr) v(hit) v(vddd)
 set wr_singlescale
 
 * gain from a 1 ke- hit, threshold out of the way
-tran 0.1n 700n
-meas tran baseline avg v(xdut.out) from=100n to=195n
-meas tran peak max v(xdut.out) from=200n to=700n
-meas tran supply avg v(vddd) from=100n to=195n
-let gain = (peak - baseline) / 1000
-let half = supply / 2
-let high = baseline + 0.06
-let low = baseline - 0.06
-set gain = $&gain
-set half = $&half
-set high = $&high
-set low = $&low
-
-* trip point with VTHR falling, no charge
-alter @vtest[pwl] = [ 0 0 1 0 ]
-alter @vthreshold[pwl] = [ 0 $high 200n $high 2.6u $low ]
-tran 0.5n 2.6u 0 5n
-meas tran trip_time when v(hit)=$half rise=1
-meas tran trip find v(vthr) at=trip_time
-let level = trip + 500 * $gain
+{calibration}
 echo "gain = $gain"
 echo "trip_time = $&trip_time"
 echo "trip = $&trip"

@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy
 
 from . import spice
+from .calibration import gain_lines, threshold_lines
 from .corners import MODELS, header
 from .waves import crossings, read
 
@@ -100,28 +101,10 @@ def deck(corner, cip_ff, charge, preamp=EXTRACTED, step_ns=STEP_NS):
         "save v(xvictim.out) v(vthr_victim) v(hit_victim) v(vddd_victim) v(in) v(hit) v(vddd)",
         "set wr_singlescale",
         "",
-        "* victim gain from its own 1 ke- hit, threshold out of the way",
-        "tran 0.1n 700n",
-        "meas tran baseline avg v(xvictim.out) from=100n to=195n",
-        "meas tran peak max v(xvictim.out) from=200n to=700n",
-        "meas tran supply avg v(vddd_victim) from=100n to=195n",
-        "let gain = (peak - baseline) / 1000",
-        "let half = supply / 2",
-        "let high = baseline + 0.06",
-        "let low = baseline - 0.06",
-        "set gain = $&gain",
-        "set half = $&half",
-        "set high = $&high",
-        "set low = $&low",
+        "* victim gain and trip point, threshold out of the way",
+        *gain_lines("xvictim.out", "vddd_victim"),
+        *threshold_lines("hit_victim", "vthr_victim", "vtest_victim"),
         "print gain",
-        "",
-        "* victim trip point with VTHR falling, no charge",
-        "alter @vtest_victim[pwl] = [ 0 0 1 0 ]",
-        "alter @vthreshold[pwl] = [ 0 $high 200n $high 2.6u $low ]",
-        "tran 0.5n 2.6u 0 5n",
-        "meas tran trip_time when v(hit_victim)=$half rise=1",
-        "meas tran trip find v(vthr_victim) at=trip_time",
-        "let level = trip + 500 * $gain",
         "alter @vthreshold[pwl] = [ 0 $&level 1 $&level ]",
         "",
         "* aggressor hit from rest, the quiet tail on a long step",

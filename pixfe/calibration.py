@@ -1,0 +1,34 @@
+"""Control lines that set a pixel's threshold from its own gain and trip point, as the tot bench does."""
+
+
+def gain_lines(out="xdut.out", supply="vddd"):
+    """A 1 ke- hit with the threshold out of the way: baseline, peak and supply."""
+    return [
+        "tran 0.1n 700n",
+        f"meas tran baseline avg v({out}) from=100n to=195n",
+        f"meas tran peak max v({out}) from=200n to=700n",
+        f"meas tran supply avg v({supply}) from=100n to=195n",
+    ]
+
+
+def threshold_lines(hit="hit", vthr="vthr", test="vtest", electrons=500):
+    """From baseline, peak and supply: the gain, the trip point with VTHR falling and no charge,
+    and the vector level, which lies the given charge above the trip point."""
+    return [
+        "let gain = (peak - baseline) / 1000",
+        "let half = supply / 2",
+        "let high = baseline + 0.06",
+        "let low = baseline - 0.06",
+        "set gain = $&gain",
+        "set half = $&half",
+        "set high = $&high",
+        "set low = $&low",
+        "",
+        "* trip point with VTHR falling, no charge",
+        f"alter @{test}[pwl] = [ 0 0 1 0 ]",
+        "alter @vthreshold[pwl] = [ 0 $high 200n $high 2.6u $low ]",
+        "tran 0.5n 2.6u 0 5n",
+        f"meas tran trip_time when v({hit})=$half rise=1",
+        f"meas tran trip find v({vthr}) at=trip_time",
+        f"let level = trip + {electrons} * $gain",
+    ]
