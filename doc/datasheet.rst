@@ -383,7 +383,8 @@ Verilog-A model
 
 ``model/pixel_fe.va`` (compiled by ``make`` into ``build/pixel_fe.osdi``) describes the pixel in
 continuous time. Its states are the charge on Cf, the CSA output with its rise time constant, the
-mirror node on Cc, and HIT with its lags and hysteresis. The pair splits the tail as
+mirror node on Cc, the TAIL node's lag on the charge that the pair moves into IN, and HIT with its
+lags and hysteresis. The pair splits the tail as
 Ikrum / (1 + exp(-(OUT - VFBK - vos) / n UT)), the mirror sinks ``mirror`` times the diode current
 that Cc holds, and the sensor leakage is drawn from IN. The model bench measures every parameter
 at the corner it runs: Cf with the pair's gate and TAIL charge and the CSA's finite gain (AC and DC
@@ -396,20 +397,18 @@ at slow_hot.
 At 10 ke- the model's ToT is within 1.4 % of the transistors at every corner (CI run). ``make
 linearity`` (one run of 20 parameter sets and 22 transistor points) puts the model within 4.1 %
 of the transistors at 10 and 100 ke- for every Ikrum and leakage it ran. At 1 ke- the model is
-1.0 to 5.2 % short at Ikrum 1 and 3 nA and 6.8 to 9.7 % short at 10 nA, where the discriminator's
-delays are a larger share of a 78 ns ToT. At 300 ke- the transistors' ToT flattens, as IN falls
+0 to 4.2 % short at Ikrum 1 and 3 nA and 11 to 13 % short at 10 nA, where the ToT is only 78 ns
+and the discriminator's delays and the rise are a large share of it. At 300 ke- the transistors' ToT flattens, as IN falls
 below ground, and the model, which holds IN at its rest, is 53 % long. The model is meant for hits
 up to 100 ke-, and its ToT rises with charge over the whole range in every set.
 
 ``make scan`` (one run, four corners) sets the threshold 300, 500, 1000, 2000 and 5000 e- above
-the trip point through the block gain and finds the charge at which the model starts to fire,
-by bisection. At typical that is 269, 458, 934, 1994 and 5382 e-. The transistors, bisected to
-about 11 e- at 500 e- and 44 e- at 2000 e-, fire from 543 e- and 2128 e- at every corner, so
-the model fires 16 % early at 500 e- and 6 % early at 2000 e-. Its peak for a small hit is
-higher than the transistors'. We have not traced why; the pair's charge is measured between the
-Cc and TAIL poles, which a fast hit outruns, and that is the likely cause. The model therefore
-serves ToT and not the firing point near 500 e-. The S-curve width is the ENC of the enc bench at
-0 nA on the same cells, 75.5 e- at typical and 73.8 to 83.5 e- over the corners.
+the trip point through the block gain and finds by bisection the charge at which the model starts
+to fire. At typical that is 298, 507, 1022, 2032 and 5095 e-. The transistors, bisected to about
+11 e- at 500 e- and 44 e- at 2000 e-, fire from 532 to 543 e- and from 2128 e- over the corners,
+so the model fires 4 to 7 % early at 500 e- and 1 to 5 % early at 2000 e-. The S-curve width is
+the ENC of the enc bench at 0 nA on the same cells, 75.5 e- at typical and 73.8 to 83.5 e- over
+the corners.
 
 Pixel pair
 ----------

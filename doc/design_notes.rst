@@ -272,6 +272,16 @@ Model 3 % short at typical
    is 77 fF). With both, the error at 10 ke- is -1.1 % at typical and between -1.4 % and +0.1 %
    over the corners.
 
+Model fires early in threshold scans
+   With the pair's charge following OUT at once, the model's peak for a small hit was too high,
+   and ``make scan`` found it firing from 458 e- at a 500 e- threshold where the transistors need
+   543 e- (typical). The pair's capacitance is measured between the Cc and TAIL poles, and a hit's
+   rise of a few nanoseconds outruns the TAIL node. The model now moves the pair's charge behind a
+   lag of c_tail n UT / Ikrum (about 25 ns at 3 nA), which the measured parameters give. At
+   typical the model's gain at 1 ke- is 43.4 mV/ke- against 44.9 mV/ke- on the preamplifier
+   block, the scan boundary is 507 e- against 543 e- (2032 e- against 2128 e- at 2000 e-), and
+   the ToT error at 10 ke- moved from -1.2 % to -1.7 %.
+
 Trim bits swapped, HIT stuck at slow_hot
    The first candidate for the model fault swapped TRIM2 and TRIM3 in ``spice/pixel.spice``.
    Code 8 becomes code 4 and the threshold falls by 16.8 mV. That moved ToT at 10 ke- by 18 % at
