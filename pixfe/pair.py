@@ -104,7 +104,7 @@ def deck(corner, cip_ff, charge, preamp=EXTRACTED, step_ns=STEP_NS):
         "* victim gain and trip point, threshold out of the way",
         *gain_lines("xvictim.out", "vddd_victim"),
         *threshold_lines("hit_victim", "vthr_victim", "vtest_victim"),
-        "print gain",
+        "echo \"gain = $gain\"",
         "alter @vthreshold[pwl] = [ 0 $&level 1 $&level ]",
         "",
         "* aggressor hit from rest, the quiet tail on a long step",
