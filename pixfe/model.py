@@ -508,15 +508,11 @@ def compare(folder, header, netlist, ileak=0.0, ikrum=3e-9, charge=CHARGE):
 
 
 def main():
-    missing = [name for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST") if not os.environ.get(name)]
-    if missing:
-        raise spice.SimulationError("not set: " + ", ".join(missing))
+    folder, header, netlist, ileak = spice.command_bench()
     if not OSDI.is_file():
         raise spice.SimulationError(f"{OSDI.relative_to(ROOT)} is missing; run make")
-    ileak = float(os.environ.get("SIGNOFF_ILEAK", "0"))
     ikrum = float(os.environ.get("SIGNOFF_IKRUM", "3e-9"))
-    parameters, transistors, model, vthr = compare(os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"],
-                                                   os.environ["SIGNOFF_NETLIST"], ileak, ikrum)
+    parameters, transistors, model, vthr = compare(folder, header, netlist, ileak, ikrum)
     print("measured parameters: " + ", ".join(MEASURED))
     for name in MEASURED:
         print(f"{name} = {parameters[name]:.6g}")

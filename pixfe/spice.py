@@ -1,6 +1,7 @@
 """Running ngspice and reading the figures that it prints."""
 
 import math
+import os
 import re
 import subprocess
 from pathlib import Path
@@ -49,3 +50,11 @@ def values(text, names):
     if missing:
         raise SimulationError("the run printed no " + ", ".join(missing))
     return [found[name.lower()] for name in names]
+
+
+def command_bench():
+    """Run folder, model header and cell netlist of a sign-off command bench, and the row's leakage."""
+    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")
+    if missing := [name for name in names if not os.environ.get(name)]:
+        raise SimulationError("not set: " + ", ".join(missing))
+    return (*(os.environ[name] for name in names), float(os.environ.get("SIGNOFF_ILEAK", "0")))

@@ -6,7 +6,6 @@ offsets in electrons through the sample's own gain. The target is VFBK, the base
 with no mismatch and no leakage.
 """
 
-import os
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -135,12 +134,9 @@ def run(folder, header, netlist, ileak=0.0):
 
 
 def main():
-    missing = [name for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST") if not os.environ.get(name)]
-    if missing:
-        raise spice.SimulationError("not set: " + ", ".join(missing))
     # each pixel is trimmed at its own leakage, which a run sets as a parameter
-    ileak = float(os.environ.get("SIGNOFF_ILEAK", "0"))
-    trips, target, gain = run(os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], ileak)
+    folder, header, netlist, ileak = spice.command_bench()
+    trips, target, gain = run(folder, header, netlist, ileak)
     result = equalize(trips, target, gain)
     print(f"code = {result.code}")
     print(f"gain_mv_per_ke = {gain * 1e6:.5g}")
