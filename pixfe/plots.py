@@ -97,15 +97,17 @@ def where(text):
 
 def gain_enc_corners(rows):
     plot, (gain_axes, enc_axes) = pyplot.subplots(1, 2, figsize=SIZE, dpi=DPI)
-    netlists = sorted({row["netlist"] for row in rows if row["row"] in ("gain", "enc")})
-    plot.suptitle(f"gain and ENC over the corners: signoff sim, {', '.join(netlists)} netlist", fontsize=9)
+    # sign-off names the run by its schematic blocks; the preamplifier in it is the extraction
+    plot.suptitle("gain and ENC over the corners: signoff run, extracted preamplifier", fontsize=9)
     positions = range(len(CORNERS))
     for axes, name, label in ((gain_axes, "gain", "gain (mV/ke-)"), (enc_axes, "enc", "ENC (e- rms)")):
         for ileak, marker in ((0.0, "o"), (1e-9, "s")):
             found = {}
             for row in rows:
+                if row["row"] != name:
+                    continue
                 corner, parameters = where(row["where"])
-                if row["row"] == name and float(parameters.get("ileak", "0")) == ileak:
+                if float(parameters.get("ileak", "0")) == ileak:
                     found[corner] = number(row, "value")
             if missing := [corner for corner in CORNERS if corner not in found]:
                 raise SystemExit(f"plots: no {name} at ileak={ileak:g} for {', '.join(missing)}")

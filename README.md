@@ -24,7 +24,7 @@ pixel's threshold.
 ## Results
 
 The figures below come from `signoff run signoff/preamp.toml` and `signoff run
-signoff/pixel.toml` in the CI run (`.ci/run` on a clean clone) of the commit that added this
+signoff/pixel.toml` in the CI run (`.ci/run` on a clean clone) of the commit that last changed this
 table. The preamplifier is drawn, and every pixel figure is simulated with its extraction
 (capacitance only) and with the discriminator and the DAC as schematic transistors, which is
 how the specification's extracted rows are defined. Worst is the worst value over the four
