@@ -95,10 +95,11 @@ Performance
 
 These figures come from ``signoff run signoff/preamp.toml`` and ``signoff run
 signoff/pixel.toml`` in the CI run (``.ci/run`` on a clean clone, 8 cores, 5.5 minutes) of the
-commit that last changed this table. Worst is over the four corners, both leakage values or Ikrum values where the
-row names them, and trim codes 0, 8 and 15 where the bench runs them. Source says what was
-simulated: "extracted" is the drawn preamplifier's extraction with disc and trim_dac as
-schematics, "schematic" is all three as schematics, and "model" is the Verilog-A model.
+commit that last changed this table. Worst is over the four corners, both leakage values or
+Ikrum values where the row names them, and trim codes 0, 8 and 15 where the bench runs them.
+Source says what was simulated: "extracted" is the drawn preamplifier's extraction with disc and
+trim_dac as schematics (sign-off reports such runs as "on the schematic", after the blocks that
+are not drawn), and "model" is the Verilog-A model.
 
 .. list-table::
    :header-rows: 1
