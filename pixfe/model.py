@@ -41,14 +41,14 @@ STEP_READ = 0.3e-6
 SATURATED_STEP = 4e-6
 SATURATED_SWING = 0.3
 DROOP_READS = (0.3e-6, 2e-6, 20e-6)
+# between the Cc pole (a few kHz) and the TAIL node's (a few MHz)
+PAIR_FREQUENCIES = (0.3e6, 0.6e6, 1.2e6)
+PAIR_LEVELS = (-20e-3, 0, 20e-3, 40e-3, 80e-3, 300e-3)
 
 
 def slowing(ikrum):
     """The pair's internal nodes settle at the tail current, so below 3 nA the held-OUT run stretches."""
     return max(1.0, 3e-9 / ikrum)
-# between the Cc pole (a few kHz) and the TAIL node's (a few MHz)
-PAIR_FREQUENCIES = (0.3e6, 0.6e6, 1.2e6)
-PAIR_LEVELS = (-20e-3, 0, 20e-3, 40e-3, 80e-3, 300e-3)
 
 
 def drop(charge):
