@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy
 
 from . import spice, waves
-from .calibration import threshold_lines
+from .decks import pixel_lines, threshold_lines
 from .corners import CORNERS, MODELS, header
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -84,15 +84,7 @@ def deck(job, preamp=EXTRACTED):
 .include {FIXTURES / "cells.spice"}
 
 .param ileak={job.ileak:g} ikrum={job.ikrum:g} vthr_idle={{vfbk+0.3}}
-vdda_source vdda_s 0 {{vdd}}
-rdda vdda_s vdda_bus 1
-vddd_source vddd_s 0 {{vddd}}
-rddd vddd_s vddd_bus 1
-vthreshold threshold 0 pwl(0 {{vthr_idle}} 1 {{vthr_idle}})
-vtest pulse 0 pwl(0 0 200n 0 201n -32.04m)
-
-xdut in hit trim0 trim1 trim2 trim3 vfbk vthr vbkrum vbpre vcasp vcasn vbota vbgain vbinv vbdac vcasdac
-+ vdda vddd 0 pixel
+{pixel_lines()}
 
 .option noinit
 .control

@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy
 
 from . import spice
-from .calibration import gain_lines, threshold_lines
+from .decks import gain_lines, pixel_lines, threshold_lines
 from .corners import MODELS, header
 from .waves import crossings, read
 
@@ -74,15 +74,8 @@ def deck(corner, hits, preamp=EXTRACTED):
 .include {fixtures}/cells.spice
 
 .param ileak=0 code=8 vthr_idle={{vfbk+0.3}}
-vdda_source vdda_s 0 {{vdd}}
-rdda vdda_s vdda_bus 1
-vddd_source vddd_s 0 {{vddd}}
-rddd vddd_s vddd_bus 1
-vthreshold threshold 0 pwl(0 {{vthr_idle}} 1 {{vthr_idle}})
-vtest pulse 0 pwl(0 0 200n 0 201n -32.04m)
+{pixel_lines()}
 {grid_source(hits)}
-xdut in hit trim0 trim1 trim2 trim3 vfbk vthr vbkrum vbpre vcasp vcasn vbota vbgain vbinv vbdac vcasdac
-+ vdda vddd 0 pixel
 
 .option noinit
 .control

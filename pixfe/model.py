@@ -14,6 +14,7 @@ from pathlib import Path
 import numpy
 
 from . import spice
+from .decks import pixel_lines
 from .waves import crossings, read
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -232,14 +233,7 @@ def pixel_deck(header, netlist, ileak, ikrum, vthr, charge=CHARGE):
 .include "{netlist}"
 .include "{FIXTURES / 'pixel_fixture.spice'}"
 .param ileak={ileak:g} ikrum={ikrum:g}
-vdda_source vdda_s 0 {{vdd}}
-rdda vdda_s vdda_bus 1
-vddd_source vddd_s 0 {{vddd}}
-rddd vddd_s vddd_bus 1
-vthreshold threshold 0 {vthr:.6g}
-vtest pulse 0 pwl(0 0 1u 0 1.001u {drop(charge):.6g})
-xdut in hit trim0 trim1 trim2 trim3 vfbk vthr vbkrum vbpre vcasp vcasn vbota vbgain vbinv vbdac vcasdac
-+ vdda vddd 0 pixel
+{pixel_lines(f"{vthr:.6g}", f"pwl(0 0 1u 0 1.001u {drop(charge):.6g})")}
 
 .option noinit
 .control

@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy
 
 from . import spice
-from .calibration import gain_lines, threshold_lines
+from .decks import gain_lines, threshold_lines
 from .corners import MODELS, header
 from .waves import crossings, read
 

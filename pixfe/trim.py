@@ -11,6 +11,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import spice
+from .decks import pixel_lines
 
 CODES = range(16)
 CENTRE = 8
@@ -91,14 +92,7 @@ def deck(header, netlist, ileak=0.0):
 .include "{FIXTURE}"
 
 .param ileak={ileak:g} vthr_idle={{vfbk+0.3}}
-vdda_source vdda_s 0 {{vdd}}
-rdda vdda_s vdda_bus 1
-vddd_source vddd_s 0 {{vddd}}
-rddd vddd_s vddd_bus 1
-vthreshold threshold 0 pwl(0 {{vthr_idle}} 1 {{vthr_idle}})
-vtest pulse 0 pwl(0 0 200n 0 201n -32.04m)
-xdut in hit trim0 trim1 trim2 trim3 vfbk vthr vbkrum vbpre vcasp vcasn vbota vbgain vbinv vbdac vcasdac
-+ vdda vddd 0 pixel
+{pixel_lines()}
 
 .option noinit
 .control

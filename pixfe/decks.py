@@ -1,4 +1,22 @@
-"""Control lines that set a pixel's threshold from its own gain and trip point, as the tot bench does."""
+"""Lines shared by the pixel decks that the Python runs write: the pixel in its supplies, and the
+control lines that set its threshold from its own gain and trip point, as the tot bench does."""
+
+IDLE_THRESHOLD = "pwl(0 {vthr_idle} 1 {vthr_idle})"
+ONE_KE = "pwl(0 0 200n 0 201n -32.04m)"
+
+
+def pixel_lines(threshold=IDLE_THRESHOLD, test=ONE_KE):
+    """Supplies through 1 ohm, the threshold and test-pulse sources and the pixel, for pixel_fixture.spice."""
+    return "\n".join([
+        "vdda_source vdda_s 0 {vdd}",
+        "rdda vdda_s vdda_bus 1",
+        "vddd_source vddd_s 0 {vddd}",
+        "rddd vddd_s vddd_bus 1",
+        f"vthreshold threshold 0 {threshold}",
+        f"vtest pulse 0 {test}",
+        "xdut in hit trim0 trim1 trim2 trim3 vfbk vthr vbkrum vbpre vcasp vcasn vbota vbgain vbinv vbdac vcasdac",
+        "+ vdda vddd 0 pixel",
+    ])
 
 
 def gain_lines(out="xdut.out", supply="vddd"):
