@@ -13,7 +13,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import model, spice
+from . import crossings, model, spice
 from .corners import CORNERS, MODELS, header
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -68,7 +68,7 @@ def prepare(folder, corner):
 def model_tot(folder, parameters, blocks, vthr, charge, ileak):
     """ToT of the model for one charge; None when it does not fire."""
     path = folder / f"model_{charge}.sp"
-    path.write_text(model.model_deck(parameters, blocks.reference, blocks.supply, vthr, charge, ileak).replace("model_hit", f"model_hit_{charge}"))
+    path.write_text(model.model_deck(parameters, blocks.reference, blocks.supply, vthr, charge, ileak, f"model_hit_{charge}"))
     spice.run(path, folder)
     try:
         return model.tot(folder / f"model_hit_{charge}")
@@ -80,7 +80,7 @@ def model_tot(folder, parameters, blocks, vthr, charge, ileak):
 
 def transistor_tot(folder, header_file, cells, conditions, vthr, charge):
     path = folder / f"pixel_{charge}.sp"
-    path.write_text(model.pixel_deck(header_file, cells, conditions.ileak, conditions.ikrum, vthr, charge).replace("pixel_hit", f"pixel_hit_{charge}"))
+    path.write_text(model.pixel_deck(header_file, cells, conditions.ileak, conditions.ikrum, vthr, charge, f"pixel_hit_{charge}"))
     spice.run(path, folder, minutes=60)
     return model.tot(folder / f"pixel_hit_{charge}")
 
@@ -108,13 +108,11 @@ def fires(folder, parameters, blocks, vthr, charge, transistors=None):
     tag = f"{'pixel' if transistors else 'model'}_scan_{charge:.0f}_{vthr * 1e6:.0f}"
     if transistors:
         header_file, cells, conditions = transistors
-        text = model.pixel_deck(header_file, cells, conditions.ileak, conditions.ikrum, vthr, charge)
-        name = "pixel_hit"
+        text = model.pixel_deck(header_file, cells, conditions.ileak, conditions.ikrum, vthr, charge, f"{tag}_hit")
     else:
-        text = model.model_deck(parameters, blocks.reference, blocks.supply, vthr, charge)
-        name = "model_hit"
+        text = model.model_deck(parameters, blocks.reference, blocks.supply, vthr, charge, output=f"{tag}_hit")
     path = folder / f"{tag}.sp"
-    path.write_text(text.replace(name, tag + "_hit"))
+    path.write_text(text)
     spice.run(path, folder)
     return model.pulses(folder / f"{tag}_hit") > 0
 
@@ -138,7 +136,7 @@ def scan(corner):
     folder = OUTPUT / "scan" / corner
     header_file, cells = prepare(folder, corner)
     parameters, blocks, _ = model.measure(folder, header_file, cells)
-    noise = enc(folder, header_file, cells)
+    noise = enc(folder, corner)
     rows = []
     for threshold in SCAN_THRESHOLDS:
         vthr = blocks.trip_level + threshold * blocks.gain
@@ -151,12 +149,10 @@ def scan(corner):
     return rows
 
 
-def enc(folder, header_file, cells):
-    """ENC at 0 nA from the project's enc bench, run on the same cells."""
-    body = (ROOT / "benches" / "enc.sp").read_text().split("\n", 1)[1]
-    body = body.replace("fixtures/", f"{ROOT / 'benches' / 'fixtures'}/").replace(f".include {ROOT / 'benches' / 'fixtures'}/cells.spice", f".include {cells}")
+def enc(folder, corner):
+    """ENC at 0 nA from the project's enc bench, with the extracted preamplifier first."""
     path = folder / "enc.sp"
-    path.write_text(f"* enc for the threshold scan\n.include {header_file}\n.param ileak=0\n" + body)
+    path.write_text(crossings.deck(corner, "enc"))
     return spice.values(spice.run(path, folder), ["enc_e"])[0]
 
 

@@ -224,7 +224,7 @@ wrdata disc_edges v(out) v(hit) v(vthr)
 """
 
 
-def pixel_deck(header, netlist, ileak, ikrum, vthr, charge=CHARGE):
+def pixel_deck(header, netlist, ileak, ikrum, vthr, charge=CHARGE, output="pixel_hit"):
     """The transistor pixel through spice/pixel.spice, at a given threshold voltage."""
     discharge = max(ikrum - ileak, 0.1e-9) / 2
     stop = 1e-6 + 1.5e-6 + charge * ELECTRON / discharge * 1.5
@@ -240,13 +240,13 @@ def pixel_deck(header, netlist, ileak, ikrum, vthr, charge=CHARGE):
 set wr_singlescale
 save v(hit) v(vddd) v(xdut.out)
 tran 0.5n {stop:.6g} 0 5n
-wrdata pixel_hit v(hit) v(vddd) v(xdut.out)
+wrdata {output} v(hit) v(vddd) v(xdut.out)
 .endc
 .end
 """
 
 
-def model_deck(parameters, vfbk, vddd, vthr, charge=CHARGE, ileak=0.0):
+def model_deck(parameters, vfbk, vddd, vthr, charge=CHARGE, ileak=0.0, output="model_hit"):
     values = " ".join(f"{name}={value:.6g}" for name, value in parameters.items())
     discharge = max(parameters["ikrum"] - ileak, 0.1e-9) / 2
     stop = 1e-6 + 1.5e-6 + charge * ELECTRON / discharge * 1.5
@@ -266,7 +266,7 @@ nfront in out hit vfbk vthr vddd 0 front
 .control
 set wr_singlescale
 tran 0.5n {stop:.6g} 0 5n
-wrdata model_hit v(hit) v(vddd) v(out)
+wrdata {output} v(hit) v(vddd) v(out)
 .endc
 .end
 """
