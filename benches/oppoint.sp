@@ -9,11 +9,13 @@ vdda_source vdda_s 0 {vdd}
 rdda vdda_s vdda_bus 1
 vddd_source vddd_s 0 {vddd}
 rddd vddd_s vddd_bus 1
+vssd_source vssd_s 0 0
+rssd vssd_s vssd_bus 1
 vthreshold threshold 0 {vfbk+offset}
 vtest pulse 0 0
 
 xdut in hit trim0 trim1 trim2 trim3 vfbk vthr vbkrum vbpre vcasp vcasn vbota vbgain vbinv vbdac vcasdac
-+ vdda vddd 0 pixel
++ vdda vddd 0 vssd_bus pixel
 
 .option noinit
 .control

@@ -1,18 +1,24 @@
-* ripple: false hits in 10 us with 20 mV pp, 40 MHz square ripple on VDDA and one 10 ke- hit
+* ripple: false hits in 10 us with 20 mV pp, 40 MHz square ripple on the supplies and one 10 ke- hit
 .include fixtures/pixel_fixture.spice
 .include fixtures/cells.spice
 
+* Each rail's ripple is scaled by its sign: 1 in phase, -1 in antiphase, 0 quiet.
+* The default is VDDA alone.
 .param ileak=0 vthr_idle={vfbk+0.3}
+.param ripple_vdda=1 ripple_vddd=0 ripple_vssd=0
 vdda_source vdda_s 0 {vdd}
-vripple vdda_r vdda_s pulse(-10m 10m 0 1n 1n 11.5n 25n)
+vripple_a vdda_r vdda_s pulse({-10m*ripple_vdda} {10m*ripple_vdda} 0 1n 1n 11.5n 25n)
 rdda vdda_r vdda_bus 1
 vddd_source vddd_s 0 {vddd}
-rddd vddd_s vddd_bus 1
+vripple_d vddd_r vddd_s pulse({-10m*ripple_vddd} {10m*ripple_vddd} 0 1n 1n 11.5n 25n)
+rddd vddd_r vddd_bus 1
+vssd_source vssd_s 0 pulse({-10m*ripple_vssd} {10m*ripple_vssd} 0 1n 1n 11.5n 25n)
+rssd vssd_s vssd_bus 1
 vthreshold threshold 0 pwl(0 {vthr_idle} 1 {vthr_idle})
 vtest pulse 0 pwl(0 0 2u 0 2.001u -320.4m)
 
 xdut in hit trim0 trim1 trim2 trim3 vfbk vthr vbkrum vbpre vcasp vcasn vbota vbgain vbinv vbdac vcasdac
-+ vdda vddd 0 pixel
++ vdda vddd 0 vssd_bus pixel
 
 .option noinit
 .control
@@ -20,7 +26,9 @@ save v(xdut.out) v(vthr) v(hit) v(vddd)
 set wr_singlescale
 
 * gain from a 1 ke- hit, threshold and ripple out of the way
-alter @vripple[pulse] = [ 0 0 0 1n 1n 11.5n 25n ]
+alter @vripple_a[pulse] = [ 0 0 0 1n 1n 11.5n 25n ]
+alter @vripple_d[pulse] = [ 0 0 0 1n 1n 11.5n 25n ]
+alter @vssd_source[pulse] = [ 0 0 0 1n 1n 11.5n 25n ]
 alter @vtest[pwl] = [ 0 0 200n 0 201n -32.04m ]
 tran 0.1n 700n
 meas tran baseline avg v(xdut.out) from=100n to=195n
@@ -40,7 +48,9 @@ foreach code 0 8 15
   reset
 
   * trip point with VTHR falling, no charge, no ripple
-  alter @vripple[pulse] = [ 0 0 0 1n 1n 11.5n 25n ]
+  alter @vripple_a[pulse] = [ 0 0 0 1n 1n 11.5n 25n ]
+  alter @vripple_d[pulse] = [ 0 0 0 1n 1n 11.5n 25n ]
+  alter @vssd_source[pulse] = [ 0 0 0 1n 1n 11.5n 25n ]
   alter @vtest[pwl] = [ 0 0 1 0 ]
   alter @vthreshold[pwl] = [ 0 $high 200n $high 2.6u $low ]
   tran 0.5n 2.6u 0 5n

@@ -2,20 +2,25 @@
 .include fixtures/pixel_fixture.spice
 .include fixtures/cells.spice
 
-.param startup_level=0 vthr_idle={vfbk+0.3}
+.param startup_level=0 vthr_idle={vfbk+0.3} max_step=1u
 vdda_source vdda_s 0 pwl(0 {vdd*startup_level} {ramp_time} {vdd})
 rdda vdda_s vdda_bus 1
 vddd_source vddd_s 0 pwl(0 {vddd*startup_level} {ramp_time} {vddd})
 rddd vddd_s vddd_bus 1
+vssd_source vssd_s 0 0
+rssd vssd_s vssd_bus 1
 vthreshold threshold 0 pwl(0 {vthr_idle*startup_level} {ramp_time} {vthr_idle})
 vtest pulse 0 0
 
+* the power-up run's maximum step, read back in the control block
+vstep max_step 0 {max_step}
+
 xdut in hit trim0 trim1 trim2 trim3 vfbk vthr vbkrum vbpre vcasp vcasn vbota vbgain vbinv vbdac vcasdac
-+ vdda vddd 0 pixel
++ vdda vddd 0 vssd_bus pixel
 
 .option noinit
 .control
-save v(xdut.out) v(vthr) v(hit) v(vddd)
+save v(xdut.out) v(vthr) v(hit) v(vddd) v(max_step)
 set wr_singlescale
 
 * rest values with everything up
@@ -26,6 +31,8 @@ tran 0.1n 700n
 meas tran baseline avg v(xdut.out) from=100n to=195n
 meas tran peak max v(xdut.out) from=200n to=700n
 meas tran supply avg v(vddd) from=100n to=195n
+meas tran step_size avg v(max_step) from=100n to=195n
+set step = $&step_size
 echo "rest_out = $&baseline"
 let gain = (peak - baseline) / 1000
 let half = supply / 2
@@ -49,6 +56,6 @@ set level = $&level
 alterparam startup_level = 0
 reset
 alter @vthreshold[pwl] = [ 0 0 10u $level ]
-tran 10n 1200u 0 1u uic
+tran 10n 1200u 0 $step uic
 wrdata startup v(xdut.out) v(hit) v(vddd)
 .endc

@@ -5,17 +5,21 @@ IDLE_THRESHOLD = "pwl(0 {vthr_idle} 1 {vthr_idle})"
 ONE_KE = "pwl(0 0 200n 0 201n -32.04m)"
 
 
-def pixel_lines(threshold=IDLE_THRESHOLD, test=ONE_KE):
-    """Supplies through 1 ohm, the threshold and test-pulse sources and the pixel, for pixel_fixture.spice."""
+def pixel_lines(threshold=IDLE_THRESHOLD, test=ONE_KE, ground="0"):
+    """Supplies through 1 ohm, the threshold and test-pulse sources and the pixel, for pixel_fixture.spice.
+    The pixel's VSSA pin goes to ground, which is node 0 (the sensor's and the column's reference)
+    unless a run moves it."""
     return "\n".join([
         "vdda_source vdda_s 0 {vdd}",
         "rdda vdda_s vdda_bus 1",
         "vddd_source vddd_s 0 {vddd}",
         "rddd vddd_s vddd_bus 1",
+        "vssd_source vssd_s 0 0",
+        "rssd vssd_s vssd_bus 1",
         f"vthreshold threshold 0 {threshold}",
         f"vtest pulse 0 {test}",
         "xdut in hit trim0 trim1 trim2 trim3 vfbk vthr vbkrum vbpre vcasp vcasn vbota vbgain vbinv vbdac vcasdac",
-        "+ vdda vddd 0 pixel",
+        f"+ vdda vddd {ground} vssd_bus pixel",
     ])
 
 

@@ -68,7 +68,9 @@ vdda_source vdda_s 0 {{vdd}}
 rdda vdda_s vdda 1
 vddd_source vddd_s 0 {{vddd}}
 rddd vddd_s vddd 1
-xcolumn vdda 0 vfbk vbkrum vbpre vcasp vcasn vbota vbgain vbinv vbdac vcasdac bias_column
+vssd_source vssd_s 0 0
+rssd vssd_s vssd 1
+xcolumn vdda 0 vssd vfbk vbkrum vbpre vcasp vcasn vbota vbgain vbinv vbdac vcasdac bias_column
 """
 
 
@@ -189,13 +191,13 @@ def disc_deck(header, netlist, ileak, ikrum, baseline, threshold, slope):
 vthreshold threshold 0 pwl(0 {baseline + 0.02:.6g} 0.2u {baseline + 0.02:.6g} 4.2u {baseline - 0.02:.6g} 8.2u {baseline + 0.02:.6g})
 rthreshold threshold vthr 2k
 vout out 0 {baseline:.6g}
-vtrim0 trim0 0 0
-vtrim1 trim1 0 0
-vtrim2 trim2 0 0
-vtrim3 trim3 0 {{vddd}}
-xdisc out vthr dacp dacn hit vbota vbgain vbinv vdda vddd 0 disc
-xdac trim0 trim1 trim2 trim3 dacp dacn vbdac vcasdac vdda vddd 0 trim_dac
-xload hit vddd 0 hit_load
+vtrim0 trim0 vssd 0
+vtrim1 trim1 vssd 0
+vtrim2 trim2 vssd 0
+vtrim3 trim3 vssd {{vddd}}
+xdisc out vthr dacp dacn hit vbota vbgain vbinv vdda vddd 0 vssd disc
+xdac trim0 trim1 trim2 trim3 dacp dacn vbdac vcasdac vdda vddd 0 vssd trim_dac
+xload hit vddd vssd hit_load
 
 .option noinit
 .control

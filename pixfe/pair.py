@@ -54,13 +54,14 @@ def deck(corner, cip_ff, charge, preamp=EXTRACTED, step_ns=STEP_NS):
     stop = stop_time(charge)
     pitch = [f"rpitch_vdda vdda vdda_victim {SUPPLY_OHM:.4g}",
              f"rpitch_vddd vddd vddd_victim {SUPPLY_OHM:.4g}",
-             f"rpitch_vss 0 vss_victim {SUPPLY_OHM:.4g}",
+             f"rpitch_vssa 0 vssa_victim {SUPPLY_OHM:.4g}",
+             f"rpitch_vssd vssd_bus vssd_victim {SUPPLY_OHM:.4g}",
              f"rpitch_vthr vthr vthr_victim {BIAS_OHM:.4g}"]
     pitch += [f"rpitch_{bias} {bias} {bias}_victim {BIAS_OHM:.4g}" for bias in BIASES]
     trims = []
     for bit in range(4):
         level = f"{{vddd*(floor(code/{2 ** bit})-2*floor(code/{2 ** (bit + 1)}))}}"
-        trims += [f"vtrim{bit}_victim trim_drive{bit}_victim 0 pwl(0 {level} 1 {level})",
+        trims += [f"vtrim{bit}_victim trim_drive{bit}_victim vssd_victim pwl(0 {level} 1 {level})",
                   f"rtrim{bit}_victim trim_drive{bit}_victim trim{bit}_victim 1k"]
     coupling = [f"cip in in_victim {cip_ff}f"] if cip_ff else []
     victim_pins = " ".join([f"trim{bit}_victim" for bit in range(4)] + ["vfbk_victim", "vthr_victim"]
@@ -76,11 +77,13 @@ def deck(corner, cip_ff, charge, preamp=EXTRACTED, step_ns=STEP_NS):
         "rdda vdda_s vdda_bus 1",
         "vddd_source vddd_s 0 {vddd}",
         "rddd vddd_s vddd_bus 1",
+        "vssd_source vssd_s 0 0",
+        "rssd vssd_s vssd_bus 1",
         "vthreshold threshold 0 pwl(0 {vthr_idle} 1 {vthr_idle})",
         "vtest pulse 0 pwl(0 0 1 0)",
         "",
         f"xaggressor in hit {aggressor_pins}",
-        "+ vdda vddd 0 pixel",
+        "+ vdda vddd 0 vssd_bus pixel",
         "",
         "* victim lines, one pitch on",
         *pitch,
@@ -93,8 +96,8 @@ def deck(corner, cip_ff, charge, preamp=EXTRACTED, step_ns=STEP_NS):
         *coupling,
         "",
         f"xvictim in_victim hit_victim {victim_pins}",
-        "+ vdda_victim vddd_victim vss_victim pixel",
-        "xload_victim hit_victim vddd_victim vss_victim hit_load",
+        "+ vdda_victim vddd_victim vssa_victim vssd_victim pixel",
+        "xload_victim hit_victim vddd_victim vssd_victim hit_load",
         "",
         ".option noinit",
         ".control",

@@ -66,7 +66,8 @@ def test_missing_waveform_raises(tmp_path):
 def test_deck_places_the_victim_a_pitch_on(tmp_path):
     text = pair.deck("typical", 0, 30000, tmp_path / "preamp.spice")
     assert text.index(f".include {tmp_path / 'preamp.spice'}") < text.index("pixel_fixture.spice")
-    assert "cip " not in text and "rpitch_vss 0 vss_victim 0.968" in text
+    assert "cip " not in text and "rpitch_vssa 0 vssa_victim 0.968" in text
+    assert "rpitch_vssd vssd_bus vssd_victim 0.968" in text
     assert "rpitch_vbpre vbpre vbpre_victim 9.68" in text
     assert "201n -0.961306 ]" in text and "tran 0.5n 6e-06 0 20n" in text
     assert "cip in in_victim 2f" in pair.deck("typical", 2, 30000, tmp_path / "preamp.spice")

@@ -14,7 +14,8 @@ C {ipin.sym} -400 -560 0 0 {name=p7 lab=VBGAIN}
 C {ipin.sym} -400 -520 0 0 {name=p8 lab=VBINV}
 C {iopin.sym} -400 -480 0 0 {name=p9 lab=VDDA}
 C {iopin.sym} -400 -440 0 0 {name=p10 lab=VDDD}
-C {iopin.sym} -400 -400 0 0 {name=p11 lab=VSS}
+C {iopin.sym} -400 -400 0 0 {name=p11 lab=VSSA}
+C {iopin.sym} -400 -360 0 0 {name=p12 lab=VSSD}
 T {OTA} -40 -880 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -760 0 0 {name=M1 l=2u w=7u ng=14 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -790 0 1 {name=l1 lab=VDDA}
@@ -37,14 +38,14 @@ T {copy of M2 so that OUT and VTHR couple alike} 160 -530 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -400 0 0 {name=M4 l=1.2u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -430 0 1 {name=l13 lab=DACP}
 C {lab_pin.sym} -20 -400 0 0 {name=l14 lab=DACP}
-C {lab_pin.sym} 20 -370 0 1 {name=l15 lab=VSS}
-C {lab_pin.sym} 20 -400 0 1 {name=l16 lab=VSS}
+C {lab_pin.sym} 20 -370 0 1 {name=l15 lab=VSSA}
+C {lab_pin.sym} 20 -400 0 1 {name=l16 lab=VSSA}
 T {0.96 um2 for matching. W/L of 2/3 gives about 18 uS, so DACP settles in about 1.6 ns and the OTA gain is about 1.3} 160 -410 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -280 0 0 {name=M5 l=1.2u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -310 0 1 {name=l17 lab=DACN}
 C {lab_pin.sym} -20 -280 0 0 {name=l18 lab=DACN}
-C {lab_pin.sym} 20 -250 0 1 {name=l19 lab=VSS}
-C {lab_pin.sym} 20 -280 0 1 {name=l20 lab=VSS}
+C {lab_pin.sym} 20 -250 0 1 {name=l19 lab=VSSA}
+C {lab_pin.sym} 20 -280 0 1 {name=l20 lab=VSSA}
 T {copy of M4} 160 -290 0 0 0.2 0.2 {}
 T {Hysteresis} 960 -880 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -760 0 0 {name=M6 l=2u w=0.65u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -87,28 +88,28 @@ T {copy of M10} 2160 -530 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -400 0 0 {name=M12 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 -430 0 1 {name=l45 lab=MIR}
 C {lab_pin.sym} 1980 -400 0 0 {name=l46 lab=MIR}
-C {lab_pin.sym} 2020 -370 0 1 {name=l47 lab=VSS}
-C {lab_pin.sym} 2020 -400 0 1 {name=l48 lab=VSS}
+C {lab_pin.sym} 2020 -370 0 1 {name=l47 lab=VSSA}
+C {lab_pin.sym} 2020 -400 0 1 {name=l48 lab=VSSA}
 T {mirror diode, 1 um2. At 0.25 um2 its offset, divided by an OTA gain of only 1.3, doubled the untrimmed dispersion} 2160 -410 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -280 0 0 {name=M13 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 -310 0 1 {name=l49 lab=GAIN}
 C {lab_pin.sym} 1980 -280 0 0 {name=l50 lab=MIR}
-C {lab_pin.sym} 2020 -250 0 1 {name=l51 lab=VSS}
-C {lab_pin.sym} 2020 -280 0 1 {name=l52 lab=VSS}
-T {copy of M12, holds GAIN near VSS at rest} 2160 -290 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2020 -250 0 1 {name=l51 lab=VSSA}
+C {lab_pin.sym} 2020 -280 0 1 {name=l52 lab=VSSA}
+T {copy of M12, holds GAIN near VSSA at rest} 2160 -290 0 0 0.2 0.2 {}
 T {Level shift} 2960 -880 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3000 -760 0 0 {name=M14 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3020 -790 0 1 {name=l53 lab=SHN}
 C {lab_pin.sym} 2980 -760 0 0 {name=l54 lab=GAIN}
-C {lab_pin.sym} 3020 -730 0 1 {name=l55 lab=VSS}
-C {lab_pin.sym} 3020 -760 0 1 {name=l56 lab=VSS}
-T {L of 0.5u has the lowest threshold per area here, so SHN falls once GAIN passes about 0.35 V} 3160 -770 0 0 0.2 0.2 {}
+C {lab_pin.sym} 3020 -730 0 1 {name=l55 lab=VSSD}
+C {lab_pin.sym} 3020 -760 0 1 {name=l56 lab=VSSA}
+T {L of 0.5u has the lowest threshold per area here, so SHN falls once GAIN passes about 0.35 V. Source on VSSD with the other VDDD devices, body on the VSSA substrate} 3160 -770 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3000 -640 0 0 {name=M15 l=6u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3020 -670 0 1 {name=l57 lab=VDDD}
-C {lab_pin.sym} 2980 -640 0 0 {name=l58 lab=VSS}
+C {lab_pin.sym} 2980 -640 0 0 {name=l58 lab=VSSD}
 C {lab_pin.sym} 3020 -610 0 1 {name=l59 lab=SHN}
 C {lab_pin.sym} 3020 -640 0 1 {name=l60 lab=VDDD}
-T {gate on VSS, so the level shift holds no state. Carries 0.6 to 1.2 uA, and only while HIT is high} 3160 -650 0 0 0.2 0.2 {}
+T {gate on VSSD, so the level shift holds no state. Carries 0.6 to 1.2 uA, and only while HIT is high} 3160 -650 0 0 0.2 0.2 {}
 T {Output} 3960 -880 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4000 -760 0 0 {name=M16 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4020 -790 0 1 {name=l61 lab=VDDD}
@@ -120,14 +121,14 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 4000 -640 0 0 {name=M17 l=0.13u w=0.3u ng=1 m=1 m
 C {lab_pin.sym} 4020 -670 0 1 {name=l65 lab=HIT}
 C {lab_pin.sym} 3980 -640 0 0 {name=l66 lab=SHN}
 C {lab_pin.sym} 4020 -610 0 1 {name=l67 lab=STARVE}
-C {lab_pin.sym} 4020 -640 0 1 {name=l68 lab=VSS}
+C {lab_pin.sym} 4020 -640 0 1 {name=l68 lab=VSSA}
 T {pull-down} 4160 -650 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4000 -520 0 0 {name=M18 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4020 -550 0 1 {name=l69 lab=STARVE}
 C {lab_pin.sym} 3980 -520 0 0 {name=l70 lab=VBINV}
-C {lab_pin.sym} 4020 -490 0 1 {name=l71 lab=VSS}
-C {lab_pin.sym} 4020 -520 0 1 {name=l72 lab=VSS}
-T {1.5 uA starving source, copy of the VBINV master} 4160 -530 0 0 0.2 0.2 {}
+C {lab_pin.sym} 4020 -490 0 1 {name=l71 lab=VSSD}
+C {lab_pin.sym} 4020 -520 0 1 {name=l72 lab=VSSA}
+T {1.5 uA starving source, copy of the VBINV master, which is referred to VSSD} 4160 -530 0 0 0.2 0.2 {}
 T {Decoupling and wiring} 4960 -880 0 0 0.4 0.4 {}
 C {sg13g2_pr/cap_cmim.sym} 5000 -760 0 0 {name=C1 model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
 C {lab_pin.sym} 5000 -790 0 0 {name=l73 lab=VBOTA}
@@ -139,40 +140,40 @@ C {lab_pin.sym} 5000 -610 0 0 {name=l76 lab=VDDA}
 T {about 100 fF, bottom plate on VDDA} 5160 -650 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 5000 -520 0 0 {name=C3 model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
 C {lab_pin.sym} 5000 -550 0 0 {name=l77 lab=VBINV}
-C {lab_pin.sym} 5000 -490 0 0 {name=l78 lab=VSS}
-T {about 100 fF} 5160 -530 0 0 0.2 0.2 {}
+C {lab_pin.sym} 5000 -490 0 0 {name=l78 lab=VSSD}
+T {about 100 fF to VSSD, where VBINV is generated} 5160 -530 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 5000 -400 0 0 {name=C4 model=cparasitic C=1f spiceprefix=X}
 C {lab_pin.sym} 5000 -430 0 0 {name=l79 lab=OUT}
-C {lab_pin.sym} 5000 -370 0 0 {name=l80 lab=VSS}
+C {lab_pin.sym} 5000 -370 0 0 {name=l80 lab=VSSA}
 T {same wire load on OUT and VTHR} 5160 -410 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 5000 -280 0 0 {name=C5 model=cparasitic C=1f spiceprefix=X}
 C {lab_pin.sym} 5000 -310 0 0 {name=l81 lab=VTHR}
-C {lab_pin.sym} 5000 -250 0 0 {name=l82 lab=VSS}
+C {lab_pin.sym} 5000 -250 0 0 {name=l82 lab=VSSA}
 C {sg13g2_pr/cap_cpara.sym} 5000 -160 0 0 {name=C6 model=cparasitic C=1f spiceprefix=X}
 C {lab_pin.sym} 5000 -190 0 0 {name=l83 lab=DACP}
-C {lab_pin.sym} 5000 -130 0 0 {name=l84 lab=VSS}
+C {lab_pin.sym} 5000 -130 0 0 {name=l84 lab=VSSA}
 C {sg13g2_pr/cap_cpara.sym} 5000 -40 0 0 {name=C7 model=cparasitic C=1f spiceprefix=X}
 C {lab_pin.sym} 5000 -70 0 0 {name=l85 lab=DACN}
-C {lab_pin.sym} 5000 -10 0 0 {name=l86 lab=VSS}
+C {lab_pin.sym} 5000 -10 0 0 {name=l86 lab=VSSA}
 C {sg13g2_pr/cap_cpara.sym} 5000 80 0 0 {name=C8 model=cparasitic C=0.5f spiceprefix=X}
 C {lab_pin.sym} 5000 50 0 0 {name=l87 lab=TAIL}
-C {lab_pin.sym} 5000 110 0 0 {name=l88 lab=VSS}
+C {lab_pin.sym} 5000 110 0 0 {name=l88 lab=VSSA}
 C {sg13g2_pr/cap_cpara.sym} 5000 200 0 0 {name=C9 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 5000 170 0 0 {name=l89 lab=HYS}
-C {lab_pin.sym} 5000 230 0 0 {name=l90 lab=VSS}
+C {lab_pin.sym} 5000 230 0 0 {name=l90 lab=VSSA}
 T {HYS joins three devices. With 0.5 fF the power-up run at slow_cold with 1 nA stopped with timestep too small at the first release of HIT} 5160 190 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 5000 320 0 0 {name=C10 model=cparasitic C=0.5f spiceprefix=X}
 C {lab_pin.sym} 5000 290 0 0 {name=l91 lab=TAILG}
-C {lab_pin.sym} 5000 350 0 0 {name=l92 lab=VSS}
+C {lab_pin.sym} 5000 350 0 0 {name=l92 lab=VSSA}
 C {sg13g2_pr/cap_cpara.sym} 5000 440 0 0 {name=C11 model=cparasitic C=0.5f spiceprefix=X}
 C {lab_pin.sym} 5000 410 0 0 {name=l93 lab=MIR}
-C {lab_pin.sym} 5000 470 0 0 {name=l94 lab=VSS}
+C {lab_pin.sym} 5000 470 0 0 {name=l94 lab=VSSA}
 C {sg13g2_pr/cap_cpara.sym} 5000 560 0 0 {name=C12 model=cparasitic C=0.5f spiceprefix=X}
 C {lab_pin.sym} 5000 530 0 0 {name=l95 lab=GAIN}
-C {lab_pin.sym} 5000 590 0 0 {name=l96 lab=VSS}
+C {lab_pin.sym} 5000 590 0 0 {name=l96 lab=VSSA}
 C {sg13g2_pr/cap_cpara.sym} 5000 680 0 0 {name=C13 model=cparasitic C=0.5f spiceprefix=X}
 C {lab_pin.sym} 5000 650 0 0 {name=l97 lab=SHN}
-C {lab_pin.sym} 5000 710 0 0 {name=l98 lab=VSS}
+C {lab_pin.sym} 5000 710 0 0 {name=l98 lab=VSSA}
 C {sg13g2_pr/cap_cpara.sym} 5000 800 0 0 {name=C14 model=cparasitic C=1f spiceprefix=X}
 C {lab_pin.sym} 5000 770 0 0 {name=l99 lab=HIT}
-C {lab_pin.sym} 5000 830 0 0 {name=l100 lab=VSS}
+C {lab_pin.sym} 5000 830 0 0 {name=l100 lab=VSSA}

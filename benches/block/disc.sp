@@ -59,7 +59,7 @@ Rgain vbgain_m vbgain 2k
 Rinv vbinv_m vbinv 2k
 Vsa vdda vdda_pin 0
 Vsd vddd vddd_pin 0
-Xdisc out thr dacp dacn hit vbota vbgain vbinv vdda_pin vddd_pin 0 disc
+Xdisc out thr dacp dacn hit vbota vbgain vbinv vdda_pin vddd_pin 0 0 disc
 Xload hitb hit vddd 0 sg13g2_inv_1
 Cload hit 0 5f
 .ends

@@ -42,7 +42,7 @@ RTRIM1 trim_drive1 trim1 1k
 RTRIM2 trim_drive2 trim2 1k
 RTRIM3 trim_drive3 trim3 1k
 
-XDUT trim0 trim1 trim2 trim3 dacp dacn vbdac vcasdac vdda_dut vddd_dut 0 trim_dac
+XDUT trim0 trim1 trim2 trim3 dacp dacn vbdac vcasdac vdda_dut vddd_dut 0 0 trim_dac
 
 .control
 set num_threads=1
