@@ -8,7 +8,7 @@ CORNER ?= typical
 
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all netlists model layout picture test pytest signoff sim blocks crossings double-pulse pair linearity scan trim-corners curves plots model-plots clean
+.PHONY: all netlists model layout picture test pytest signoff sim blocks crossings double-pulse pair linearity scan trim-corners curves sensor-cap large-hit plots model-plots clean
 
 all: netlists model layout
 
@@ -84,6 +84,16 @@ trim-corners: netlists layout
 curves: netlists layout
 	signoff extract signoff/preamp.toml preamp
 	$(PYTHON) -m pixfe.curves 2
+
+# gain, ENC and time of arrival at 25 to 150 fF of sensor, at typical and slow_hot; results in build/sensor-cap
+sensor-cap: netlists layout
+	signoff extract signoff/preamp.toml preamp
+	$(PYTHON) -m pixfe.sensor_cap 2
+
+# IN and ToT under a 300 ke- hit against 100 ke-, at the four corners; results in build/large-hit
+large-hit: netlists layout
+	signoff extract signoff/preamp.toml preamp
+	$(PYTHON) -m pixfe.large_hit 2
 
 # ToT from 0.5 to 300 ke- and threshold scans on the Verilog-A model, with transistor points;
 # results in build/linearity and build/scan

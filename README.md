@@ -96,8 +96,9 @@ its KLayout script. `make test` runs the Python tests, then
 `signoff run signoff/pixel.toml`, which simulates every bench at every corner with the extracted
 preamplifier. `make sim BENCH=toa` runs one bench at the typical corner while designing.
 The longer runs outside CI are make targets: `crossings` and `trim-corners` (recorded in
-`doc/design_notes.rst`), and `pair`, `double-pulse`, `curves`, `linearity` and `scan` (recorded
-in the datasheet). `make plots` and `make model-plots` redraw the datasheet's pictures from
+`doc/design_notes.rst`), `pair`, `double-pulse`, `curves`, `linearity` and `scan` (recorded
+in the datasheet), and `sensor-cap` and `large-hit`, which print their tables and leave them in
+their build folders. `make plots` and `make model-plots` redraw the datasheet's pictures from
 their results. The tools come from the machine: ngspice, OpenVAF, xschem, KLayout, Magic,
 Netgen, the IHP SG13G2 kit under `PDK_ROOT`, and `signoff`, the sign-off command that this
 project needs. Only the last line `SIGNOFF PASS` of `signoff run` means signed off. `SIGNOFF
