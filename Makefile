@@ -8,9 +8,17 @@ CORNER ?= typical
 
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all netlists model layout picture test pytest signoff sim blocks crossings double-pulse pair linearity scan trim-corners curves sensor-cap large-hit plots model-plots clean
+.PHONY: all packages netlists model layout picture test pytest signoff sim blocks crossings double-pulse pair linearity scan trim-corners curves sensor-cap large-hit plots model-plots clean
 
-all: netlists model layout
+all: packages netlists model layout
+
+# the Python packages that the benches and tests import, once per change of the list
+packages: build/requirements.stamp
+
+build/requirements.stamp: requirements.txt
+	@mkdir -p build
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+	@touch $@
 
 netlists: $(CELLS:%=build/%.spice)
 
