@@ -5,9 +5,10 @@ IDLE_THRESHOLD = "pwl(0 {vthr_idle} 1 {vthr_idle})"
 ONE_KE = "pwl(0 0 200n 0 201n -32.04m)"
 
 
-def pixel_lines(threshold=IDLE_THRESHOLD, test=ONE_KE):
-    """Supplies through 1 ohm, the threshold and test-pulse sources and the pixel, for pixel_fixture.spice."""
-    return "\n".join([
+def pixel_lines(threshold=IDLE_THRESHOLD, test=ONE_KE, chit_in=None):
+    """Supplies through 1 ohm, the threshold and test-pulse sources and the pixel, for pixel_fixture.spice.
+    chit_in (F) overrides the pixel's HIT to IN coupling; without it the pixel keeps its own default."""
+    lines = [
         "vdda_source vdda_s 0 {vdd}",
         "rdda vdda_s vdda_bus 1",
         "vddd_source vddd_s 0 {vddd}",
@@ -16,7 +17,14 @@ def pixel_lines(threshold=IDLE_THRESHOLD, test=ONE_KE):
         f"vtest pulse 0 {test}",
         "xdut in hit trim0 trim1 trim2 trim3 vfbk vthr vbkrum vbpre vcasp vcasn vbota vbgain vbinv vbdac vcasdac",
         "+ vdda vddd 0 pixel",
-    ])
+    ]
+    if chit_in is not None:
+        # the parameter goes on the instance's last continuation line, wherever the instance stands
+        end = next(index for index, line in enumerate(lines) if line.startswith("xdut "))
+        while end + 1 < len(lines) and lines[end + 1].startswith("+"):
+            end += 1
+        lines[end] += f" chit_in={chit_in:g}"
+    return "\n".join(lines)
 
 
 def gain_lines(out="xdut.out", supply="vddd"):

@@ -97,11 +97,12 @@ its KLayout script. `make test` runs the Python tests, then
 preamplifier. `make sim BENCH=toa` runs one bench at the typical corner while designing.
 The longer runs outside CI are make targets: `crossings` and `trim-corners` (recorded in
 `doc/design_notes.rst`), and `pair`, `double-pulse`, `curves`, `linearity` and `scan` (recorded
-in the datasheet). `make plots` and `make model-plots` redraw the datasheet's pictures from
-their results. The tools come from the machine: ngspice, OpenVAF, xschem, KLayout, Magic,
-Netgen, the IHP SG13G2 kit under `PDK_ROOT`, and `signoff`, the sign-off command that this
-project needs. Only the last line `SIGNOFF PASS` of `signoff run` means signed off. `SIGNOFF
-OPEN` says that every failing item stands in `signoff/pending`.
+in the datasheet). `make coupling` sweeps the HIT to IN coupling of the pixel from 0 to 200 aF
+and writes its table into `build/coupling`. `make plots` and `make model-plots` redraw the
+datasheet's pictures from their results. The tools come from the machine: ngspice, OpenVAF,
+xschem, KLayout, Magic, Netgen, the IHP SG13G2 kit under `PDK_ROOT`, and `signoff`, the
+sign-off command that this project needs. Only the last line `SIGNOFF PASS` of `signoff run`
+means signed off. `SIGNOFF OPEN` says that every failing item stands in `signoff/pending`.
 
 ## Contents
 
