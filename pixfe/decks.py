@@ -5,10 +5,11 @@ IDLE_THRESHOLD = "pwl(0 {vthr_idle} 1 {vthr_idle})"
 ONE_KE = "pwl(0 0 200n 0 201n -32.04m)"
 
 
-def pixel_lines(threshold=IDLE_THRESHOLD, test=ONE_KE, ground="0"):
+def pixel_lines(threshold=IDLE_THRESHOLD, test=ONE_KE, ground="0", chit_in=None):
     """Supplies through 1 ohm, the threshold and test-pulse sources and the pixel, for pixel_fixture.spice.
     The pixel's VSSA pin goes to ground, which is node 0 (the sensor's and the column's reference)
-    unless a run moves it."""
+    unless a run moves it. chit_in (F) overrides the pixel's HIT to IN coupling."""
+    coupling = "" if chit_in is None else f" chit_in={chit_in:g}"
     return "\n".join([
         "vdda_source vdda_s 0 {vdd}",
         "rdda vdda_s vdda_bus 1",
@@ -19,7 +20,7 @@ def pixel_lines(threshold=IDLE_THRESHOLD, test=ONE_KE, ground="0"):
         f"vthreshold threshold 0 {threshold}",
         f"vtest pulse 0 {test}",
         "xdut in hit trim0 trim1 trim2 trim3 vfbk vthr vbkrum vbpre vcasp vcasn vbota vbgain vbinv vbdac vcasdac",
-        f"+ vdda vddd {ground} vssd_bus pixel",
+        f"+ vdda vddd {ground} vssd_bus pixel{coupling}",
     ])
 
 

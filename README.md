@@ -97,7 +97,7 @@ its KLayout script. `make test` runs the Python tests, then
 preamplifier. `make sim BENCH=toa` runs one bench at the typical corner while designing.
 The longer runs outside CI are make targets: `crossings` and `trim-corners` (recorded in
 `doc/design_notes.rst`), `pair`, `double-pulse`, `curves`, `linearity` and `scan` (recorded
-in the datasheet), and `sensor-cap` and `large-hit`, which print their tables and leave them in
+in the datasheet), and `sensor-cap`, `large-hit` and `coupling`, which print their tables and leave them in
 their build folders. `make plots` and `make model-plots` redraw the datasheet's pictures from
 their results. The tools come from the machine: ngspice, OpenVAF, xschem, KLayout, Magic,
 Netgen, the IHP SG13G2 kit under `PDK_ROOT`, and `signoff`, the sign-off command that this
