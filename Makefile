@@ -8,7 +8,7 @@ CORNER ?= typical
 
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all packages netlists model layout picture test pytest signoff sim blocks crossings double-pulse coupling pair linearity scan trim-corners curves sensor-cap large-hit plots model-plots clean
+.PHONY: all packages netlists model layout picture test pytest signoff sim blocks crossings double-pulse coupling pair linearity scan trim-corners curves sensor-cap large-hit plots sensor-cap-plot model-plots clean
 
 all: packages netlists model layout
 
@@ -124,6 +124,10 @@ VALUES ?= build/signoff/pixel/spec/values.csv
 
 plots:
 	$(PYTHON) -m pixfe.plots $(VALUES)
+
+# the sensor capacitance picture, from make sensor-cap
+sensor-cap-plot:
+	$(PYTHON) -m pixfe.plots sensor-cap
 
 # the model's pictures, from make linearity and make scan
 model-plots:

@@ -209,6 +209,33 @@ Short cascode master
    A 0.5u/4u cascode master at 60 nA left the unit source about 0.08 V, and the unit current
    fell from 60 nA to 46 nA. The fixture's master is 0.5u/20u at 120 nA.
 
+Grounds
+-------
+
+One ground under the counting array
+   The signed-off pixel had one ground, VSS, which also carried the sources of the VDDD
+   devices and the HIT load. With 20 mV peak-to-peak of 40 MHz square ripple between VSS and the
+   sensor's return, every edge put 50 fF x 20 mV = 1 fC (about 6 ke-) into IN, and a 10 ke- hit
+   under that ripple gave about 330 false hits in 10 us at every corner and code. The ground is
+   now split. VSSA carries the CSA, the Krummenacher mirror, the OTA and gain-stage loads, the
+   NMOS bias decoupling, the pad's shield and every substrate tie, and the benches refer the
+   sensor's return, the test pulse and the column generators to it. VSSD carries the sources of
+   the level-shift pull-down (M14), the starving device (M18), the pull-up's gate (M15), the
+   DAC's bit inverters and the decoupling of VBINV, whose column master now sits on VSSD too.
+   Every NMOS body stays on VSSA, so the extraction will see one substrate net. The benches feed
+   TRIM from kit buffers (sg13g2_buf_1) on VDDD and VSSD, as the array's logic would, and HIT
+   drives its sg13g2_inv_1 on the same rails. The rows ripple_digital (VDDD and VSSD in
+   antiphase) and ripple_all_rails (VDDA and VDDD in phase, VSSD in antiphase) give no false hit
+   at any corner or code (``signoff sim`` of the ripple bench, extracted preamplifier).
+
+Steering gates on the digital rails
+   The DAC's steering switches are PMOS whose gates the bit inverters drove to VDDD or VSSD. The
+   on-switch's source follows its gate, so each ripple edge on VSSD moved the current into DACN
+   (code 0) or DACP (code 15) for a few nanoseconds. Each bit now has its inverter on VDDD and
+   VSSD, which takes the TRIM level, and two inverters on VDDA and VSSA behind it that drive the
+   two switch gates. The first of them takes a VDDD level at its input and holds no state. A
+   steering gate then sits on VSSA or VDDA, and neither moves with the digital rails.
+
 Preamplifier layout
 -------------------
 

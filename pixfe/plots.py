@@ -193,7 +193,31 @@ def scan(rows):
     save(plot, "scan.png")
 
 
+def sensor_capacitance(rows):
+    """Gain, ENC at 1 nA and the worst time of arrival against the sensor, each against its limit."""
+    plot, panels = pyplot.subplots(1, 3, figsize=(8, 3.2), dpi=DPI)
+    plot.suptitle("against sensor capacitance: make sensor-cap, extracted preamplifier", fontsize=9)
+    for axes, column, label, limit in ((panels[0], "gain_0na", "gain (mV/ke-)", 35),
+                                       (panels[1], "enc_1na", "ENC at 1 nA (e- rms)", 110),
+                                       (panels[2], "toa_ns", "time of arrival (ns)", 25)):
+        for corner in ("typical", "slow_hot"):
+            capacitance, value = series(rows, "csensor_ff", column, corner=corner)
+            if not capacitance:
+                raise SystemExit(f"plots: no {column} at {corner} in the sensor-cap results")
+            axes.plot(capacitance, value, marker="o", markersize=3, label=corner)
+        axes.axhline(limit, color="gray", linestyle="--", linewidth=1)
+        axes.set_xlabel("sensor (fF)", fontsize=8)
+        axes.set_ylabel(label, fontsize=8)
+        axes.tick_params(labelsize=7)
+        axes.grid(True, alpha=0.3)
+    panels[0].legend(fontsize=7)
+    save(plot, "sensor_capacitance.png")
+
+
 def main(values):
+    if values == "sensor-cap":
+        sensor_capacitance(table(ROOT / "build" / "sensor-cap" / "results.csv"))
+        return
     if values == "model":
         linearity(table(ROOT / "build" / "linearity" / "results.csv"))
         scan(table(ROOT / "build" / "scan" / "results.csv"))

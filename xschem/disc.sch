@@ -158,10 +158,9 @@ C {lab_pin.sym} 5000 -10 0 0 {name=l86 lab=VSSA}
 C {sg13g2_pr/cap_cpara.sym} 5000 80 0 0 {name=C8 model=cparasitic C=0.5f spiceprefix=X}
 C {lab_pin.sym} 5000 50 0 0 {name=l87 lab=TAIL}
 C {lab_pin.sym} 5000 110 0 0 {name=l88 lab=VSSA}
-C {sg13g2_pr/cap_cpara.sym} 5000 200 0 0 {name=C9 model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 5000 200 0 0 {name=C9 model=cparasitic C=0.5f spiceprefix=X}
 C {lab_pin.sym} 5000 170 0 0 {name=l89 lab=HYS}
 C {lab_pin.sym} 5000 230 0 0 {name=l90 lab=VSSA}
-T {HYS joins three devices. With 0.5 fF the power-up run at slow_cold with 1 nA stopped with timestep too small at the first release of HIT} 5160 190 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 5000 320 0 0 {name=C10 model=cparasitic C=0.5f spiceprefix=X}
 C {lab_pin.sym} 5000 290 0 0 {name=l91 lab=TAILG}
 C {lab_pin.sym} 5000 350 0 0 {name=l92 lab=VSSA}

@@ -85,24 +85,28 @@ OUT besides Cf.
 ## Set-up
 
 ```
-python3 -m pip install -r requirements.txt
 make
+make test
 ```
 
-`make` writes the xschem netlists into `build/`, compiles the Verilog-A model into
-`build/pixel_fe.osdi` with OpenVAF, and draws the preamplifier into `build/gds/preamp.gds` with
-its KLayout script. `make test` runs the Python tests, then
-`signoff run signoff/preamp.toml` (DRC, LVS, extraction and the gain row of the drawn cell) and
-`signoff run signoff/pixel.toml`, which simulates every bench at every corner with the extracted
-preamplifier. `make sim BENCH=toa` runs one bench at the typical corner while designing.
-The longer runs outside CI are make targets: `crossings` and `trim-corners` (recorded in
-`doc/design_notes.rst`), `pair`, `double-pulse`, `curves`, `linearity` and `scan` (recorded
-in the datasheet), and `sensor-cap`, `large-hit` and `coupling`, which print their tables and leave them in
-their build folders. `make plots` and `make model-plots` redraw the datasheet's pictures from
-their results. The tools come from the machine: ngspice, OpenVAF, xschem, KLayout, Magic,
-Netgen, the IHP SG13G2 kit under `PDK_ROOT`, and `signoff`, the sign-off command that this
-project needs. Only the last line `SIGNOFF PASS` of `signoff run` means signed off. `SIGNOFF
-OPEN` says that every failing item stands in `signoff/pending`.
+`make` installs the Python packages of `requirements.txt`, writes the xschem netlists into
+`build/`, compiles the Verilog-A model into `build/pixel_fe.osdi` with OpenVAF, and draws the
+preamplifier into `build/gds/preamp.gds` with its KLayout script. `make test` runs the Python
+tests, then `signoff run signoff/preamp.toml` (DRC, LVS, extraction and the gain row of the drawn
+cell) and `signoff run signoff/pixel.toml`, which simulates every bench at every corner with the
+extracted preamplifier. Both run as root or in a Python environment that pip may write to.
+`make sim BENCH=toa` runs one bench at the typical corner while designing.
+
+The tools come from the machine: ngspice, OpenVAF, xschem, KLayout, Magic, Netgen, the IHP
+SG13G2 kit under `PDK_ROOT`, and `signoff`, the sign-off command that this project needs. Only
+the last line `SIGNOFF PASS` of `signoff run` means signed off. `SIGNOFF OPEN` says that every
+failing item stands in `signoff/pending`.
+
+The longer runs outside CI are make targets. `crossings` and `trim-corners` are recorded in
+`doc/design_notes.rst`. `pair`, `double-pulse`, `curves`, `linearity`, `scan`, `sensor-cap`,
+`large-hit`, `coupling` and `ground-bounce` are recorded in the datasheet, and each leaves its
+table in its own folder under `build/`. `make plots`, `make sensor-cap-plot` and
+`make model-plots` redraw the datasheet's pictures from their results.
 
 ## Contents
 
