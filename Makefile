@@ -8,7 +8,7 @@ CORNER ?= typical
 
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all netlists model layout picture test pytest signoff sim blocks crossings double-pulse pair linearity scan trim-corners curves plots model-plots clean
+.PHONY: all netlists model layout picture test pytest signoff sim blocks crossings double-pulse ground-bounce pair linearity scan trim-corners curves plots model-plots clean
 
 all: netlists model layout
 
@@ -69,6 +69,12 @@ crossings: netlists layout
 double-pulse: netlists layout
 	signoff extract signoff/preamp.toml preamp
 	$(PYTHON) -m pixfe.double_pulse 2
+
+# a 40 MHz square bounce on VSSA against the sensor's return, stepped up to the first false hit at
+# typical and slow_hot; results in build/ground-bounce
+ground-bounce: netlists layout
+	signoff extract signoff/preamp.toml preamp
+	$(PYTHON) -m pixfe.ground_bounce 2
 
 # two neighbours on one column: crosstalk through Cip and the shared lines; results in build/pair
 pair: netlists layout

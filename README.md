@@ -96,9 +96,10 @@ its KLayout script. `make test` runs the Python tests, then
 `signoff run signoff/pixel.toml`, which simulates every bench at every corner with the extracted
 preamplifier. `make sim BENCH=toa` runs one bench at the typical corner while designing.
 The longer runs outside CI are make targets: `crossings` and `trim-corners` (recorded in
-`doc/design_notes.rst`), and `pair`, `double-pulse`, `curves`, `linearity` and `scan` (recorded
-in the datasheet). `make plots` and `make model-plots` redraw the datasheet's pictures from
-their results. The tools come from the machine: ngspice, OpenVAF, xschem, KLayout, Magic,
+`doc/design_notes.rst`), `pair`, `double-pulse`, `curves`, `linearity` and `scan` (recorded
+in the datasheet), and `ground-bounce`, which finds the largest bounce of VSSA against the
+sensor's return that gives no false hit. `make plots` and `make model-plots` redraw the
+datasheet's pictures from their results. The tools come from the machine: ngspice, OpenVAF, xschem, KLayout, Magic,
 Netgen, the IHP SG13G2 kit under `PDK_ROOT`, and `signoff`, the sign-off command that this
 project needs. Only the last line `SIGNOFF PASS` of `signoff run` means signed off. `SIGNOFF
 OPEN` says that every failing item stands in `signoff/pending`.
