@@ -38,6 +38,11 @@ CHARGE = 10000
 # OUT ripple is taken after the start-up and before the 10 ke- hit
 QUIET = (1e-6, 1.95e-6)
 
+# The source starts at its low level in the operating point, so its first edge is a whole
+# peak-to-peak step and OUT overshoots for a few hundred ns. False hits are also counted
+# after this onset, to tell a bounce that starts from a quiet ground from a steady one.
+ONSET = 0.5e-6
+
 
 def bounce_source(amplitude_mv):
     """The square wave on VSSA against node 0, with the edges and period of the ripple bench."""
@@ -106,8 +111,10 @@ def code_figures(time, hit, out, supply, gain):
         raise spice.SimulationError(f"gain {gain:.4g} V/e- is not positive")
     rising = crossings(time, hit, float(numpy.median(supply)) / 2)
     missed, false, double = hit_errors(rising, [RIPPLE_HIT], [True], SLOT)
+    _, late_false, late_double = hit_errors(rising[rising >= ONSET], [RIPPLE_HIT], [True], SLOT)
     ripple = peak_to_peak(time, out, *QUIET)
-    return {"false_hits": false + double, "missed": missed, "out_pp_mv": ripple * 1e3,
+    return {"false_hits": false + double, "late_false_hits": late_false + late_double, "missed": missed,
+            "out_pp_mv": ripple * 1e3,
             "out_pp_e": ripple / gain, "gain_mv_per_ke": gain * 1e6}
 
 
@@ -149,8 +156,8 @@ def run(corner, amplitude_mv):
     return {"codes": measure(folder, text), "step_ns": step}
 
 
-def worst(result):
-    return max(figures["false_hits"] for figures in result["codes"].values())
+def worst(result, figure="false_hits"):
+    return max(figures[figure] for figures in result["codes"].values())
 
 
 def bisections(passed, failed):
@@ -225,16 +232,35 @@ def summary(corner, runs, passed, failed, error):
            f"OUT ripple there {pp_mv:.2f} mV pp ({pp_e:.0f} e-)"
 
 
+def after_onset(corner, runs, error):
+    """The largest run amplitude with no false hit after the onset, below the first one with such a hit."""
+    if error:
+        return f"{corner}: FAILED {error}"
+    ordered = sorted(runs, key=lambda item: item[0])
+    late = [amplitude for amplitude, result in ordered if worst(result, "late_false_hits")]
+    quiet = [amplitude for amplitude, result in ordered if not late or amplitude < late[0]]
+    if not quiet:
+        return f"{corner}: false hits after {ONSET * 1e6:g} us already at {late[0]:g} mV pp, the smallest amplitude run"
+    if not late:
+        return f"{corner}: no false hit after {ONSET * 1e6:g} us in any run, up to {quiet[-1]:g} mV pp"
+    return f"{corner}: no false hit after {ONSET * 1e6:g} us up to {quiet[-1]:g} mV pp, " \
+           f"the first at {late[0]:g} mV pp (runs of the search only, not bisected)"
+
+
 def table(searches):
     codes = " ".join(f"{'code ' + str(code):>7}" for code in CODES)
     lines = [
         "Ground bounce on VSSA against node 0 (make ground-bounce): 40 MHz square, 1 ns edges, 10 us, "
         "10 ke- at 2 us, 500 e- threshold.",
         "Extracted preamplifier (build/extracted/preamp.spice), discriminator and trim DAC from their schematics.",
-        "False hits per trim code; OUT ripple is the largest over the codes, OUT against node 0, 1 to 1.95 us.",
+        "False hits are counted per trim code over the whole 10 us, as the ripple bench counts them. The source",
+        "starts at its low level, so its first edge is a whole peak-to-peak step, and the next column gives the",
+        f"worst code's false hits after {ONSET * 1e6:g} us, once that overshoot has passed. OUT ripple is the largest",
+        "over the codes, OUT against node 0 from 1 to 1.95 us.",
         "",
-        f"{'':<9} {'':>12} {'false hits':^23}",
-        f"{'corner':<9} {'bounce/mV pp':>12} {codes} {'missed':>6} {'OUT/mV pp':>9} {'OUT/e-':>7} {'step/ns':>7}",
+        f"{'':<9} {'':>12} {'false hits':^23} {'after':>6}",
+        f"{'corner':<9} {'bounce/mV pp':>12} {codes} {f'{ONSET * 1e6:g} us':>6} {'missed':>6} {'OUT/mV pp':>9} "
+        f"{'OUT/e-':>7} {'step/ns':>7}",
     ]
     for corner, runs, passed, failed, error in searches:
         for amplitude, result in sorted(runs, key=lambda item: item[0]):
@@ -242,10 +268,12 @@ def table(searches):
             counts = " ".join(f"{figures[code]['false_hits']:>7}" for code in CODES)
             missed = sum(figures[code]["missed"] for code in CODES)
             pp_mv, pp_e = out_ripple(runs, amplitude)
-            lines.append(f"{corner:<9} {amplitude:>12.4g} {counts} {missed:>6} {pp_mv:>9.2f} {pp_e:>7.0f} "
+            lines.append(f"{corner:<9} {amplitude:>12.4g} {counts} {worst(result, 'late_false_hits'):>6} "
+                         f"{missed:>6} {pp_mv:>9.2f} {pp_e:>7.0f} "
                          f"{result['step_ns']:>7g}")
     lines.append("")
     lines += [summary(*found) for found in searches]
+    lines += [after_onset(corner, runs, error) for corner, runs, _, _, error in searches]
     return "\n".join(lines) + "\n"
 
 
@@ -256,7 +284,8 @@ def rows(searches):
             for code, figures in result["codes"].items():
                 found.append({
                     "corner": corner, "bounce_mv_pp": f"{amplitude:g}", "code": code,
-                    "false_hits": figures["false_hits"], "missed": figures["missed"],
+                    "false_hits": figures["false_hits"], "false_hits_after_onset": figures["late_false_hits"],
+                    "missed": figures["missed"],
                     "out_mv_pp": f"{figures['out_pp_mv']:.4g}", "out_e_pp": f"{figures['out_pp_e']:.4g}",
                     "gain_mv_per_ke": f"{figures['gain_mv_per_ke']:.4g}", "trip_mv": f"{figures['trip_mv']:.4g}",
                     "threshold_mv": f"{figures['threshold_mv']:.4g}", "step_ns": f"{result['step_ns']:g}",

@@ -47,6 +47,13 @@ def test_false_hits_counted_as_the_ripple_bench():
     assert found["false_hits"] == 2 and found["missed"] == 1
 
 
+def test_false_hits_after_the_onset():
+    found = code_figures([0.04e-6, 2.02e-6, 3.2e-6])
+    assert (found["false_hits"], found["late_false_hits"]) == (2, 1)
+    found = code_figures([0.04e-6, 0.3e-6, 2.02e-6])
+    assert (found["false_hits"], found["late_false_hits"]) == (2, 0)
+
+
 def test_out_ripple_before_the_hit_only():
     out = out_wave(4e-3)
     out[(TIME > 2e-6) & (TIME < 3e-6)] += 0.44
@@ -106,6 +113,19 @@ def test_out_ripple_takes_the_largest_code():
         assert ground_bounce.out_ripple([(1, {"codes": codes})], 1) == (5.0, 100)
     with pytest.raises(spice.SimulationError):
         ground_bounce.out_ripple([(1, {"codes": codes})], 2)
+
+
+def late(counts):
+    return {"codes": {code: {"late_false_hits": count} for code, count in zip(ground_bounce.CODES, counts)}}
+
+
+def test_after_onset():
+    runs = [(5, late([0, 2, 0])), (1, late([0, 0, 0])), (3.5, late([0, 0, 0]))]
+    assert "up to 3.5 mV pp, the first at 5 mV pp" in ground_bounce.after_onset("typical", runs, "")
+    runs = [(3.5, late([1, 0, 0])), (5, late([0, 0, 0])), (1, late([0, 0, 0]))]
+    assert "up to 1 mV pp, the first at 3.5 mV pp" in ground_bounce.after_onset("typical", runs, "")
+    assert "in any run, up to 2 mV pp" in ground_bounce.after_onset("typical", [(2, late([0, 0, 0]))], "")
+    assert "FAILED" in ground_bounce.after_onset("typical", runs, "run.sp: timestep too small")
 
 
 def test_measure(tmp_path):
