@@ -8,7 +8,7 @@ CORNER ?= typical
 
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all packages netlists model layout picture test pytest signoff sim blocks crossings double-pulse coupling pair linearity scan trim-corners curves sensor-cap large-hit plots sensor-cap-plot model-plots clean
+.PHONY: all packages netlists model layout picture test pytest signoff sim blocks crossings double-pulse coupling ground-bounce pair linearity scan trim-corners curves sensor-cap large-hit plots sensor-cap-plot model-plots clean
 
 all: packages netlists model layout
 
@@ -83,6 +83,12 @@ double-pulse: netlists layout
 coupling: netlists layout
 	signoff extract signoff/preamp.toml preamp
 	$(PYTHON) -m pixfe.coupling 2
+
+# a 40 MHz square bounce on VSSA against the sensor's return, stepped up to the first false hit at
+# typical and slow_hot; results in build/ground-bounce
+ground-bounce: netlists layout
+	signoff extract signoff/preamp.toml preamp
+	$(PYTHON) -m pixfe.ground_bounce 2
 
 # two neighbours on one column: crosstalk through Cip and the shared lines; results in build/pair
 pair: netlists layout
