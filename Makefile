@@ -78,7 +78,7 @@ double-pulse: netlists layout
 	signoff extract signoff/preamp.toml preamp
 	$(PYTHON) -m pixfe.double_pulse 2
 
-# the function sequence and single hits with 0 to 200 aF from HIT to IN, at typical and slow_hot;
+# the function sequence and single hits with 0 to 200 aF from HIT to IN, at typical, slow_hot and fast_hot;
 # results in build/coupling
 coupling: netlists layout
 	signoff extract signoff/preamp.toml preamp

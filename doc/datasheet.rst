@@ -67,18 +67,57 @@ reference current below, with column-foot decoupling and 2 kOhm of line to the p
      - bias voltages
      - CSA load and its cascodes
      - 5 uA references
-   * - VBOTA, VBGAIN, VBINV
-     - bias voltages
-     - OTA tail, gain stage tail, inverter starving current
-     - 2, 2.4 and 1.5 uA references
+   * - VBOTA, VBGAIN
+     - bias voltages, PMOS
+     - OTA tail, gain stage tail
+     - 2 and 2.4 uA references
+   * - VBINV
+     - bias voltage, NMOS, referred to VSSD
+     - inverter starving current
+     - 1.5 uA reference
    * - VBDAC, VCASDAC
      - bias voltages
      - DAC unit source (four units for the master) and its cascode
      - 212 nA (unit 53 nA) and 120 nA
-   * - VDDA, VDDD, VSS
+   * - VDDA, VDDD
      - supplies
-     - analog, HIT driver and level shift, common ground
-     - 1.08 to 1.32 V
+     - analog, and the HIT driver, level shift and TRIM inverters
+     - 1.08 to 1.32 V each
+   * - VSSA
+     - ground
+     - analog ground, substrate, pad shield; reference of the sensor's return, the test pulse
+       and the column generators
+     - 0 V
+   * - VSSD
+     - ground
+     - sources of the VDDD devices, ground of the counting logic that HIT drives
+     - 0 V
+
+Grounds and references
+----------------------
+
+The pixel has two grounds. VSSA carries the analog devices and every substrate tie, and VSSD the
+sources of the devices on VDDD. Every NMOS body sits on VSSA, so the cell has one substrate net.
+The counting array above the pixel switches its currents in VDDD and VSSD, and the split keeps
+them out of the charge amplifier. The user must refer the sensor's bias return, the test pulse
+and the column's bias generators to VSSA, and VBINV to VSSD. The TRIM lines and HIT belong to the
+array's logic on VDDD and VSSD. The DAC's steering switches are driven from VDDA and VSSA, so the
+digital rails never reach their gates.
+
+VSSA and the sensor's return must nevertheless stay together. The array's standard cells tie the
+substrate to VSSD under every rail, and the kit has no tap cell, so at the chip's level part of
+the array's ground bounce reaches VSSA. A charge amplifier cannot tell bounce between its ground
+and the sensor's return from signal: every millivolt across the sensor's 50 fF is about 300 e-.
+``make ground-bounce`` ripples the pixel's VSSA pin, and with it the substrate, against the
+sensor's return, the test pulse and the references with a 40 MHz square wave with 1 ns edges
+and one 10 ke- hit, at a 500 e- threshold and codes 0, 8 and 15.
+
+GROUND_BOUNCE_TABLE
+
+The array's substrate taps and the sensor's decoupling to VSSA must therefore hold the bounce
+between VSSA and the sensor's return below GROUND_BOUNCE_LIMIT mV peak-to-peak in the pixel's
+band. The ripple rows on the supplies (20 mV peak-to-peak on VDDA, on VDDD and VSSD in
+antiphase, and on all three together) give no false hit at any corner or code.
 
 Operating conditions
 --------------------
@@ -306,6 +345,119 @@ model, whose S-curve width is the ENC of the enc bench at that corner (``make sc
 Preamplifier layout, 50.4 um x 32.6 um (``make picture``).
 
 .. image:: preamp_layout.png
+
+Power-up
+--------
+
+At power-up IN starts at 0 V, and only the Krummenacher's nanoamps bring it to its rest, so OUT
+sits at the VDDA rail for the first tens of microseconds and HIT gives one pulse. The startup
+bench ramps the supplies, references and VTHR in 10 us. Over every corner, codes 0, 8 and 15,
+0 and 1 nA of leakage and maximum steps of 0.15 to 1 us (144 runs of ``signoff sim
+signoff/pixel.toml startup`` with ``--at max_step`` and ``--at code``), HIT gave exactly one
+pulse, which fell between 83 us (fast_hot, 0 nA) and 171 us (slow_cold, 1 nA) after the ramp
+started, and OUT was within 2 mV of its rest with HIT low after at most 427 us. The counting
+logic must therefore be cleared no earlier than 0.5 ms after the supplies and biases are up, and
+the power-up pulse must not be counted.
+
+Sensor capacitance
+------------------
+
+Every row holds with the specification's 50 fF sensor. ``make sensor-cap`` runs the gain, ENC
+and time of arrival benches with 25 to 150 fF, at typical and slow_hot (extracted
+preamplifier). The time of arrival is the first row to fail as the sensor grows, and at the
+points run the rows hold up to 100 fF at typical and 75 fF at slow_hot.
+So the pixel is specified for sensors up to 75 fF, against the 25 to 100 fF for which
+the Timepix3 front end was specified (A front-end for hybrid pixel readout chips, developed for
+Timepix3 and Smallpix, Table 1).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sensor (fF)
+     - Gain, 0 nA (mV/ke-)
+     - ENC, 1 nA (e- rms)
+     - Time of arrival, worst code (ns)
+   * - 25
+     - 45.7 / 41.1
+     - 75.9 / 84.3
+     - 17.3 / 19.1
+   * - 50
+     - 44.0 / 39.5
+     - 82.8 / 91.9
+     - 20.0 / 21.9
+   * - 75
+     - 42.5 / 38.1
+     - 89.7 / 99.5
+     - 22.4 / 24.4
+   * - 100
+     - 41.1 / 36.9
+     - 96.5 / 107.0
+     - 24.6 / 26.7
+   * - 150
+     - 38.8 / 34.7
+     - 109.9 / 121.6
+     - 28.6 / 30.8
+
+Each cell gives typical / slow_hot. ENC at 0 nA is 68.1 to 104.2 e- at typical and 75.4 to
+114.6 e- at slow_hot over the same range.
+
+.. image:: sensor_capacitance.png
+
+Large hits
+----------
+
+Above about 14 ke- OUT saturates and the rest of the charge sits on IN. ``make large-hit`` sends
+100 ke- and 300 ke- at every corner (code 8, 500 e- threshold, extracted preamplifier).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - IN lowest, 100 / 300 ke- (mV)
+     - IN below 0 V at 300 ke- (us)
+     - ToT, 100 / 300 ke- (us)
+     - Ratio
+   * - typical
+     - 119 / -269
+     - 1.35
+     - 9.58 / 16.48
+     - 1.72
+   * - slow_cold
+     - 186 / -204
+     - 1.20
+     - 9.60 / 19.02
+     - 1.98
+   * - slow_hot
+     - 142 / -245
+     - 1.51
+     - 9.81 / 17.85
+     - 1.82
+   * - fast_hot
+     - 43 / -341
+     - 1.50
+     - 9.86 / 13.89
+     - 1.41
+
+A 300 ke- hit takes IN below ground for 1.2 to 1.5 us at every corner. There the Krummenacher
+mirror's device on IN conducts from VSSA into IN and part of the charge is lost (a review of the
+signed-off pixel saw this current; ``make large-hit`` does not measure it), and ToT at 300 ke- is only
+1.4 to 2.0 times ToT at 100 ke-, although it still rises and HIT gives one pulse. The Timepix3
+front end keeps the Krummenacher currents in the right sense in this case with diodes in its
+network (A front-end for hybrid pixel readout chips, developed for Timepix3 and Smallpix,
+section 2.2). That measure is not in this pixel, so ToT is specified for monotony up to 100 ke-.
+
+Coupling from HIT to IN
+-----------------------
+
+The level above the cells is SPICE, so the coupling between HIT and IN is not extracted.
+``spice/pixel.spice`` carries 5 aF from HIT to IN as the budget for the pixel's routing, and
+every row runs with it. ``make coupling`` sweeps that capacitance at COUPLING_CORNERS through the
+function sequence (0.3 to 10 ke- at codes 0, 8 and 15) and single hits of 1 to 100 ke-.
+
+COUPLING_TABLE
+
+HIT must therefore never pass under the bump pad or beside IN, and the drawn top level must keep
+the coupling from HIT to IN below the budget of 5 aF.
 
 Usable Ikrum against leakage
 ----------------------------
@@ -545,6 +697,12 @@ for Timepix3 and Smallpix, sections 2 and 5). What changed, and what it cost her
    * - leakage compensated to Ikrum/3 (1 nA at 3 nA)
      - the specification's 0 to 1 nA of CdTe leakage
      - the original took -5 to +20 nA (Table 1); here 1 nA already lengthens ToT by half
+   * - two grounds, VSSA for the analog devices and the substrate, VSSD for the devices on
+       VDDD, and the DAC's steering gates driven from VDDA and VSSA
+     - the counting array above the pixel bounces its supply and ground, and with one ground
+       20 mV of ripple between it and the sensor's return gave about 330 false hits in 10 us
+     - one more ground pin, eight more transistors in the DAC, and a requirement on the array's
+       substrate taps and the sensor's decoupling (see Grounds and references)
    * - trim LSB of 4.2 mV
      - hold 1 nA of leakage and 3 sigma of mismatch
      - 28.6 e- after trim and 198.5 e- before, against 29 e- and 190 e- measured on Timepix3

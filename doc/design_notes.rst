@@ -135,9 +135,65 @@ Power-up run stops at the release of HIT
    with 'timestep too small' at 170.5 us, where OUT falls from the rail through VTHR and HIT
    is released. Each of four small changes let it through (wider Ih switches, the old mirror,
    more Ih, or more capacitance on HYS), so the event is numerically marginal rather than
-   a fault of one device. HYS joins M6, M7 and M8 and had only 0.5 fF of wiring estimate.
-   It now has 2 fF, which moves no figure, and all eight startup runs finish at a 1 us
-   maximum step (``signoff sim`` of startup at every corner, 0 and 1 nA).
+   a fault of one device. HYS, which joins M6, M7 and M8, was given 2 fF instead of its 0.5 fF
+   wiring estimate, and all eight startup runs then finished at a 1 us maximum step. That only
+   moved the run's time points, as the next entry shows.
+
+Runs that stop where the hysteresis switches
+   Once 5 aF joined HIT to IN, the power-up run stopped again, at fast_hot with 1 nA and a 1 us
+   step. With the ground split and HYS still at 2 fF, a sweep of the startup bench over every
+   corner, codes 0, 8 and 15, 0 and 1 nA and maximum steps of 0.15, 0.2, 0.3, 0.5, 0.7 and 1 us stopped with
+   'timestep too small' in 15 of its 144 runs, always at a HIT edge. To find the cause we built a
+   block deck (disc and trim_dac with the column biases and the HIT load, OUT driven by a source
+   ramp at 0.03 to 1 V/us through the trip and release points) and ran it at every corner, codes
+   0, 8 and 15 and maximum steps of 0.2, 0.5 and 1 us, rising and falling, 288 runs a variant:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Variant
+        - Runs stopped of 288
+      * - as signed off (2 fF on HYS)
+        - 21
+      * - 0.5, 10 or 50 fF on HYS
+        - 20, 12, 14
+      * - 5 fF more on GAIN and MIR
+        - 24
+      * - M7 and M8 1u long, 1u wide, or with their bodies on HYS
+        - 18, 21, 20
+      * - M6 an ideal 0.2 uA source, or half of Ih
+        - 21, 13
+      * - M7 alone with twice Ih, M8 removed
+        - 8
+      * - ideal capacitors for the kit's MIMs
+        - 15
+      * - trapezoidal integration, a 1e12 ohm shunt on every node, ``newtrunc``, or four
+          Newton iterations a step
+        - 27, 20, 21, 21
+      * - no Ih (M6 off)
+        - 0
+      * - M6, M7 and M8 replaced by a smooth split of the same 0.2 uA, I = Ih / (1 +
+          exp((GAIN - MIR) / 40 mV)) into DACP and the rest into DACN
+        - 2
+      * - the truncation error tolerance trtol at 1 instead of 7
+        - 5
+
+   The runs stop where the steering pair M7 and M8 hands Ih over. They stop when a long step
+   lands in that regenerative switching, and then every retry from that point fails down to
+   1e-18 s. Maximum steps of 5, 20 and 50 ns stopped 2 of 216 runs. Neither HYS nor any other
+   node needs more capacitance, and the sizes of the pair do not matter. The same function,
+   written as a smooth current split, hardly ever stops, so the circuit is sound and the
+   failure lies in how ngspice steps through the switching of these transistor models.
+
+   HYS therefore keeps a 0.5 fF wiring estimate like its neighbours, and the drawn cell will
+   carry its extraction. The fix is in the step control: every sign-off and study run sets
+   trtol = 1, so the integrator takes shorter steps where node charges bend and meets the
+   switching on a short one. With it the same 144-run startup sweep finished every run, and the
+   settling time of each corner, leakage and code agreed within 0.9 us over the six maximum
+   steps (``signoff sim signoff/pixel.toml startup`` with ``--at max_step`` and ``--at code``).
+   The block deck still stopped 5 of 288 times at trtol = 1, so the margin is not unlimited. The
+   startup bench runs at a 1 us and at a 0.2 us maximum step in sign-off (rows startup and
+   startup_fine_step).
 
 Time of arrival at slow_hot
    The first cut took 25.8 ns at slow_hot with code 15 once the Krummenacher wells moved to

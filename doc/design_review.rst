@@ -5,7 +5,8 @@ The plan was reviewed before design work started, by reading the requirements an
 only. Each finding below came with a concrete failing case, and the plan carries its fix. The
 last column names the test or run of this project that covers it. A second reading of the plan
 added the finding R1 on the trim end codes. The first cut was then reviewed at its netlists and
-waveforms, which gave DR14 to DR23.
+waveforms, which gave DR14 to DR23. A review of the signed-off pixel, with the preamplifier drawn,
+gave DR24 to DR27, and a reading of the revised plan DR28 to DR32.
 
 .. list-table::
    :header-rows: 1
@@ -197,3 +198,81 @@ waveforms, which gave DR14 to DR23.
      - minor
      - LSB of 4.1 to 4.3 mV (4.2 mV at typical).
      - trim rows (dispersion_trimmed, goal trim_reach_sigma) and ``make trim-corners``.
+   * - DR24
+     - 20 mV peak-to-peak of 40 MHz ripple between the pixel's one ground and the sensor's
+       return, with a 10 ke- hit, gave about 330 false hits in 10 us at every corner and code,
+       because every edge put about 6 ke- into IN.
+     - serious
+     - Two grounds. VSSA carries the analog devices, the substrate and the pad shield, and is
+       the reference of the sensor's return, the test pulse and the column generators. VSSD
+       carries the sources of the VDDD devices, the HIT load and the TRIM drivers, and VBINV's
+       master.
+     - rows ripple (VDDA), ripple_digital (VDDD and VSSD in antiphase) and ripple_all_rails
+       (VDDA and VDDD in phase, VSSD in antiphase), codes 0, 8 and 15, every corner.
+   * - DR25
+     - Power-up with 1 us and 100 us supply ramps gave one HIT pulse every time, and with a
+       1 us ramp at fast_hot and code 0 a 0.2 us maximum step stopped the run at the falling
+       edge of HIT.
+     - moderate
+     - The datasheet states the power-up pulse (one, falling 83 to 171 us after the ramp
+       starts) and that the counting logic is cleared no earlier than 0.5 ms after power-up.
+       The stopped runs are DR31.
+     - rows startup and startup_fine_step (1 us and 0.2 us maximum steps), every corner,
+       0 and 1 nA; the startup bench prints the power-up pulses and when HIT last falls.
+   * - DR26
+     - At 100 fF of sensor the time of arrival at slow_hot with code 15 passed 25 ns and ENC
+       at slow_hot with 1 nA neared 110 e-.
+     - moderate
+     - None in the circuit. The datasheet gives gain, ENC and time of arrival against the
+       sensor capacitance and the largest capacitance for which the rows hold.
+     - ``make sensor-cap`` (25 to 150 fF, typical and slow_hot), recorded in
+       ``doc/datasheet.rst``.
+   * - DR27
+     - A 300 ke- hit takes IN below ground, the Krummenacher mirror then conducts into IN,
+       and ToT at 300 ke- is only 1.4 to 2.0 times ToT at 100 ke-.
+     - minor
+     - None yet. The datasheet states it and specifies ToT up to 100 ke-. The diodes of the
+       Timepix3 front end's Krummenacher network are left for a later step.
+     - ``make large-hit`` (100 and 300 ke-, every corner), recorded in ``doc/datasheet.rst``.
+   * - DR28
+     - The array's standard cells tie the substrate to VSSD, so part of its bounce reaches
+       VSSA, the input device's body and the pad; a row with an ideal VSSA cannot see it.
+     - serious
+     - The tolerance is measured and stated as a requirement on the array's substrate taps
+       and on the sensor's decoupling to VSSA. The substrate is tied to VSSA only.
+     - ``make ground-bounce`` (typical and slow_hot, codes 0, 8 and 15), recorded in
+       ``doc/datasheet.rst``.
+   * - DR29
+     - The DAC's steering gates followed VDDD and VSSD, so each ripple edge moved the current
+       into DACP or DACN (3.5 mV spikes, 21 mV at slow_cold with code 0 and all rails).
+     - moderate
+     - The bit inverters on VDDD and VSSD feed two inverters on VDDA and VSSA, which drive the
+       steering gates and hold no state.
+     - rows ripple_digital and ripple_all_rails at codes 0 and 15 (and 8), every corner.
+   * - DR30
+     - The block benches fed DACP and DACN from ideal sources, against the rule that no ideal
+       source stands between blocks.
+     - serious
+     - Each drawn block gets its own configuration whose function row runs with that block
+       extracted and the others as schematic transistors. The locked limits
+       ``signoff/disc.limits.toml`` and ``signoff/trim_dac.limits.toml`` are in place; the
+       configurations come with the drawn cells.
+     - not yet covered: signoff/disc.toml and signoff/trim_dac.toml are built with the
+       layouts of the two cells.
+   * - DR31
+     - The release of HIT at power-up ran through only with a 2 fF wire estimate on HYS.
+     - serious
+     - HYS needs no capacitance: 288-run block sweeps stopped as often with 0.5, 2, 10 or
+       50 fF on HYS. The runs stop where a long time step lands in the hand-over of Ih by
+       the steering pair, in ngspice, and a smooth behavioural split of the same current
+       hardly ever stops. HYS keeps a 0.5 fF wire estimate, and every run sets trtol = 1
+       (``doc/design_notes.rst``).
+     - rows startup (1 us) and startup_fine_step (0.2 us) at every corner and leakage; a
+       144-run startup sweep of codes and maximum steps, recorded in ``doc/design_notes.rst``.
+   * - DR32
+     - Coupling from HIT to IN is not extracted, and about 23 aF would undo the smallest
+       hysteresis at every release.
+     - serious
+     - ``spice/pixel.spice`` carries 5 aF from HIT to IN in every row, and a sweep records
+       where double pulses start. HIT and TRIM must not pass under the pad or beside IN.
+     - every row with the 5 aF; ``make coupling``, recorded in ``doc/datasheet.rst``.

@@ -39,7 +39,7 @@ def header(name):
         f".lib {models}/cornerCAP.lib cap_{passives}",
         f".lib {models}/cornerHBT.lib hbt_{passives}",
         f".lib {models}/cornerDIO.lib dio_{dio}",
-        ".option seed=1 method=gear reltol=1e-4 num_threads=1",
+        ".option seed=1 method=gear reltol=1e-4 trtol=1 num_threads=1",
         f".temp {temp}",
         f".param vdd={vdda}",
         f".param vddd={vddd}",

@@ -18,7 +18,7 @@ ROOT = Path(__file__).resolve().parent.parent
 FOLDER = ROOT / "build" / "coupling"
 EXTRACTED = ROOT / "build" / "extracted" / "preamp.spice"
 
-CORNERS = ("typical", "slow_hot")
+CORNERS = ("typical", "slow_hot", "fast_hot")
 COUPLINGS_AF = (0, 5, 10, 20, 25, 30, 40, 50, 70, 100, 150, 200)
 BUDGET_AF = 5
 

@@ -11,7 +11,9 @@ about Ikrum/2 while it holds the baseline at VFBK against the sensor leakage. A 
 discriminator compares OUT with the global threshold VTHR and holds HIT high while OUT is above
 it, so the rising edge of HIT gives the time of arrival and its width the charge. A 4-bit DAC
 steers a constant current between the two branches of the discriminator's OTA to equalize each
-pixel's threshold.
+pixel's threshold. The pixel has two grounds: VSSA for the analog devices and the substrate, to
+which the sensor's return and the bias generators are referred, and VSSD for the devices on VDDD
+and the counting logic that HIT drives.
 
 ```
             VFBK  VBKRUM                         VTHR
@@ -121,5 +123,5 @@ table in its own folder under `build/`. `make plots`, `make sensor-cap-plot` and
 | `pixfe/` | measurements, the trim search, the model bench and the studies outside CI, in Python |
 | `tests/` | pytest tests of the measurements and of the sensor fixture |
 | `tests/faults/` | the planted faults, as patches that sign-off applies to a copy |
-| `signoff/` | the two sign-off configurations, the locked limits and the open items |
+| `signoff/` | the two sign-off configurations, the locked limits (those of the discriminator and the DAC wait for their layouts) and the open items |
 | `doc/` | the datasheet with its pictures, the design review table and the design notes |
