@@ -112,12 +112,35 @@ and the sensor's return from signal: every millivolt across the sensor's 50 fF i
 sensor's return, the test pulse and the references with a 40 MHz square wave with 1 ns edges
 and one 10 ke- hit, at a 500 e- threshold and codes 0, 8 and 15.
 
-GROUND_BOUNCE_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Largest bounce with no false hit (mV pp)
+     - First false hit (mV pp)
+     - OUT ripple there (mV pp)
+     - No false hit after the first 0.5 us up to (mV pp)
+   * - typical
+     - 2.14
+     - 2.19
+     - 20.2 (459 e-)
+     - 3.5 (first at 5)
+   * - slow_hot
+     - 2.19
+     - 2.23
+     - 17.5 (442 e-)
+     - 3.5 (first at 5)
+
+The bounce starts as a full step from a quiet ground, and every false hit up to 3.5 mV comes in
+the first 0.2 us, while OUT overshoots its steady swing. A bounce that is already running
+tolerates 3.5 mV, and fires at 5 mV on the release of the 10 ke- hit (the amplitudes after 3.5 mV
+were not bisected). Each millivolt of bounce moves OUT by about 9.4 mV at typical (214 e-).
 
 The array's substrate taps and the sensor's decoupling to VSSA must therefore hold the bounce
-between VSSA and the sensor's return below GROUND_BOUNCE_LIMIT mV peak-to-peak in the pixel's
-band. The ripple rows on the supplies (20 mV peak-to-peak on VDDA, on VDDD and VSSD in
-antiphase, and on all three together) give no false hit at any corner or code.
+between VSSA and the sensor's return below 2 mV peak-to-peak at 40 MHz with 1 ns edges, ten
+times less than the 20 mV that the pixel takes on its supplies. The ripple rows on the supplies
+(20 mV peak-to-peak on VDDA, on VDDD and VSSD in antiphase, and on all three together) give no
+false hit at any corner or code.
 
 Operating conditions
 --------------------
@@ -127,13 +150,13 @@ The specification's corners are typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V
 slow corners and best-case at fast_hot. The sensor is 50 fF with 0 to 1 nA of leakage, Ikrum is
 3 nA, and the threshold is 500 e- above the pixel's own trip point. The crossings between the
 corners (ff at 1.08 V, ff at 0 C, sf, fs, passives alone, opposite supplies) were run outside CI
-with ``make crossings`` and met every row (see the design notes).
+with ``make crossings`` and met every row (see the design notes), on the split pixel.
 
 Performance
 -----------
 
 These figures come from ``signoff run signoff/preamp.toml`` and ``signoff run
-signoff/pixel.toml`` in the CI run (``.ci/run`` on a clean clone, 8 cores, 5.5 minutes) of the
+signoff/pixel.toml`` in the CI run (``.ci/run`` on a clean clone, 8 cores, CI_MINUTES minutes) of the
 commit that last changed this table. Worst is over the four corners, both leakage values or
 Ikrum values where the row names them, and trim codes 0, 8 and 15 where the bench runs them.
 Source says what was simulated: "extracted" is the drawn preamplifier's extraction with disc and
@@ -175,33 +198,33 @@ are not drawn), and "model" is the Verilog-A model.
      - extracted, missed
    * - dispersion after trim (e- rms)
      - at most 40
-     - 28.6
+     - 26.1
      -
      - typical, 30 samples
      - extracted
    * - dispersion before trim, code 8 (e- rms)
      - reported
-     - 198.5
+     - 187.1
      -
      - typical, 30 samples
      - extracted
    * - trim reach, half span of codes 0 to 15 (e-)
      - reported, at least 3 sigma
-     - 731 (3.68 sigma)
+     - 727 (3.89 sigma)
      -
      - typical, 30 samples
      - extracted
    * - time of arrival, 1 ke- at 500 e- (ns)
      - at most 25
-     - 21.3
-     - 18.6 to 21.3
-     - slow_hot, code 15
+     - 21.9
+     - 19.3 to 21.9
+     - slow_hot
      - extracted
    * - smallest ToT step over 1 to 100 ke- (ns)
      - at least 1
      - 240
-     - 240 to 260
-     - slow_cold
+     - 240 to 261
+     - typical
      - extracted
    * - ToT at 100 ke- (us)
      - 8.8 to 13.2
@@ -241,9 +264,9 @@ are not drawn), and "model" is the Verilog-A model.
      - extracted
    * - model ToT at 10 ke- against the transistors (%)
      - at most 5
-     - 1.37
-     - 0.08 to 1.37
-     - fast_hot
+     - 1.67
+     - 0.64 to 1.67
+     - slow_cold
      - model and extracted
 
 The project holds the pixel to rows of its own as well, which gate CI like the specification's.
@@ -258,13 +281,13 @@ The project holds the pixel to rows of its own as well, which gate CI like the s
      - Where
    * - hysteresis at OUT, largest of codes 0, 8, 15 (e-)
      - at most 300
-     - 275
-     - 188 to 275
+     - 277
+     - 190 to 277
      - slow_hot
    * - hysteresis at OUT, smallest of codes 0, 8, 15 (e-)
      - at least 150
-     - 172
-     - 172 to 248
+     - 173
+     - 173 to 250
      - fast_hot
    * - extra HIT pulses of one hit, 1 to 100 ke-
      - 0
@@ -273,8 +296,8 @@ The project holds the pixel to rows of its own as well, which gate CI like the s
      - every corner
    * - smallest ToT step at Ikrum 1 and 10 nA (ns)
      - at least 1
-     - 62.7
-     - 62.7 to 876
+     - 63.7
+     - 63.7 to 882
      - fast_hot, 10 nA
    * - extra HIT pulses at Ikrum 1 and 10 nA
      - 0
@@ -283,9 +306,9 @@ The project holds the pixel to rows of its own as well, which gate CI like the s
      - every corner
    * - smallest ToT step with 1 nA of leakage (ns)
      - at least 1
-     - 357
-     - 357 to 388
-     - slow_cold
+     - 361
+     - 361 to 391
+     - typical
    * - ToT at 100 ke- with 1 nA of leakage (us), stretch
      - 8.8 to 13.2
      - 15.0
@@ -293,7 +316,7 @@ The project holds the pixel to rows of its own as well, which gate CI like the s
      - fast_hot, missed
    * - ToT spread at 10 ke-, sigma over mean
      - reported
-     - 0.060
+     - 0.041
      -
      - typical, 30 samples
    * - operating points that needed the transient fallback
@@ -301,16 +324,38 @@ The project holds the pixel to rows of its own as well, which gate CI like the s
      - 0
      -
      - every corner, codes 0 to 15
+   * - false hits with 20 mV of 40 MHz ripple on VDDD and VSSD in antiphase
+     - 0
+     - 0
+     -
+     - every corner, codes 0, 8, 15
+   * - false hits with 20 mV of 40 MHz ripple on VDDA and VDDD in phase, VSSD in antiphase
+     - 0
+     - 0
+     -
+     - every corner, codes 0, 8, 15
+   * - start-up at a 0.2 us maximum step (us)
+     - at most 1000
+     - 427
+     - 175 to 427
+     - slow_cold, 1 nA
 
 Rows still unmet
    Two stretch rows are missed and stay printed as such. ENC reaches 73.8 to 91.9 e- against the
    75 e- stretch goal, and ToT at 100 ke- with 1 nA of leakage is 14.3 to 15.0 us against the
    8.8 to 13.2 us that the specification sets at 0 nA, because the discharge falls to
    (Ikrum - Ileak)/2. Outside CI, ``make trim-corners`` gave 39.5 e- after trim at typical with
-   1 nA of leakage, just inside 40 e-, with one sample of 30 past code 15.
+   1 nA of leakage, just inside 40 e-, with one sample of 30 past code 15. That run was made on
+   the pixel before its ground was split and has not been repeated.
 
 Curves
 ------
+
+The curves, the model's linearity and scans, the pixel pair and the double pulses below were run
+on the pixel before its ground was split and its steering gates moved to VDDA and VSSA (the
+commit that introduced the model), and have not been run again. The sign-off rows above, and
+the power-up, sensor capacitance, large-hit, coupling and ground-bounce figures, come from the
+split pixel.
 
 ToT against charge on the transistors, at the four corners (``make curves``, one run of 47
 simulations). ToT rises by 240 ns or more per step up to 100 ke-. Above that IN falls below
@@ -547,7 +592,7 @@ saturation level, and the discriminator's trip point, hysteresis and delays (dis
 code 8 with OUT driven). The measured mirror ratio is 1.04 at typical, 1.11 at fast_hot and 1.14
 at slow_hot.
 
-At 10 ke- the model's ToT is within 1.4 % of the transistors at every corner (CI run). ``make
+At 10 ke- the model's ToT is within 1.7 % of the transistors at every corner (CI run). ``make
 linearity`` (one run of 20 parameter sets and 22 transistor points) puts the model within 4.1 %
 of the transistors at 10 and 100 ke- for every Ikrum and leakage it ran. At 1 ke- the model is
 0 to 4.2 % short at Ikrum 1 and 3 nA and 11 to 13 % short at 10 nA, where the ToT is only 78 ns
@@ -686,7 +731,7 @@ for Timepix3 and Smallpix, sections 2 and 5). What changed, and what it cost her
    * - hysteresis of 150 to 300 e- at OUT in the gain stage
      - the counting logic above the pixel puts ripple on the supplies, and a slow falling edge
        would chatter
-     - the release point lies 172 to 275 e- below the trip point (CI run), which lengthens
+     - the release point lies 173 to 277 e- below the trip point (CI run), which lengthens
        every ToT, and the gain stage needs its own bias current
    * - Ikrum/2 mirror in every pixel, ten-segment stacks, Cc of 1.35 pF
      - the mirror diode must stay saturated at fast_hot with 1.08 V of headroom, and the Cc
@@ -705,7 +750,7 @@ for Timepix3 and Smallpix, sections 2 and 5). What changed, and what it cost her
        substrate taps and the sensor's decoupling (see Grounds and references)
    * - trim LSB of 4.2 mV
      - hold 1 nA of leakage and 3 sigma of mismatch
-     - 28.6 e- after trim and 198.5 e- before, against 29 e- and 190 e- measured on Timepix3
+     - 26.1 e- after trim and 187.1 e- before, against 29 e- and 190 e- measured on Timepix3
        (Table 2)
 
 The noise (73.8 to 91.9 e-) is above the original's 58 e- average (Table 2), which was measured

@@ -418,8 +418,9 @@ Runs outside CI
 that the four corners leave out: gain for the preamplifier, toa at codes 0, 8 and 15 for the
 discriminator and the DAC, and function for the hysteresis and the charge sequence at the same
 codes. The preamplifier is its extraction, and disc and trim_dac are schematics. These are the
-figures of that run. Every one of the 30 runs finished, and none missed a row of the
-specification or of the project.
+figures of its run on the split pixel with trtol = 1. Every one of the 30 runs finished, and
+none missed a row of the specification or of the project. The time of arrival reaches 22.21 ns
+at ss, 70 C with VDDA at 1.08 V and VDDD at 1.32 V, against 21.9 ns at slow_hot.
 
 .. list-table::
    :header-rows: 1
@@ -433,68 +434,69 @@ specification or of the project.
    * - ff, 1.08 V, 70 C, passives bcs
      - 46.4
      - 233
-     - 18.62 / 19.53 / 20.68
-     - 187 / 170 / 185
+     - 18.82 / 19.73 / 20.91
+     - 188 / 171 / 187
      - 0
    * - ff, 1.32 V, 0 C, passives bcs
      - 48.4
      - 278
-     - 16.52 / 17.34 / 18.46
-     - 170 / 155 / 169
+     - 16.79 / 17.61 / 18.8
+     - 171 / 157 / 170
      - 0
    * - sf, 1.2 V, 27 C
      - 43.9
      - 332
-     - 17.81 / 18.6 / 19.78
-     - 212 / 193 / 212
+     - 18.24 / 19.03 / 20.29
+     - 214 / 195 / 213
      - 0
    * - fs, 1.2 V, 27 C
      - 44.1
      - 284
-     - 17.36 / 18.14 / 19.32
-     - 216 / 196 / 214
+     - 17.69 / 18.48 / 19.73
+     - 217 / 197 / 216
      - 0
    * - tt, 1.2 V, 27 C, passives wcs
      - 40.9
      - 308
-     - 17.36 / 18.09 / 19.24
-     - 231 / 209 / 230
+     - 17.79 / 18.52 / 19.76
+     - 233 / 211 / 232
      - 0
    * - tt, 1.2 V, 27 C, passives bcs
      - 47.5
      - 308
-     - 17.8 / 18.65 / 19.86
-     - 198 / 180 / 197
+     - 18.14 / 18.99 / 20.27
+     - 200 / 182 / 199
      - 0
    * - ss, 70 C, VDDA 1.08 V, VDDD 1.32 V, wcs
      - 39.5
      - 328
-     - 19.52 / 20.29 / 21.6
-     - 278 / 251 / 276
+     - 20.02 / 20.8 / 22.21
+     - 280 / 253 / 279
      - 0
    * - ss, 70 C, VDDA 1.32 V, VDDD 1.08 V, wcs
      - 39.8
      - 328
-     - 18.94 / 19.7 / 20.87
-     - 273 / 247 / 272
+     - 19.45 / 20.2 / 21.48
+     - 275 / 249 / 274
      - 0
    * - ff, 0 C, VDDA 1.08 V, VDDD 1.32 V, bcs
      - 48.0
      - 278
-     - 16.71 / 17.54 / 18.72
-     - 172 / 157 / 171
+     - 16.98 / 17.82 / 19.06
+     - 173 / 158 / 172
      - 0
    * - ff, 0 C, VDDA 1.32 V, VDDD 1.08 V, bcs
      - 48.4
      - 278
-     - 16.4 / 17.21 / 18.32
-     - 168 / 153 / 167
+     - 16.66 / 17.48 / 18.65
+     - 169 / 154 / 168
      - 0
 
 ``make trim-corners`` runs the 30-sample trim search (fixed seeds, extracted preamplifier) at
 the hot corners and at typical with 1 nA of leakage, where each sample is trimmed at its own
 leakage. These are the figures of that run, next to the locked row's own run at typical and
-0 nA in CI.
+0 nA in CI of the same commit. Both were made before the ground was split, and the trim search
+has not been run again since.
 
 .. list-table::
    :header-rows: 1

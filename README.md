@@ -39,39 +39,44 @@ where the row names them, and trim codes 0, 8 and 15 where the bench runs them.
 | charge gain at OUT (mV/ke-), whole pixel | 35 to 65 | 39.5 | 39.5 to 47.0 | slow_hot, 0 nA | met |
 | ENC (e- rms) | at most 110 | 91.9 | 73.8 to 91.9 | slow_hot, 1 nA | met |
 | ENC, stretch (e- rms) | at most 75 | 91.9 | | slow_hot, 1 nA | missed, stretch |
-| dispersion after trim (e- rms) | at most 40 | 28.6 | | typical, 30 samples | met |
-| dispersion before trim, code 8 (e- rms) | reported | 198.5 | | typical, 30 samples | |
-| trim reach, half span of codes 0 to 15 (e-) | reported | 731 | | typical, 30 samples | 3.68 sigma against 3 |
-| time of arrival, 1 ke- at 500 e- (ns) | at most 25 | 21.3 | 18.6 to 21.3 | slow_hot, code 15 | met |
-| smallest ToT step over 1 to 100 ke- (ns) | at least 1 | 240 | 240 to 260 | slow_cold | met |
+| dispersion after trim (e- rms) | at most 40 | 26.1 | | typical, 30 samples | met |
+| dispersion before trim, code 8 (e- rms) | reported | 187.1 | | typical, 30 samples | |
+| trim reach, half span of codes 0 to 15 (e-) | reported | 727 | | typical, 30 samples | 3.89 sigma against 3 |
+| time of arrival, 1 ke- at 500 e- (ns) | at most 25 | 21.9 | 19.3 to 21.9 | slow_hot | met |
+| smallest ToT step over 1 to 100 ke- (ns) | at least 1 | 240 | 240 to 261 | typical | met |
 | ToT at 100 ke- (us) | 8.8 to 13.2 | 9.58 | 9.58 to 9.86 | typical | met |
-| false hits under 20 mV of 40 MHz ripple | 0 | 0 | | every corner | met |
+| false hits under 20 mV of 40 MHz ripple on VDDA | 0 | 0 | | every corner, codes 0, 8, 15 | met |
 | idle power (uW) | at most 15 | 12.3 | | typical | met |
 | phase margin of the CSA loop (deg) | at least 60 | 88.1 | 88.1 to 91.4 | slow_cold | met |
 | start-up settling (us) | at most 1000 | 427 | 175 to 427 | slow_cold, 1 nA | met |
 | function errors, typical and every corner | 0 | 0 | | every corner | met |
-| Verilog-A model ToT at 10 ke- against the transistors (%) | at most 5 | 1.34 | 0.14 to 1.34 | fast_hot | met |
+| Verilog-A model ToT at 10 ke- against the transistors (%) | at most 5 | 1.67 | 0.64 to 1.67 | slow_cold | met |
 
 The project adds rows of its own, which gate CI like the specification's:
 
 | Row | Limit | Worst | Range | Where | Status |
 |---|---|---|---|---|---|
-| hysteresis at OUT, largest of codes 0, 8, 15 (e-) | at most 300 | 275 | 188 to 275 | slow_hot | met |
-| hysteresis at OUT, smallest of codes 0, 8, 15 (e-) | at least 150 | 172 | 172 to 248 | fast_hot | met |
+| hysteresis at OUT, largest of codes 0, 8, 15 (e-) | at most 300 | 277 | 190 to 277 | slow_hot | met |
+| hysteresis at OUT, smallest of codes 0, 8, 15 (e-) | at least 150 | 173 | 173 to 250 | fast_hot | met |
+| false hits under 20 mV of 40 MHz ripple on VDDD and VSSD in antiphase | 0 | 0 | | every corner, codes 0, 8, 15 | met |
+| false hits under 20 mV of 40 MHz ripple on VDDA and VDDD in phase, VSSD in antiphase | 0 | 0 | | every corner, codes 0, 8, 15 | met |
+| start-up settling at a 0.2 us maximum step (us) | at most 1000 | 427 | 175 to 427 | slow_cold, 1 nA | met |
 | extra HIT pulses of one hit, 1 to 100 ke- | 0 | 0 | | every corner | met |
-| smallest ToT step at Ikrum 1 and 10 nA (ns) | at least 1 | 62.7 | 62.7 to 876 | fast_hot, 10 nA | met |
+| smallest ToT step at Ikrum 1 and 10 nA (ns) | at least 1 | 63.7 | 63.7 to 882 | fast_hot, 10 nA | met |
 | extra HIT pulses at Ikrum 1 and 10 nA | 0 | 0 | | every corner | met |
-| smallest ToT step with 1 nA of leakage (ns) | at least 1 | 357 | 357 to 388 | slow_cold | met |
+| smallest ToT step with 1 nA of leakage (ns) | at least 1 | 361 | 361 to 391 | typical | met |
 | ToT at 100 ke- with 1 nA of leakage (us), stretch | 8.8 to 13.2 | 15.0 | 14.3 to 15.0 | fast_hot | missed, stretch |
-| ToT spread at 10 ke- (sigma over mean), stretch | reported | 0.060 | | typical, 30 samples | |
+| ToT spread at 10 ke- (sigma over mean), stretch | reported | 0.041 | | typical, 30 samples | |
 | operating points needing the transient fallback, codes 0 to 15 | 0 | 0 | | every corner | met |
 
 With 1 nA of leakage the Krummenacher discharge is (Ikrum - Ileak)/2, so ToT at 100 ke- grows
 by half, and the stretch row shows it against the range that the specification sets at 0 nA.
 `signoff/pending`, which CI prints, is empty: every row, cell and fault of the specification is
-built. The datasheet, `doc/datasheet.rst`, gives the ports and biases, every row with its source,
-the main curves, the usable Ikrum against leakage, the pixel-pair and double-pulse results and
-what changed from the 1.5 V original. Results of the crossings and of the trim search at the hot
+built. The datasheet, `doc/datasheet.rst`, gives the ports and biases, the grounds with the
+bounce that VSSA tolerates against the sensor's return, every row with its source, the power-up
+pulse, the rows against sensor capacitance, what a 300 ke- hit does, the margin of the 5 aF
+budget from HIT to IN, the main curves, the usable Ikrum against leakage, the pixel-pair and
+double-pulse results and what changed from the 1.5 V original. Results of the crossings and of the trim search at the hot
 corners and with leakage are in `doc/design_notes.rst`.
 
 ## Layout
