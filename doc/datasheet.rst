@@ -496,10 +496,42 @@ Coupling from HIT to IN
 
 The level above the cells is SPICE, so the coupling between HIT and IN is not extracted.
 ``spice/pixel.spice`` carries 5 aF from HIT to IN as the budget for the pixel's routing, and
-every row runs with it. ``make coupling`` sweeps that capacitance at COUPLING_CORNERS through the
+every row runs with it. ``make coupling`` sweeps that capacitance at typical, slow_hot and fast_hot through the
 function sequence (0.3 to 10 ke- at codes 0, 8 and 15) and single hits of 1 to 100 ke-.
 
-COUPLING_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Chatter on a slow threshold sweep, from (aF)
+     - Double or extra pulses on hits, from (aF)
+     - Missed hits up to 200 aF
+     - ToT at 1 ke-, 0 / 5 aF (ns)
+   * - typical
+     - 25 (clean at 20)
+     - 50 (clean at 40)
+     - none
+     - 208 / 202
+   * - slow_hot
+     - 25 (clean at 20)
+     - 50 (clean at 40)
+     - none
+     - 275 / 268
+   * - fast_hot
+     - 20 (clean at 10)
+     - 50 (clean at 40)
+     - none
+     - 216 / 210
+
+The chatter column comes from the function bench's own trip and release sweep, in which VTHR
+moves at 50 mV/us: HIT falls again 30 to 40 ns after it rises. That is the case of a slow signal
+at the threshold, and it appears at fast_hot, where the hysteresis is smallest (173 e-), from
+between 10 and 20 aF, two to four times the budget. Double pulses on real hits need ten times
+the budget. ToT rises monotonically at every point up to 200 aF, and the coupling shortens the
+first pulse a little (6 to 7 ns at 1 ke- and 5 aF). Four of the 36 ToT runs (typical at 0, 20
+and 25 aF, fast_hot at 40 aF) stopped with 'timestep too small' at a 20 ns step and were
+repeated at 5 ns, which the study does by itself and reports. The typical 0 aF figure therefore
+comes from a finer step than the 5 aF one, and part of its 6 ns lead is the step.
 
 HIT must therefore never pass under the bump pad or beside IN, and the drawn top level must keep
 the coupling from HIT to IN below the budget of 5 aF.

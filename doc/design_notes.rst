@@ -191,7 +191,9 @@ Runs that stop where the hysteresis switches
    switching on a short one. With it the same 144-run startup sweep finished every run, and the
    settling time of each corner, leakage and code agreed within 0.9 us over the six maximum
    steps (``signoff sim signoff/pixel.toml startup`` with ``--at max_step`` and ``--at code``).
-   The block deck still stopped 5 of 288 times at trtol = 1, so the margin is not unlimited. The
+   The block deck still stopped 5 of 288 times at trtol = 1, and four of the 36 ToT runs of
+   ``make coupling`` stopped at a 20 ns step and went through at 5 ns, so the margin is not
+   unlimited, and the studies outside CI that take long steps retry at a shorter one. The
    startup bench runs at a 1 us and at a 0.2 us maximum step in sign-off (rows startup and
    startup_fine_step).
 
