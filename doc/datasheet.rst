@@ -132,8 +132,8 @@ and one 10 ke- hit, at a 500 e- threshold and codes 0, 8 and 15.
      - 3.5 (first at 5)
 
 The bounce starts as a full step from a quiet ground, and every false hit up to 3.5 mV comes in
-the first 0.2 us, while OUT overshoots its steady swing. A bounce that is already running
-tolerates 3.5 mV, and fires at 5 mV on the release of the 10 ke- hit (the amplitudes after 3.5 mV
+the first 0.5 us, while OUT overshoots its steady swing. A bounce that is already running
+tolerates 3.5 mV and gives false hits after the first 0.5 us at 5 mV (the amplitudes between
 were not bisected). Each millivolt of bounce moves OUT by about 9.4 mV at typical (214 e-).
 
 The array's substrate taps and the sensor's decoupling to VSSA must therefore hold the bounce
@@ -156,7 +156,7 @@ Performance
 -----------
 
 These figures come from ``signoff run signoff/preamp.toml`` and ``signoff run
-signoff/pixel.toml`` in the CI run (``.ci/run`` on a clean clone, 8 cores, CI_MINUTES minutes) of the
+signoff/pixel.toml`` in the CI run (``.ci/run`` on a clean clone, 8 cores, 11 minutes) of the
 commit that last changed this table. Worst is over the four corners, both leakage values or
 Ikrum values where the row names them, and trim codes 0, 8 and 15 where the bench runs them.
 Source says what was simulated: "extracted" is the drawn preamplifier's extraction with disc and

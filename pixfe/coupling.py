@@ -2,7 +2,6 @@
 
 import csv
 import os
-import shutil
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -11,7 +10,7 @@ import numpy
 
 from . import hits, spice
 from .decks import gain_lines, pixel_lines, threshold_lines
-from .corners import MODELS, header
+from .corners import header
 from .waves import crossings, hit_errors, read
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -204,21 +203,10 @@ def run(corner, coupling_af, kind):
     """One deck in its own folder, retried once on a shorter step if the timestep collapses."""
     if not EXTRACTED.is_file():
         raise spice.SimulationError(f"{EXTRACTED.relative_to(ROOT)} is missing; run signoff extract first")
-    folder = FOLDER / corner / f"{kind}_{coupling_af:g}af"
-    shutil.rmtree(folder, ignore_errors=True)
-    folder.mkdir(parents=True)
-    shutil.copy(MODELS / ".spiceinit", folder)
-    path = folder / "run.sp"
+    folder = spice.fresh_folder(FOLDER / corner / f"{kind}_{coupling_af:g}af")
     step, retry = STEPS_NS[kind]
-    path.write_text(deck(corner, coupling_af, kind, step))
-    try:
-        text = spice.run(path, folder, minutes=60)
-    except spice.SimulationError as error:
-        if "timestep too small" not in str(error).lower():
-            raise
-        step = retry
-        path.write_text(deck(corner, coupling_af, kind, step))
-        text = spice.run(path, folder, minutes=60)
+    text, step = spice.run_stepped(folder / "run.sp", folder, lambda ns: deck(corner, coupling_af, kind, ns),
+                                   step, retry)
     measure = function_figures if kind == "function" else tot_figures
     return {"step_ns": step, "cases": measure(text, folder)}
 

@@ -3,7 +3,6 @@
 import csv
 import math
 import os
-import shutil
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -11,7 +10,7 @@ from pathlib import Path
 import numpy
 
 from . import spice
-from .corners import MODELS, header
+from .corners import header
 from .decks import gain_lines, pixel_lines, threshold_lines
 from .hits import CODES, RIPPLE_HIT, SLOT
 from .waves import crossings, hit_errors, read
@@ -138,21 +137,9 @@ def run(corner, amplitude_mv):
     """One deck in its own folder, retried once on a shorter step if it stops on a vanishing timestep."""
     if not EXTRACTED.is_file():
         raise spice.SimulationError(f"{EXTRACTED.relative_to(ROOT)} is missing; run signoff extract first")
-    folder = FOLDER / corner / f"{amplitude_mv:g}mV"
-    shutil.rmtree(folder, ignore_errors=True)
-    folder.mkdir(parents=True)
-    shutil.copy(MODELS / ".spiceinit", folder)
-    path = folder / "run.sp"
-    step = STEP_NS
-    path.write_text(deck(corner, amplitude_mv, step))
-    try:
-        text = spice.run(path, folder, minutes=60)
-    except spice.SimulationError as error:
-        if "timestep too small" not in str(error).lower():
-            raise
-        step = RETRY_STEP_NS
-        path.write_text(deck(corner, amplitude_mv, step))
-        text = spice.run(path, folder, minutes=60)
+    folder = spice.fresh_folder(FOLDER / corner / f"{amplitude_mv:g}mV")
+    text, step = spice.run_stepped(folder / "run.sp", folder, lambda ns: deck(corner, amplitude_mv, ns),
+                                   STEP_NS, RETRY_STEP_NS)
     return {"codes": measure(folder, text), "step_ns": step}
 
 

@@ -12,7 +12,7 @@ import numpy
 from . import spice, waves
 from .curves import pulse
 from .decks import gain_lines, pixel_lines, threshold_lines
-from .corners import CORNERS, MODELS, header
+from .corners import CORNERS, header
 
 ROOT = Path(__file__).resolve().parent.parent
 FIXTURES = ROOT / "benches" / "fixtures"
@@ -121,26 +121,9 @@ def attempt(corner):
     try:
         if not EXTRACTED.is_file():
             raise spice.SimulationError(f"{EXTRACTED.relative_to(ROOT)} is missing; run signoff extract first")
-        shutil.rmtree(folder, ignore_errors=True)
-        folder.mkdir(parents=True)
-        shutil.copy(MODELS / ".spiceinit", folder)
-        path = folder / "run.sp"
-        step = STEP_NS
-        path.write_text(deck(corner, step_ns=step))
-
-        # The long step can run into a HIT edge and stop the run on a vanishing timestep, so such
-        # a run is repeated once on a shorter step. The table shows the step of every run.
-        try:
-            text = spice.run(path, folder, minutes=60)
-        except spice.SimulationError as error:
-            if "timestep too small" not in str(error).lower():
-                raise
-            step = RETRY_STEP_NS
-            (folder / "run.log").rename(folder / f"run_step_{STEP_NS}n.log")
-            for old in folder.glob("large_*"):
-                old.unlink()
-            path.write_text(deck(corner, step_ns=step))
-            text = spice.run(path, folder, minutes=60)
+        spice.fresh_folder(folder)
+        text, step = spice.run_stepped(folder / "run.sp", folder, lambda ns: deck(corner, step_ns=ns),
+                                       STEP_NS, RETRY_STEP_NS)
         return corner, {**measure(folder, text), "step_ns": step}, ""
     except spice.SimulationError as error:
         return corner, {}, str(error)

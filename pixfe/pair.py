@@ -1,7 +1,6 @@
 """Crosstalk between two neighbouring pixels on one bias column, through the sensor and the shared lines."""
 
 import os
-import shutil
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -10,7 +9,7 @@ import numpy
 
 from . import spice
 from .decks import gain_lines, threshold_lines
-from .corners import MODELS, header
+from .corners import header
 from .waves import crossings, read
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -158,24 +157,9 @@ def figures(text, path):
 def run(corner, cip_ff, charge):
     if not EXTRACTED.is_file():
         raise spice.SimulationError(f"{EXTRACTED.relative_to(ROOT)} is missing; run signoff extract first")
-    folder = FOLDER / corner / f"cip_{cip_ff}f_{charge // 1000}ke"
-    shutil.rmtree(folder, ignore_errors=True)
-    folder.mkdir(parents=True)
-    shutil.copy(MODELS / ".spiceinit", folder)
-    path = folder / "pair.sp"
-    path.write_text(deck(corner, cip_ff, charge))
-    step = STEP_NS
-
-    # The long step can run into the aggressor's HIT edge and stop the run on a vanishing timestep,
-    # so such a run is repeated once on a shorter step. The table shows the step of every run.
-    try:
-        text = spice.run(path, folder, minutes=60)
-    except spice.SimulationError as error:
-        if "timestep too small" not in str(error).lower():
-            raise
-        step = RETRY_STEP_NS
-        path.write_text(deck(corner, cip_ff, charge, step_ns=step))
-        text = spice.run(path, folder, minutes=60)
+    folder = spice.fresh_folder(FOLDER / corner / f"cip_{cip_ff}f_{charge // 1000}ke")
+    text, step = spice.run_stepped(folder / "pair.sp", folder, lambda ns: deck(corner, cip_ff, charge, step_ns=ns),
+                                   STEP_NS, RETRY_STEP_NS)
     return {**figures(text, folder / "pair_victim"), "step_ns": step}
 
 

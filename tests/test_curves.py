@@ -1,7 +1,7 @@
 import numpy
 import pytest
 
-from pixfe import curves, spice, waves
+from pixfe import curves, spice
 
 
 def square(rise, fall, stop=2e-6, supply=1.2):

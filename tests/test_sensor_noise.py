@@ -1,7 +1,6 @@
 """The sensor fixture's leakage carries its shot noise, 2 q ileak, at every corner temperature."""
 
 import math
-import subprocess
 from pathlib import Path
 
 import pytest
