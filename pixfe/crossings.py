@@ -2,13 +2,12 @@
 
 import os
 import re
-import shutil
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from . import hits, spice
-from .corners import CROSSINGS, MODELS, header
+from .corners import CROSSINGS, header
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -38,9 +37,7 @@ def run(name, bench):
     if not EXTRACTED.is_file():
         raise spice.SimulationError(f"{EXTRACTED.relative_to(ROOT)} is missing; run signoff extract first")
     folder = ROOT / "build" / "crossings" / name / bench
-    shutil.rmtree(folder, ignore_errors=True)
-    folder.mkdir(parents=True)
-    shutil.copy(MODELS / ".spiceinit", folder)
+    spice.fresh_folder(folder)
     path = folder / "run.sp"
     path.write_text(deck(name, bench))
     text = spice.run(path, folder, minutes=30)

@@ -2,7 +2,6 @@
 
 import csv
 import os
-import shutil
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
@@ -12,7 +11,7 @@ import numpy
 
 from . import spice, waves
 from .decks import pixel_lines, threshold_lines
-from .corners import CORNERS, MODELS, header
+from .corners import CORNERS, header
 
 ROOT = Path(__file__).resolve().parent.parent
 FIXTURES = ROOT / "benches" / "fixtures"
@@ -178,9 +177,7 @@ def attempt(job):
     try:
         if not EXTRACTED.is_file():
             raise spice.SimulationError(f"{EXTRACTED.relative_to(ROOT)} is missing; run signoff extract first")
-        shutil.rmtree(folder, ignore_errors=True)
-        folder.mkdir(parents=True)
-        shutil.copy(MODELS / ".spiceinit", folder)
+        spice.fresh_folder(folder)
         path = folder / "run.sp"
         path.write_text(deck(job))
         text = spice.run(path, folder, minutes=60)

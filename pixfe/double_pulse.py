@@ -1,7 +1,6 @@
 """A 1 ke- hit shortly after a large one: its time of arrival, ToT and the OUT baseline it sees."""
 
 import os
-import shutil
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -10,7 +9,7 @@ import numpy
 
 from . import spice
 from .decks import gain_lines, pixel_lines, threshold_lines
-from .corners import MODELS, header
+from .corners import header
 from .waves import crossings, read
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -155,9 +154,7 @@ def run(corner, name, hits):
     if not EXTRACTED.is_file():
         raise spice.SimulationError(f"{EXTRACTED.relative_to(ROOT)} is missing; run signoff extract first")
     folder = FOLDER / corner / name
-    shutil.rmtree(folder, ignore_errors=True)
-    folder.mkdir(parents=True)
-    shutil.copy(MODELS / ".spiceinit", folder)
+    spice.fresh_folder(folder)
     path = folder / "run.sp"
     path.write_text(deck(corner, hits))
     return measure(folder, spice.run(path, folder, minutes=60), hits)

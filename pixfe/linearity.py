@@ -7,14 +7,13 @@ bench's block runs, with the extracted preamplifier and the schematic disc and t
 import csv
 import math
 import os
-import shutil
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
 from . import crossings, model, spice
-from .corners import CORNERS, MODELS, header
+from .corners import CORNERS, header
 
 ROOT = Path(__file__).resolve().parents[1]
 EXTRACTED = ROOT / "build" / "extracted" / "preamp.spice"
@@ -56,9 +55,7 @@ def prepare(folder, corner):
     """A fresh run folder with the corner's model lines and the cells, extracted preamplifier first."""
     if not EXTRACTED.is_file():
         raise spice.SimulationError(f"{EXTRACTED.relative_to(ROOT)} is missing; run signoff extract first")
-    shutil.rmtree(folder, ignore_errors=True)
-    folder.mkdir(parents=True)
-    shutil.copy(MODELS / ".spiceinit", folder)
+    spice.fresh_folder(folder)
     (folder / "header.spice").write_text(header(corner))
     (folder / "cells.spice").write_text("".join(f".include {path}\n" for path in
                                                 (EXTRACTED, ROOT / "build" / "disc.spice", ROOT / "build" / "trim_dac.spice")))

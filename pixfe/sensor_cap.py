@@ -10,7 +10,7 @@ from pathlib import Path
 
 from . import spice
 from .decks import ONE_KE, pixel_lines
-from .corners import MODELS, header
+from .corners import header
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
@@ -117,9 +117,7 @@ def attempt(job):
     try:
         if not EXTRACTED.is_file():
             raise spice.SimulationError(f"{EXTRACTED.relative_to(ROOT)} is missing; run signoff extract first")
-        shutil.rmtree(folder, ignore_errors=True)
-        folder.mkdir(parents=True)
-        shutil.copy(MODELS / ".spiceinit", folder)
+        spice.fresh_folder(folder)
         path = folder / "run.sp"
         path.write_text(deck(job))
         return job, figures(job, spice.run(path, folder, minutes=60)), ""
