@@ -1,6 +1,5 @@
 """The HIT to IN coupling of the pixel swept against re-firing: function errors, extra pulses and ToT."""
 
-import csv
 import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -8,7 +7,7 @@ from pathlib import Path
 
 import numpy
 
-from . import hits, spice
+from . import hits, spice, tables
 from .decks import gain_lines, pixel_lines, threshold_lines
 from .corners import header
 from .waves import crossings, hit_errors, read
@@ -318,13 +317,8 @@ def rows(results):
     return table
 
 
-def write(path, table):
-    fields = ["corner", "coupling_af", "bench", "code", "charge", "hysteresis_e", "chatter", "missed", "false", "double",
-              "tot_ns", "extra", "step_ns", "status"]
-    with open(path, "w", newline="") as handle:
-        writer = csv.DictWriter(handle, fieldnames=fields, restval="")
-        writer.writeheader()
-        writer.writerows(table)
+FIELDS = ["corner", "coupling_af", "bench", "code", "charge", "hysteresis_e", "chatter", "missed", "false", "double",
+          "tot_ns", "extra", "step_ns", "status"]
 
 
 def jobs():
@@ -341,7 +335,7 @@ def main(workers):
     results.sort(key=lambda result: (CORNERS.index(result[0][0]), result[0][1], result[0][2]))
     text = report(results)
     (FOLDER / "results.txt").write_text(text)
-    write(FOLDER / "results.csv", rows(results))
+    tables.write(FOLDER / "results.csv", rows(results), FIELDS)
     print(text, end="")
     failed = sum(1 for _, _, error in results if error)
     print(f"{len(results) - failed} runs passed, {failed} failed; build/coupling/results.txt and results.csv")

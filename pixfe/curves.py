@@ -1,6 +1,5 @@
 """ToT, time of arrival and leakage curves of the pixel on transistors, outside sign-off."""
 
-import csv
 import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -9,7 +8,7 @@ from pathlib import Path
 
 import numpy
 
-from . import spice, waves
+from . import spice, tables, waves
 from .decks import pixel_lines, threshold_lines
 from .corners import CORNERS, header
 
@@ -236,15 +235,6 @@ def leakage_rows(results):
     return rows
 
 
-def write(path, rows):
-    if not rows:
-        raise spice.SimulationError(f"no rows for {path.name}")
-    with open(path, "w", newline="") as handle:
-        writer = csv.DictWriter(handle, fieldnames=list(rows[0]))
-        writer.writeheader()
-        writer.writerows(rows)
-
-
 def main(workers):
     # the kit's .spiceinit names the kit through PDK
     os.environ["PDK"] = "ihp-sg13g2"
@@ -252,13 +242,13 @@ def main(workers):
     with ThreadPoolExecutor(workers) as pool:
         results = list(pool.map(attempt, jobs()))
 
-    tables = {
+    written = {
         "tot_vs_charge.csv": charge_rows(results, "tot"),
         "timewalk.csv": charge_rows(results, "toa"),
         "leakage.csv": leakage_rows(results),
     }
-    for name, rows in tables.items():
-        write(OUTPUT / name, rows)
+    for name, rows in written.items():
+        tables.write(OUTPUT / name, rows)
         print(f"wrote build/curves/{name}")
 
     broken = [job for job, figures, pulses, error in results

@@ -1,6 +1,5 @@
 """Bounce of the pixel's VSSA pin (and the substrate) against node 0: the largest square ripple with no false hit."""
 
-import csv
 import math
 import os
 import sys
@@ -9,7 +8,7 @@ from pathlib import Path
 
 import numpy
 
-from . import spice
+from . import spice, tables
 from .corners import header
 from .decks import gain_lines, pixel_lines, threshold_lines
 from .hits import CODES, RIPPLE_HIT, SLOT
@@ -290,10 +289,7 @@ def main(workers):
     report = table(searches)
     (FOLDER / "results.txt").write_text(report)
     if found := rows(searches):
-        with open(FOLDER / "results.csv", "w", newline="") as handle:
-            writer = csv.DictWriter(handle, fieldnames=list(found[0]))
-            writer.writeheader()
-            writer.writerows(found)
+        tables.write(FOLDER / "results.csv", found)
     print(report, end="")
     failed = [corner for corner, _, _, _, error in searches if error]
     print(f"{len(searches) - len(failed)} corners done, {len(failed)} failed")

@@ -1,6 +1,5 @@
 """What a 300 ke- hit does at IN and to ToT, against 100 ke-, at the four corners."""
 
-import csv
 import os
 import shutil
 import sys
@@ -9,7 +8,7 @@ from pathlib import Path
 
 import numpy
 
-from . import spice, waves
+from . import spice, tables, waves
 from .curves import pulse
 from .decks import gain_lines, pixel_lines, threshold_lines
 from .corners import CORNERS, header
@@ -180,10 +179,7 @@ def main(workers):
 
     table = rows(results)
     report = "Large hits, extracted preamplifier, schematic disc and trim DAC (make large-hit)\n\n" + text(table)
-    with open(OUTPUT / "results.csv", "w", newline="") as handle:
-        writer = csv.DictWriter(handle, fieldnames=list(table[0]))
-        writer.writeheader()
-        writer.writerows(table)
+    tables.write(OUTPUT / "results.csv", table)
     (OUTPUT / "results.txt").write_text(report)
     print(report, end="")
     print(f"{len(results)} runs done; build/large-hit/results.txt and results.csv")

@@ -4,7 +4,6 @@ Each set of conditions (corner, leakage, Ikrum) gets its own model parameters fr
 bench's block runs, with the extracted preamplifier and the schematic disc and trim DAC.
 """
 
-import csv
 import math
 import os
 import sys
@@ -12,7 +11,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import crossings, model, spice
+from . import crossings, model, spice, tables
 from .corners import CORNERS, header
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -158,14 +157,6 @@ def s_curve(charge, boundary_e, width_e):
     return 0.5 * math.erfc((boundary_e - charge) / (math.sqrt(2) * width_e))
 
 
-def write(path, rows):
-    path.parent.mkdir(parents=True, exist_ok=True)
-    with open(path, "w", newline="") as handle:
-        writer = csv.DictWriter(handle, fieldnames=list(rows[0]))
-        writer.writeheader()
-        writer.writerows(rows)
-
-
 def attempt(function, argument):
     try:
         return argument, function(argument), ""
@@ -192,9 +183,9 @@ def main(target, workers):
         else:
             rows += result
     if rows:
-        write(OUTPUT / target / "results.csv", rows)
+        tables.write(OUTPUT / target / "results.csv", rows)
     if parameters:
-        write(OUTPUT / target / "parameters.csv", parameters)
+        tables.write(OUTPUT / target / "parameters.csv", parameters)
     for row in rows:
         print(", ".join(f"{key} = {value}" for key, value in row.items()))
     for line in failed:

@@ -1,6 +1,5 @@
 """Gain, ENC and time of arrival of the whole pixel against sensor capacitance, outside sign-off."""
 
-import csv
 import os
 import shutil
 import sys
@@ -8,7 +7,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import spice
+from . import spice, tables
 from .decks import ONE_KE, pixel_lines
 from .corners import header
 
@@ -224,10 +223,7 @@ def main(workers):
     table = rows(results)
     report = "Sensor capacitance study, extracted preamplifier, schematic disc and trim DAC (make sensor-cap)\n\n"
     report += text(table, summary(table))
-    with open(OUTPUT / "results.csv", "w", newline="") as handle:
-        writer = csv.DictWriter(handle, fieldnames=list(table[0]))
-        writer.writeheader()
-        writer.writerows(table)
+    tables.write(OUTPUT / "results.csv", table)
     (OUTPUT / "results.txt").write_text(report)
     print(report, end="")
     print(f"{len(results)} runs done; build/sensor-cap/results.txt and results.csv")
