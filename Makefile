@@ -28,16 +28,16 @@ build/pixel_fe.osdi: model/pixel_fe.va
 	@mkdir -p build
 	openvaf $< -o $@
 
-layout: build/gds/preamp.gds
+layout: $(CELLS:%=build/gds/%.gds)
 
-build/gds/preamp.gds: layout/preamp.py
+build/gds/%.gds: layout/%.py
 	@mkdir -p build/gds
-	$(KLAYOUT) -r layout/preamp.py
+	$(KLAYOUT) -r $<
 
-# the committed picture of the preamplifier layout
-picture: doc/preamp_layout.png
+# the committed pictures of the layouts
+picture: $(CELLS:%=doc/%_layout.png)
 
-doc/preamp_layout.png: build/gds/preamp.gds layout/plot.py
+doc/%_layout.png: build/gds/%.gds layout/plot.py
 	$(KLAYOUT) -r layout/plot.py -rd gds=$< -rd png=$@
 
 # xschem needs its own folder in HOME, or some runs exit 1 with no netlist
@@ -53,6 +53,8 @@ pytest:
 
 signoff: netlists layout
 	signoff run signoff/preamp.toml
+	signoff run signoff/disc.toml
+	signoff run signoff/trim_dac.toml
 	signoff run signoff/pixel.toml
 
 # one bench at one corner, while designing: make sim BENCH=toa CORNER=typical

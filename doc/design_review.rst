@@ -253,20 +253,21 @@ gave DR24 to DR27, and a reading of the revised plan DR28 to DR32.
      - The block benches fed DACP and DACN from ideal sources, against the rule that no ideal
        source stands between blocks.
      - serious
-     - Each drawn block gets its own configuration whose function row runs with that block
-       extracted and the others as schematic transistors. The locked limits
-       ``signoff/disc.limits.toml`` and ``signoff/trim_dac.limits.toml`` are in place; the
-       configurations come with the drawn cells.
-     - not yet covered: signoff/disc.toml and signoff/trim_dac.toml are built with the
-       layouts of the two cells.
+     - Each drawn block has its own configuration whose function row runs with that block the
+       only extracted cell and the other two as schematic transistors. The discriminator's row
+       is the pixel's function sequence. The DAC's row (``benches/trim_steps.sp``) steps the code
+       from 0 to 15 with the DAC driving the discriminator's OTA and the preamplifier through
+       0 V sense sources, and counts the steps of DACP less DACN that are not positive.
+     - ``signoff run signoff/disc.toml`` and ``signoff run signoff/trim_dac.toml`` in CI, every
+       corner.
    * - DR31
      - The release of HIT at power-up ran through only with a 2 fF wire estimate on HYS.
      - serious
      - HYS needs no capacitance: 288-run block sweeps stopped as often with 0.5, 2, 10 or
        50 fF on HYS. The runs stop where a long time step lands in the hand-over of Ih by
        the steering pair, in ngspice, and a smooth behavioural split of the same current
-       hardly ever stops. HYS keeps a 0.5 fF wire estimate, and every run sets trtol = 1
-       (``doc/design_notes.rst``).
+       hardly ever stops. HYS has no capacitor, the drawn discriminator gives it its extracted
+       wiring, and every run sets trtol = 1 (``doc/design_notes.rst``).
      - rows startup (1 us) and startup_fine_step (0.2 us) at every corner and leakage; a
        144-run startup sweep of codes and maximum steps, recorded in ``doc/design_notes.rst``.
    * - DR32

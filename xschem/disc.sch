@@ -129,7 +129,7 @@ C {lab_pin.sym} 3980 -520 0 0 {name=l70 lab=VBINV}
 C {lab_pin.sym} 4020 -490 0 1 {name=l71 lab=VSSD}
 C {lab_pin.sym} 4020 -520 0 1 {name=l72 lab=VSSA}
 T {1.5 uA starving source, copy of the VBINV master, which is referred to VSSD} 4160 -530 0 0 0.2 0.2 {}
-T {Decoupling and wiring} 4960 -880 0 0 0.4 0.4 {}
+T {Decoupling} 4960 -880 0 0 0.4 0.4 {}
 C {sg13g2_pr/cap_cmim.sym} 5000 -760 0 0 {name=C1 model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
 C {lab_pin.sym} 5000 -790 0 0 {name=l73 lab=VBOTA}
 C {lab_pin.sym} 5000 -730 0 0 {name=l74 lab=VDDA}
@@ -142,37 +142,3 @@ C {sg13g2_pr/cap_cmim.sym} 5000 -520 0 0 {name=C3 model=cap_cmim w=8u l=8u m=1 s
 C {lab_pin.sym} 5000 -550 0 0 {name=l77 lab=VBINV}
 C {lab_pin.sym} 5000 -490 0 0 {name=l78 lab=VSSD}
 T {about 100 fF to VSSD, where VBINV is generated} 5160 -530 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 5000 -400 0 0 {name=C4 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 5000 -430 0 0 {name=l79 lab=OUT}
-C {lab_pin.sym} 5000 -370 0 0 {name=l80 lab=VSSA}
-T {same wire load on OUT and VTHR} 5160 -410 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 5000 -280 0 0 {name=C5 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 5000 -310 0 0 {name=l81 lab=VTHR}
-C {lab_pin.sym} 5000 -250 0 0 {name=l82 lab=VSSA}
-C {sg13g2_pr/cap_cpara.sym} 5000 -160 0 0 {name=C6 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 5000 -190 0 0 {name=l83 lab=DACP}
-C {lab_pin.sym} 5000 -130 0 0 {name=l84 lab=VSSA}
-C {sg13g2_pr/cap_cpara.sym} 5000 -40 0 0 {name=C7 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 5000 -70 0 0 {name=l85 lab=DACN}
-C {lab_pin.sym} 5000 -10 0 0 {name=l86 lab=VSSA}
-C {sg13g2_pr/cap_cpara.sym} 5000 80 0 0 {name=C8 model=cparasitic C=0.5f spiceprefix=X}
-C {lab_pin.sym} 5000 50 0 0 {name=l87 lab=TAIL}
-C {lab_pin.sym} 5000 110 0 0 {name=l88 lab=VSSA}
-C {sg13g2_pr/cap_cpara.sym} 5000 200 0 0 {name=C9 model=cparasitic C=0.5f spiceprefix=X}
-C {lab_pin.sym} 5000 170 0 0 {name=l89 lab=HYS}
-C {lab_pin.sym} 5000 230 0 0 {name=l90 lab=VSSA}
-C {sg13g2_pr/cap_cpara.sym} 5000 320 0 0 {name=C10 model=cparasitic C=0.5f spiceprefix=X}
-C {lab_pin.sym} 5000 290 0 0 {name=l91 lab=TAILG}
-C {lab_pin.sym} 5000 350 0 0 {name=l92 lab=VSSA}
-C {sg13g2_pr/cap_cpara.sym} 5000 440 0 0 {name=C11 model=cparasitic C=0.5f spiceprefix=X}
-C {lab_pin.sym} 5000 410 0 0 {name=l93 lab=MIR}
-C {lab_pin.sym} 5000 470 0 0 {name=l94 lab=VSSA}
-C {sg13g2_pr/cap_cpara.sym} 5000 560 0 0 {name=C12 model=cparasitic C=0.5f spiceprefix=X}
-C {lab_pin.sym} 5000 530 0 0 {name=l95 lab=GAIN}
-C {lab_pin.sym} 5000 590 0 0 {name=l96 lab=VSSA}
-C {sg13g2_pr/cap_cpara.sym} 5000 680 0 0 {name=C13 model=cparasitic C=0.5f spiceprefix=X}
-C {lab_pin.sym} 5000 650 0 0 {name=l97 lab=SHN}
-C {lab_pin.sym} 5000 710 0 0 {name=l98 lab=VSSA}
-C {sg13g2_pr/cap_cpara.sym} 5000 800 0 0 {name=C14 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 5000 770 0 0 {name=l99 lab=HIT}
-C {lab_pin.sym} 5000 830 0 0 {name=l100 lab=VSSA}

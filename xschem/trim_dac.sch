@@ -228,16 +228,3 @@ C {sg13g2_pr/cap_cmim.sym} 2400 0 0 0 {name=CCAS model=cap_cmim w=8e-6 l=8e-6 m=
 C {lab_pin.sym} 2400 -30 0 0 {name=l131 lab=VCASDAC}
 C {lab_pin.sym} 2400 30 0 0 {name=l132 lab=VDDA}
 T {about 100 fF each to VDDA so both bias gates follow supply ripple} 2150 -80 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2200 300 0 0 {name=CWIREP model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 2200 270 0 0 {name=l133 lab=DACP}
-C {lab_pin.sym} 2200 330 0 0 {name=l134 lab=VSSA}
-C {sg13g2_pr/cap_cpara.sym} 2400 300 0 0 {name=CWIREN model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 2400 270 0 0 {name=l135 lab=DACN}
-C {lab_pin.sym} 2400 330 0 0 {name=l136 lab=VSSA}
-C {sg13g2_pr/cap_cpara.sym} 2600 300 0 0 {name=CWIREB model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 2600 270 0 0 {name=l137 lab=VBDAC}
-C {lab_pin.sym} 2600 330 0 0 {name=l138 lab=VSSA}
-C {sg13g2_pr/cap_cpara.sym} 2800 300 0 0 {name=CWIREC model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 2800 270 0 0 {name=l139 lab=VCASDAC}
-C {lab_pin.sym} 2800 330 0 0 {name=l140 lab=VSSA}
-T {wire loads} 2150 380 0 0 0.2 0.2 {}
