@@ -20,10 +20,15 @@ at 15 uW.
                                                          [ trim_dac ] <-- TRIM[3:0]
 
 The three leaf cells are ``preamp`` (with ``csa`` and ``krummenacher``), ``disc`` and
-``trim_dac`` in ``xschem/``, joined in ``spice/pixel.spice``. The preamplifier is drawn
-(``layout/preamp.py``, 50.4 um x 32.6 um), and the figures below use its extraction
-(capacitance only) with the discriminator and the DAC as schematic transistors, unless a figure
-says otherwise.
+``trim_dac`` in ``xschem/``, joined in ``spice/pixel.spice``. All three are drawn
+(``layout/preamp.py``, ``layout/disc.py`` and ``layout/trim_dac.py``), and the sign-off figures
+below use their extractions (capacitance only). The level above the cells is still SPICE with
+its estimates: 8 fF for the bump pad and its via stack, 1 fF on each of DACP and DACN for the
+wiring between the DAC and the discriminator, and 5 aF from HIT to IN. The studies outside CI
+(curves, sensor capacitance, large hits, coupling, ground bounce, pair, double pulses,
+linearity and scans) were run before the discriminator and the DAC were drawn, with the
+extracted preamplifier and those two cells as schematic transistors with wire estimates, and
+each says so.
 
 Ports and biases
 ----------------
@@ -155,13 +160,14 @@ with ``make crossings`` and met every row (see the design notes), on the split p
 Performance
 -----------
 
-These figures come from ``signoff run signoff/preamp.toml`` and ``signoff run
-signoff/pixel.toml`` in the CI run (``.ci/run`` on a clean clone, 8 cores, 11 minutes) of the
-commit that last changed this table. Worst is over the four corners, both leakage values or
+These figures come from ``signoff run`` on ``signoff/preamp.toml``, ``signoff/disc.toml``,
+``signoff/trim_dac.toml`` and ``signoff/pixel.toml`` in the CI run (``.ci/run`` on a clean
+clone, 8 cores, 16.5 minutes) of the commit that last changed this table. Worst is over the four corners, both leakage values or
 Ikrum values where the row names them, and trim codes 0, 8 and 15 where the bench runs them.
-Source says what was simulated: "extracted" is the drawn preamplifier's extraction with disc and
-trim_dac as schematics (sign-off reports such runs as "on the schematic", after the blocks that
-are not drawn), and "model" is the Verilog-A model.
+Source says what was simulated: "extracted" is the pixel with all three drawn cells extracted
+and the level above them as SPICE (sign-off reports such runs as "on the schematic", after the
+kit's standard cells of the fixture, which have no layout), "cell" is one drawn cell extracted
+with the other two as schematic transistors, and "model" is the Verilog-A model.
 
 .. list-table::
    :header-rows: 1
@@ -174,14 +180,26 @@ are not drawn), and "model" is the Verilog-A model.
      - Source
    * - gain of the drawn preamplifier alone (mV/ke-)
      - 35 to 65
-     - 39.5
-     - 39.5 to 47.0
+     - 39.6
+     - 39.6 to 47.1
      - slow_hot, 0 nA
-     - extracted
+     - cell
+   * - function errors of the drawn discriminator alone
+     - 0
+     - 0
+     -
+     - every corner, codes 0, 8, 15
+     - cell
+   * - non-positive steps of DACP less DACN, drawn DAC alone
+     - 0
+     - 0
+     - 105.2 to 105.6 nA a step
+     - every corner, codes 0 to 15
+     - cell
    * - gain at OUT in the pixel (mV/ke-)
      - 35 to 65
-     - 39.5
-     - 39.5 to 47.0
+     - 39.7
+     - 39.7 to 47.2
      - slow_hot, 0 nA
      - extracted
    * - ENC (e- rms)
@@ -198,33 +216,33 @@ are not drawn), and "model" is the Verilog-A model.
      - extracted, missed
    * - dispersion after trim (e- rms)
      - at most 40
-     - 26.1
+     - 28.5
      -
      - typical, 30 samples
      - extracted
    * - dispersion before trim, code 8 (e- rms)
      - reported
-     - 187.1
+     - 129.3
      -
      - typical, 30 samples
      - extracted
    * - trim reach, half span of codes 0 to 15 (e-)
      - reported, at least 3 sigma
-     - 727 (3.89 sigma)
+     - 719 (5.56 sigma)
      -
      - typical, 30 samples
      - extracted
    * - time of arrival, 1 ke- at 500 e- (ns)
      - at most 25
-     - 21.9
-     - 19.3 to 21.9
-     - slow_hot
+     - 23.1
+     - 20.3 to 23.1
+     - slow_hot, code 15
      - extracted
    * - smallest ToT step over 1 to 100 ke- (ns)
      - at least 1
-     - 240
-     - 240 to 261
-     - typical
+     - 241
+     - 241 to 262
+     - slow_cold
      - extracted
    * - ToT at 100 ke- (us)
      - 8.8 to 13.2
@@ -246,8 +264,8 @@ are not drawn), and "model" is the Verilog-A model.
      - extracted
    * - phase margin of the CSA loop (deg)
      - at least 60
-     - 88.1
-     - 88.1 to 91.4
+     - 87.3
+     - 87.3 to 90.7
      - slow_cold
      - extracted
    * - start-up (us)
@@ -264,8 +282,8 @@ are not drawn), and "model" is the Verilog-A model.
      - extracted
    * - model ToT at 10 ke- against the transistors (%)
      - at most 5
-     - 1.67
-     - 0.64 to 1.67
+     - 1.69
+     - 0.84 to 1.69
      - slow_cold
      - model and extracted
 
@@ -281,13 +299,13 @@ The project holds the pixel to rows of its own as well, which gate CI like the s
      - Where
    * - hysteresis at OUT, largest of codes 0, 8, 15 (e-)
      - at most 300
-     - 277
-     - 190 to 277
+     - 285
+     - 194 to 285
      - slow_hot
    * - hysteresis at OUT, smallest of codes 0, 8, 15 (e-)
      - at least 150
-     - 173
-     - 173 to 250
+     - 178
+     - 178 to 258
      - fast_hot
    * - extra HIT pulses of one hit, 1 to 100 ke-
      - 0
@@ -296,8 +314,8 @@ The project holds the pixel to rows of its own as well, which gate CI like the s
      - every corner
    * - smallest ToT step at Ikrum 1 and 10 nA (ns)
      - at least 1
-     - 63.7
-     - 63.7 to 882
+     - 64.5
+     - 64.5 to 882
      - fast_hot, 10 nA
    * - extra HIT pulses at Ikrum 1 and 10 nA
      - 0
@@ -307,7 +325,7 @@ The project holds the pixel to rows of its own as well, which gate CI like the s
    * - smallest ToT step with 1 nA of leakage (ns)
      - at least 1
      - 361
-     - 361 to 391
+     - 361 to 392
      - typical
    * - ToT at 100 ke- with 1 nA of leakage (us), stretch
      - 8.8 to 13.2
@@ -347,6 +365,12 @@ Rows still unmet
    (Ikrum - Ileak)/2. Outside CI, ``make trim-corners`` gave 39.5 e- after trim at typical with
    1 nA of leakage, just inside 40 e-, with one sample of 30 past code 15. That run was made on
    the pixel before its ground was split and has not been repeated.
+
+Time of arrival with the drawn cells
+   The drawn discriminator and DAC add 2.1 ns to the time of arrival at slow_hot with code 15
+   against their bare schematics (23.1 ns against 21.0 ns), which leaves 1.9 ns to the 25 ns
+   limit, and misses by 1.1 ns the 22 ns that was aimed at to keep room for the top level. The
+   design notes give where the time goes.
 
 Curves
 ------
@@ -410,7 +434,10 @@ Sensor capacitance
 Every row holds with the specification's 50 fF sensor. ``make sensor-cap`` runs the gain, ENC
 and time of arrival benches with 25 to 150 fF, at typical and slow_hot (extracted
 preamplifier). The time of arrival is the first row to fail as the sensor grows, and at the
-points run the rows hold up to 100 fF at typical and 75 fF at slow_hot.
+points run the rows hold up to 100 fF at typical and 75 fF at slow_hot. That sweep was run
+before the discriminator and the DAC were drawn, and their extraction adds about 2 ns to the
+time of arrival at slow_hot (21.9 to 23.1 ns at 50 fF), so the limit at slow_hot is likely
+lower until the sweep is repeated on the drawn cells.
 So the pixel is specified for sensors up to 75 fF, against the 25 to 100 fF for which
 the Timepix3 front end was specified (A front-end for hybrid pixel readout chips, developed for
 Timepix3 and Smallpix, Table 1).
@@ -608,6 +635,49 @@ The pixel's branches are 1:1 mirrors of their column references. The power bench
 The column masters are shared by a column and are not counted. The starved inverter draws its
 1.5 uA only while HIT switches.
 
+Layout and area
+---------------
+
+Each cell is drawn by its own KLayout script from the kit's PCells, with its decoupling MIMs
+over the devices, and signed off on its own (DRC, LVS and its row, extracted). The figures come
+from the CI run of ``signoff run`` on the three cell configurations.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Size
+     - Area
+     - Matching
+   * - preamp
+     - 50.4 um x 32.6 um
+     - 1642 um2
+     - input device between dummies in a VSSA ring, Krummenacher pair A B B A, Ikrum/2 stacks
+       interleaved
+   * - disc
+     - 25.6 um x 21.2 um
+     - 550 um2
+     - OTA pair A B B A in its TAIL well, loads, gain pair and mirror interleaved with dummies
+   * - trim_dac
+     - 26.2 um x 19.6 um
+     - 514 um2
+     - 15 units and cascodes in one common-centroid row with dummies
+   * - front end
+     -
+     - 2706 um2
+     - sum of the three cells, before the top level
+
+The three cells fit in about 90 % of a 55 um x 55 um pixel before the pad and the wiring
+between them, which the top level adds. Every substrate tap is on VSSA, VSSD is metal only, and
+the VDDD devices of the discriminator's output stage and the DAC's bit inverters sit in their
+own wells on VDDD.
+
+.. image:: disc_layout.png
+   :width: 48%
+
+.. image:: trim_dac_layout.png
+   :width: 48%
+
 Verilog-A model
 ---------------
 
@@ -782,7 +852,7 @@ for Timepix3 and Smallpix, sections 2 and 5). What changed, and what it cost her
        substrate taps and the sensor's decoupling (see Grounds and references)
    * - trim LSB of 4.2 mV
      - hold 1 nA of leakage and 3 sigma of mismatch
-     - 26.1 e- after trim and 187.1 e- before, against 29 e- and 190 e- measured on Timepix3
+     - 28.5 e- after trim and 129.3 e- before, against 29 e- and 190 e- measured on Timepix3
        (Table 2)
 
 The noise (73.8 to 91.9 e-) is above the original's 58 e- average (Table 2), which was measured

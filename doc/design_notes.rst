@@ -324,6 +324,74 @@ Kit via stacks and taps
    minimum. Abutting PMOS devices need one pSD drawn over the row (pSD.b), and each ntap1
    draws nBuLay, so ntaps keep 1.5 um apart (NBL.b).
 
+Discriminator and trim DAC layout
+---------------------------------
+
+``layout/disc.py`` draws the discriminator at 25.6 um x 21.2 um (550 um2) and
+``layout/trim_dac.py`` the DAC at 26.2 um x 19.6 um (514 um2), both from the kit's PCells with
+their decoupling MIMs over the devices. In the discriminator the OTA pair is one diffusion in
+the order A B B A between dummies, in its own well on TAIL, and OUT and VTHR leave the bottom
+edge side by side with 1.9 and 1.7 fF of wiring and 0.33 fF between them. The loads, the
+gain-stage pair (in its well on TAILG) and the mirror are each one diffusion between dummies,
+and the hysteresis switches, Ih and the level-shift device sit on top of the gain stage. The
+output stage lies under C2, with M15 and M16 in a well on VDDD. In the DAC the 15 units and
+their cascodes form one row in the order 3 2 3 1 3 2 3 0 3 2 3 1 3 2 3 between dummies, the
+steering switches lie in one row above, and the bit inverters sit in a well on VDDD under the
+TRIM pins. The figures below come from ``signoff extract`` of each cell and from
+``signoff sim signoff/pixel.toml toa --corner slow_hot`` on the pixel with all three cells
+extracted.
+
+Time of arrival with the discriminator drawn
+   With the wire estimates removed and no layout, the pixel's time of arrival at slow_hot was
+   21.0 ns (code 15). The first drawing of the discriminator followed the placement table
+   literally and put the hysteresis switches beside the OTA loads, on the far side of the
+   cell from the gain stage. GAIN and MIR, which gate M7 and M8, then ran 16 um across the
+   cell on Metal4 and carried 7.5 and 5.7 fF (2.7 fF of it between them), against 0.5 fF
+   each in the estimates. GAIN is the gain stage's high-impedance output and near threshold
+   it moves with a small differential current, so each femtofarad costs about 0.9 ns. The
+   time of arrival was 28.6 ns at slow_hot, over the 25 ns limit, and the function bench
+   measured 333 e- of hysteresis there, since it reads trip and release on a ramp of
+   0.05 mV/ns and a slow discriminator adds its delay to both. Rerunning with the GAIN and
+   MIR wiring scaled to 30 % in a copy of the extraction gave 23.9 ns. The switches, Ih and
+   the level shift now sit on top of the gain stage, GAIN and MIR climb on opposite sides of
+   the stack, and they carry 1.8 and 2.5 fF.
+
+DACP and DACN side by side
+   The DAC's DACP and DACN buses first ran 25 um side by side on Metal2, with 3.8 fF between
+   them. They move in antiphase, so that coupling loads each side of the OTA about twice.
+   Removing it from a copy of both extractions saved 0.6 ns. DACN now runs on Metal3 and
+   DACP on Metal2, 0.5 um apart, with 1.15 fF between them.
+
+Where the rest of the time goes
+   With the current drawing the time of arrival at slow_hot is 20.7, 21.6 and 23.1 ns at
+   codes 0, 8 and 15, against 22 ns aimed at and the 25 ns limit. The 2.1 ns over the bare
+   schematic is the wiring of GAIN and MIR (1.8 and 2.5 fF), which must cross the 1.8 um that
+   the well spacing leaves between the gain stage's well and the switches', and of DACP and
+   DACN, which carry about 6 fF in each cell (2.1 fF of DACP lies to TAIL inside the pair).
+   The next step for the discriminator is to restack its right-hand cluster with the mirror
+   between the gain stage and the switches and the gain stage's gates contacted on the tap
+   side, which shortens GAIN and MIR and moves DACP and DACN apart.
+
+Ripple run without wire loads
+   A sign-off run of the pixel with the schematics stripped of their wire loads, before any
+   layout existed, stopped one ripple run at typical with 'timestep too small' at 7.46 us.
+   The runs on the extracted cells, with every ripple and startup row at every corner, ran
+   through, in a run on the first drawing and in the CI run of the final one.
+
+Dispersion with the drawn cells
+   With the same 30 seeds, the dispersion before trim fell from 187.1 e- (disc and DAC as
+   schematics) to 129.3 e- (all three drawn), and after trim it rose from 26.1 to 28.5 e-.
+   The drawings split the OTA tail, the OTA pair, the gain-stage tail and the DAC units into
+   parallel devices, and each takes its own mismatch draw, so every sample is a different
+   pixel. Whether that alone explains a drop of a third, about 2.5 standard errors for 30
+   samples, was not checked.
+
+Wells and taps
+   The kit draws nBuLay inside any n-well wider than 3 um, so the well taps and edges of both
+   cells are placed for NBL.a, NBL.c and NBL.d, and each PMOS lies within 20 um of a well tap
+   (LU.a), which costs the DAC a 1 um tap at each bottom corner. Every substrate tap is on
+   VSSA. VSSD is metal only, and its NMOS keep their body on the VSSA substrate.
+
 Model
 -----
 

@@ -25,46 +25,51 @@ and the counting logic that HIT drives.
 
 ## Results
 
-The figures below come from `signoff run signoff/preamp.toml` and `signoff run
-signoff/pixel.toml` in the CI run (`.ci/run` on a clean clone) of the commit that last changed this
-table. The preamplifier is drawn, and every pixel figure is simulated with its extraction
-(capacitance only) and with the discriminator and the DAC as schematic transistors, which is
-how the specification's extracted rows are defined. Worst is the worst value over the four
+The figures below come from `signoff run` on `signoff/preamp.toml`, `signoff/disc.toml`,
+`signoff/trim_dac.toml` and `signoff/pixel.toml` in the CI run (`.ci/run` on a clean clone, 8
+cores, 16.5 minutes) of the commit that last changed this table. All three cells are drawn, and
+every pixel figure is simulated with their extractions (capacitance only). The level above the
+cells is SPICE with its estimates (8 fF of bump pad, 1 fF on each of DACP and DACN between the
+cells, 5 aF from HIT to IN). sign-off still reports the pixel rows as "on the schematic",
+because the kit's standard cells of the bench fixture (the TRIM drivers and HIT's load) have no
+layout. Worst is the worst value over the four
 corners (typical, slow_cold, slow_hot, fast_hot), both leakage values or both Ikrum values
 where the row names them, and trim codes 0, 8 and 15 where the bench runs them.
 
 | Row | Limit | Worst | Range | Where | Status |
 |---|---|---|---|---|---|
-| charge gain at OUT (mV/ke-), drawn preamplifier alone | 35 to 65 | 39.5 | 39.5 to 47.0 | slow_hot, 0 nA | met |
-| charge gain at OUT (mV/ke-), whole pixel | 35 to 65 | 39.5 | 39.5 to 47.0 | slow_hot, 0 nA | met |
+| charge gain at OUT (mV/ke-), drawn preamplifier alone | 35 to 65 | 39.6 | 39.6 to 47.1 | slow_hot, 0 nA | met |
+| function errors, drawn discriminator alone | 0 | 0 | | every corner, codes 0, 8, 15 | met |
+| non-positive steps of DACP less DACN, drawn DAC alone | 0 | 0 | 105.2 to 105.6 nA a step | every corner, codes 0 to 15 | met |
+| charge gain at OUT (mV/ke-), whole pixel | 35 to 65 | 39.7 | 39.7 to 47.2 | slow_hot, 0 nA | met |
 | ENC (e- rms) | at most 110 | 91.9 | 73.8 to 91.9 | slow_hot, 1 nA | met |
 | ENC, stretch (e- rms) | at most 75 | 91.9 | | slow_hot, 1 nA | missed, stretch |
-| dispersion after trim (e- rms) | at most 40 | 26.1 | | typical, 30 samples | met |
-| dispersion before trim, code 8 (e- rms) | reported | 187.1 | | typical, 30 samples | |
-| trim reach, half span of codes 0 to 15 (e-) | reported | 727 | | typical, 30 samples | 3.89 sigma against 3 |
-| time of arrival, 1 ke- at 500 e- (ns) | at most 25 | 21.9 | 19.3 to 21.9 | slow_hot | met |
-| smallest ToT step over 1 to 100 ke- (ns) | at least 1 | 240 | 240 to 261 | typical | met |
+| dispersion after trim (e- rms) | at most 40 | 28.5 | | typical, 30 samples | met |
+| dispersion before trim, code 8 (e- rms) | reported | 129.3 | | typical, 30 samples | |
+| trim reach, half span of codes 0 to 15 (e-) | reported | 719 | | typical, 30 samples | 5.56 sigma against 3 |
+| time of arrival, 1 ke- at 500 e- (ns) | at most 25 | 23.1 | 20.3 to 23.1 | slow_hot, code 15 | met |
+| smallest ToT step over 1 to 100 ke- (ns) | at least 1 | 241 | 241 to 262 | slow_cold | met |
 | ToT at 100 ke- (us) | 8.8 to 13.2 | 9.58 | 9.58 to 9.86 | typical | met |
 | false hits under 20 mV of 40 MHz ripple on VDDA | 0 | 0 | | every corner, codes 0, 8, 15 | met |
 | idle power (uW) | at most 15 | 12.3 | | typical | met |
-| phase margin of the CSA loop (deg) | at least 60 | 88.1 | 88.1 to 91.4 | slow_cold | met |
+| phase margin of the CSA loop (deg) | at least 60 | 87.3 | 87.3 to 90.7 | slow_cold | met |
 | start-up settling (us) | at most 1000 | 427 | 175 to 427 | slow_cold, 1 nA | met |
 | function errors, typical and every corner | 0 | 0 | | every corner | met |
-| Verilog-A model ToT at 10 ke- against the transistors (%) | at most 5 | 1.67 | 0.64 to 1.67 | slow_cold | met |
+| Verilog-A model ToT at 10 ke- against the transistors (%) | at most 5 | 1.69 | 0.84 to 1.69 | slow_cold | met |
 
 The project adds rows of its own, which gate CI like the specification's:
 
 | Row | Limit | Worst | Range | Where | Status |
 |---|---|---|---|---|---|
-| hysteresis at OUT, largest of codes 0, 8, 15 (e-) | at most 300 | 277 | 190 to 277 | slow_hot | met |
-| hysteresis at OUT, smallest of codes 0, 8, 15 (e-) | at least 150 | 173 | 173 to 250 | fast_hot | met |
+| hysteresis at OUT, largest of codes 0, 8, 15 (e-) | at most 300 | 285 | 194 to 285 | slow_hot | met |
+| hysteresis at OUT, smallest of codes 0, 8, 15 (e-) | at least 150 | 178 | 178 to 258 | fast_hot | met |
 | false hits under 20 mV of 40 MHz ripple on VDDD and VSSD in antiphase | 0 | 0 | | every corner, codes 0, 8, 15 | met |
 | false hits under 20 mV of 40 MHz ripple on VDDA and VDDD in phase, VSSD in antiphase | 0 | 0 | | every corner, codes 0, 8, 15 | met |
 | start-up settling at a 0.2 us maximum step (us) | at most 1000 | 427 | 175 to 427 | slow_cold, 1 nA | met |
 | extra HIT pulses of one hit, 1 to 100 ke- | 0 | 0 | | every corner | met |
-| smallest ToT step at Ikrum 1 and 10 nA (ns) | at least 1 | 63.7 | 63.7 to 882 | fast_hot, 10 nA | met |
+| smallest ToT step at Ikrum 1 and 10 nA (ns) | at least 1 | 64.5 | 64.5 to 882 | fast_hot, 10 nA | met |
 | extra HIT pulses at Ikrum 1 and 10 nA | 0 | 0 | | every corner | met |
-| smallest ToT step with 1 nA of leakage (ns) | at least 1 | 361 | 361 to 391 | typical | met |
+| smallest ToT step with 1 nA of leakage (ns) | at least 1 | 361 | 361 to 392 | typical | met |
 | ToT at 100 ke- with 1 nA of leakage (us), stretch | 8.8 to 13.2 | 15.0 | 14.3 to 15.0 | fast_hot | missed, stretch |
 | ToT spread at 10 ke- (sigma over mean), stretch | reported | 0.041 | | typical, 30 samples | |
 | operating points needing the transient fallback, codes 0 to 15 | 0 | 0 | | every corner | met |
@@ -76,8 +81,10 @@ built. The datasheet, `doc/datasheet.rst`, gives the ports and biases, the groun
 bounce that VSSA tolerates against the sensor's return, every row with its source, the power-up
 pulse, the rows against sensor capacitance, what a 300 ke- hit does, the margin of the 5 aF
 budget from HIT to IN, the main curves, the usable Ikrum against leakage, the pixel-pair and
-double-pulse results and what changed from the 1.5 V original. Results of the crossings and of the trim search at the hot
-corners and with leakage are in `doc/design_notes.rst`.
+double-pulse results, the cells' areas and what changed from the 1.5 V original. Results of the
+crossings and of the trim search at the hot corners and with leakage are in
+`doc/design_notes.rst`, with where the drawn discriminator spends the time of arrival: 23.1 ns
+at slow_hot with code 15, against 21.0 ns for its bare schematic and the 22 ns aimed at.
 
 ## Layout
 
@@ -89,6 +96,23 @@ OUT besides Cf.
 
 ![Preamplifier layout](doc/preamp_layout.png)
 
+The discriminator is drawn by `layout/disc.py` at 25.6 um x 21.2 um. Its OTA pair is one
+common-centroid diffusion (A B B A) in its own well on TAIL, with OUT and VTHR leaving the bottom
+edge side by side, and the loads, the gain-stage pair (in its own well on TAILG) and the mirror
+are each interleaved between dummies. The hysteresis switches and the level shift sit on top of
+the gain stage to keep GAIN and MIR short, and the output stage has its own well on VDDD under
+the decoupling MIMs.
+
+![Discriminator layout](doc/disc_layout.png)
+
+The DAC is drawn by `layout/trim_dac.py` at 26.2 um x 19.6 um. Its 15 unit sources and their
+cascodes form one common-centroid row (3 2 3 1 3 2 3 0 3 2 3 1 3 2 3) between dummies, the
+steering switches lie in one row above, the bit inverters sit in a well on VDDD under the TRIM
+pins, and DACP and DACN leave the right edge on Metal2 and Metal3. The three cells take about
+2700 um2, and every substrate tap in them is on VSSA.
+
+![Trim DAC layout](doc/trim_dac_layout.png)
+
 ## Set-up
 
 ```
@@ -98,10 +122,12 @@ make test
 
 `make` installs the Python packages of `requirements.txt`, writes the xschem netlists into
 `build/`, compiles the Verilog-A model into `build/pixel_fe.osdi` with OpenVAF, and draws the
-preamplifier into `build/gds/preamp.gds` with its KLayout script. `make test` runs the Python
-tests, then `signoff run signoff/preamp.toml` (DRC, LVS, extraction and the gain row of the drawn
-cell) and `signoff run signoff/pixel.toml`, which simulates every bench at every corner with the
-extracted preamplifier. Both run as root or in a Python environment that pip may write to.
+three cells into `build/gds/` with their KLayout scripts. `make test` runs the Python tests, then
+`signoff run` on the three drawn cells (`signoff/preamp.toml`, `signoff/disc.toml` and
+`signoff/trim_dac.toml`: DRC, LVS, extraction and the cell's own row, with that cell extracted
+and the other two as schematic transistors) and on `signoff/pixel.toml`, which simulates every
+bench at every corner with all three cells extracted. Both run as root or in a Python
+environment that pip may write to.
 `make sim BENCH=toa` runs one bench at the typical corner while designing.
 
 The tools come from the machine: ngspice, OpenVAF, xschem, KLayout, Magic, Netgen, the IHP
@@ -113,7 +139,10 @@ The longer runs outside CI are make targets. `crossings` and `trim-corners` are 
 `doc/design_notes.rst`. `pair`, `double-pulse`, `curves`, `linearity`, `scan`, `sensor-cap`,
 `large-hit`, `coupling` and `ground-bounce` are recorded in the datasheet, and each leaves its
 table in its own folder under `build/`. `make plots`, `make sensor-cap-plot` and
-`make model-plots` redraw the datasheet's pictures from their results.
+`make model-plots` redraw the datasheet's pictures from their results. These studies still
+take the extracted preamplifier by its path with the discriminator and the DAC as schematics,
+and their recorded results predate the drawn discriminator and DAC (`trim-corners` excepted,
+which runs through `signoff sim` and so on the configured cells).
 
 ## Contents
 
@@ -121,12 +150,12 @@ table in its own folder under `build/`. `make plots`, `make sensor-cap-plot` and
 |---|---|
 | `xschem/` | leaf cells `preamp` (with `csa` and `krummenacher`), `disc` and `trim_dac` |
 | `model/` | the Verilog-A model of the pixel |
-| `layout/` | the KLayout script that draws the preamplifier, and the one that pictures it |
+| `layout/` | the KLayout scripts that draw the preamplifier, the discriminator and the DAC, and the one that pictures them |
 | `spice/pixel.spice` | the pixel above the leaf cells, with the bump-pad load |
 | `benches/` | one ngspice deck for each figure, and the shared fixtures |
 | `benches/block/` | a bench for each leaf cell alone, at typical |
 | `pixfe/` | measurements, the trim search, the model bench and the studies outside CI, in Python |
 | `tests/` | pytest tests of the measurements and of the sensor fixture |
 | `tests/faults/` | the planted faults, as patches that sign-off applies to a copy |
-| `signoff/` | the two sign-off configurations, the locked limits (those of the discriminator and the DAC wait for their layouts) and the open items |
+| `signoff/` | the four sign-off configurations, their locked limits and the open items |
 | `doc/` | the datasheet with its pictures, the design review table and the design notes |
