@@ -30,7 +30,7 @@ build/pixel_fe.osdi: model/pixel_fe.va
 
 layout: $(CELLS:%=build/gds/%.gds)
 
-build/gds/%.gds: layout/%.py
+build/gds/%.gds: layout/%.py layout/draw.py
 	@mkdir -p build/gds
 	$(KLAYOUT) -r $<
 

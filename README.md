@@ -150,7 +150,7 @@ which runs through `signoff sim` and so on the configured cells).
 |---|---|
 | `xschem/` | leaf cells `preamp` (with `csa` and `krummenacher`), `disc` and `trim_dac` |
 | `model/` | the Verilog-A model of the pixel |
-| `layout/` | the KLayout scripts that draw the preamplifier, the discriminator and the DAC, and the one that pictures them |
+| `layout/` | the KLayout scripts that draw the preamplifier, the discriminator and the DAC, their shared drawing primitives (`draw.py`), and the one that pictures them |
 | `spice/pixel.spice` | the pixel above the leaf cells, with the bump-pad load |
 | `benches/` | one ngspice deck for each figure, and the shared fixtures |
 | `benches/block/` | a bench for each leaf cell alone, at typical |
