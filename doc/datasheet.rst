@@ -655,7 +655,7 @@ from the CI run of ``signoff run`` on the three cell configurations.
      - input device between dummies in a VSSA ring, Krummenacher pair A B B A, Ikrum/2 stacks
        interleaved
    * - disc
-     - 25.6 um x 21.2 um
+     - 25.7 um x 21.4 um
      - 550 um2
      - OTA pair A B B A in its TAIL well, loads, gain pair and mirror interleaved with dummies
    * - trim_dac

@@ -56,9 +56,8 @@ def strip_to(device, i, y, width=0.16):
 # Floorplan (um). C1 (VBOTA) sits low on the left with C3 (VBINV) above it, their landings in the
 # gap between them, and C2 (VBGAIN) covers the upper middle with its landing on its right side.
 # The OTA loads sit on the left between the DACP and DACN trunks, the input pair in its TAIL well
-# in the middle, and on the right the gain stage, the mirror, the hysteresis switches and the
-# level shift stacked from the bottom up, so that GAIN runs straight up through them on Metal1
-# and MIR reaches M8 in poly. One VDDA band across the middle
+# in the middle, and on the right the mirror, the gain stage, the hysteresis switches and the
+# level shift stacked so that GAIN and MIR stay within a few um. One VDDA band across the middle
 # holds the OTA tail (two rows of seven fingers) and the gain tail, and the rest of the output
 # stage sits above the band under C2.
 
@@ -69,8 +68,8 @@ TOP_EDGE = 21.2
 
 PAIR_X, PAIR_Y = 11.0, 2.0
 LOAD_X, LOAD_Y = 2.68, 9.65
-GAIN_X, GAIN_Y = 19.9, 4.95
-MIRROR_X, MIRROR_Y = 20.5, 6.5
+GAIN_X, GAIN_Y = 20.5, 5.0
+MIRROR_X, MIRROR_Y = 20.08, 0.9
 SWITCH_Y = 8.95
 LEVEL_Y = 10.25
 TAIL_X, TAIL_Y = 2.0, 12.3
@@ -80,8 +79,8 @@ VDDD_Y = 18.8
 # trunks and rails
 DACP_Y = 9.3           # Metal2
 DACN_Y = 11.0          # Metal3
-DACP_DOWN = 17.2       # Metal2, to the gain stage
-DACN_RIGHT = 7.9       # Metal3
+DACP_RIGHT = 7.45      # Metal3, into the gain stage
+DACN_RIGHT = 8.3       # Metal3
 VDDA_LOW, VDDA_HIGH = 11.8, 14.46
 SHN_Y = 17.8
 VDDD_RAIL = 20.2
@@ -187,77 +186,66 @@ for dummy, outer in zip(load_dummies, (0, 1)):
         strip_to(dummy, i, LOAD_RAIL)
 
 
-# Gain stage: M10 (DACP, drain GAIN) and M11 (DACN, drain MIR) as two fingers each on one diffusion
-# in their own TAILG well, TAILG M10 GAIN M10 TAILG M11 MIR M11 TAILG, dummies on TAILG; gates,
-# TAILG bar and tap below. GAIN and MIR take the inner strips, which nearly halves their junction area.
+# Gain stage: M10 (DACP, drain GAIN) and M11 (DACN, drain MIR) on one diffusion in their own
+# TAILG well, GAIN M10 TAILG M11 MIR, dummies on TAILG
 
-gain = Mos("pmos", GAIN_X, GAIN_Y, 3, 0.4, 4)
-gain_dummies = [Mos("pmos", GAIN_X - 1.38, GAIN_Y, 0.75, 0.4), Mos("pmos", gain.right + 0.3, GAIN_Y, 0.75, 0.4)]
-GAIN_GATES = GAIN_Y - 0.35
-TAILG_BAR = GAIN_Y - 0.85
+gain = Mos("pmos", GAIN_X, GAIN_Y, 3, 0.4, 2)
+gain_dummies = [Mos("pmos", GAIN_X - 1.38, GAIN_Y, 1.5, 0.4), Mos("pmos", gain.right + 0.3, GAIN_Y, 1.5, 0.4)]
+TAILG_BAR = GAIN_Y - 0.35
 TAILG_X = 24.7
-for i in (0, 2, 4):
-    strip_to(gain, i, TAILG_BAR)
+strip_to(gain, 1, TAILG_BAR)
 for dummy in gain_dummies:
     for i in (0, 1):
         strip_to(dummy, i, TAILG_BAR)
     finger_contact(dummy, 0, TAILG_BAR)
 wire("Metal1", 0.31, (gain_dummies[0].strip(0), TAILG_BAR), (TAILG_X + 0.1, TAILG_BAR))
-TAILG_TAP = (gain.strip(2) - 0.5, TAILG_BAR - 1.3)
+TAILG_TAP = (gain.strip(1) - 0.5, TAILG_BAR - 1.3)
 place("ntap1", *TAILG_TAP, w="1u", l="1u")
 rect("Metal1", TAILG_TAP[0] + 0.08, TAILG_TAP[1] + 0.9, TAILG_TAP[0] + 0.92, TAILG_BAR)
 rect("NWell", gain_dummies[0].x - 0.31, TAILG_TAP[1] - 0.24, gain_dummies[1].right + 0.31, gain.top + 0.31)
+GAIN_GATES = gain.top + 0.5
+finger_contact(gain, 0, GAIN_GATES)
+finger_contact(gain, 1, GAIN_GATES)
 
-DACP_GATE = (gain.strip(1), GAIN_GATES)
-DACN_GATE = (gain.strip(3), GAIN_GATES)
-for (x, y), finger in ((DACP_GATE, 0), (DACN_GATE, 2)):
-    gate_contact(x, y, gain.gate(finger)[0], gain.gate(finger + 1)[1], gain.bottom - 0.18)
-
-# mirror M13 and M12 (diode) on one diffusion above the gain stage, GAIN M13 VSSA M12 MIR, one
-# poly bar on MIR; VSSA runs below on Metal2, where GAIN and MIR cross it on Metal1
+# mirror M13 and M12 (diode) on one diffusion, GAIN M13 VSSA M12 MIR, one poly bar on MIR
 mirror = Mos("nmos", MIRROR_X, MIRROR_Y, 2, 1.0, 2)
 mirror_dummies = [Mos("nmos", MIRROR_X - 1.98, MIRROR_Y, 1, 1.0), Mos("nmos", mirror.right + 0.3, MIRROR_Y, 1, 1.0)]
 MIRROR_GATES = mirror.top + 0.35
-MIRROR_RAIL = MIRROR_Y - 0.35
+MIRROR_RAIL = 0.28
+place("ptap1", mirror_dummies[0].x - 0.15, MIRROR_RAIL - 0.25, w="7.3u", l="0.5u")
 gate_contact(mirror.strip(1), MIRROR_GATES, mirror.gate(0)[0], mirror.gate(1)[1], mirror.top + 0.18)
 strip_to(mirror, 2, MIRROR_GATES)
 wire("Metal1", 0.16, (mirror.strip(2), MIRROR_GATES), (mirror.strip(1) + 0.15, MIRROR_GATES))
-MIRROR_VIA = (mirror.bottom + mirror.top) / 2
-via(mirror.strip(1), MIRROR_VIA, "Metal1", "Metal2")
-wire("Metal2", 0.2, (mirror.strip(1), MIRROR_VIA), (mirror.strip(1), MIRROR_RAIL))
+strip_to(mirror, 1, MIRROR_RAIL)
 for dummy, outer in zip(mirror_dummies, (0, 1)):
     finger_contact(dummy, 0, MIRROR_GATES)
     strip_to(dummy, outer, MIRROR_GATES)
     wire("Metal1", 0.16, (dummy.strip(outer), MIRROR_GATES), (dummy.centre(0), MIRROR_GATES))
     for i in (0, 1):
         strip_to(dummy, i, MIRROR_RAIL)
-    wire("Metal1", 0.31, (dummy.strip(0), MIRROR_RAIL), (dummy.strip(1), MIRROR_RAIL))
-via(mirror_dummies[1].strip(0), MIRROR_RAIL, "Metal1", "Metal2")
-wire("Metal2", 0.2, (mirror_dummies[0].strip(0), MIRROR_RAIL), (mirror_dummies[1].strip(0), MIRROR_RAIL))
 
 
 # Hysteresis: M7 (GAIN) and M8 (MIR) on one diffusion, DACP M7 HYS M8 DACN, straight above the
-# mirror, with Ih (M6) at their right end in a VDDA well joined to the band's
+# gain stage's gates, with Ih (M6) at their right end in a VDDA well joined to the band's
 
-switches = Mos("pmos", mirror.strip(0) - 0.49, SWITCH_Y, 0.6, 0.3, 2)
+switches = Mos("pmos", 20.6, SWITCH_Y, 0.6, 0.3, 2)
 ih = Mos("pmos", switches.right + 0.3, SWITCH_Y, 0.65, 2.0)
-HYS_BAR = switches.top + 0.4
+HYS_BAR = SWITCH_Y - 0.4
 strip_to(switches, 1, HYS_BAR)
 strip_to(ih, 0, HYS_BAR)
 wire("Metal1", 0.16, (switches.strip(1), HYS_BAR), (ih.strip(0), HYS_BAR))
-GAIN_GATE = (switches.centre(0), SWITCH_Y - 0.5)
-finger_contact(switches, 0, GAIN_GATE[1])
-
-# M8's gate runs down in poly into the mirror's bar, so MIR needs no metal up here
-rect("GatPoly", switches.gate(1)[0], mirror.top + 0.18, switches.gate(1)[1], switches.bottom)
-rect("GatPoly", mirror.strip(1) - 0.15, mirror.top + 0.18, switches.gate(1)[1], MIRROR_GATES + 0.15)
+SWITCH_GATES = switches.top + 0.35
+GAIN_GATE = (switches.centre(0), SWITCH_GATES)
+MIR_GATE = (switches.centre(1), SWITCH_GATES)
+finger_contact(switches, 0, SWITCH_GATES)
+finger_contact(switches, 1, SWITCH_GATES)
 IH_GATE = (ih.centre(0), ih.top + 0.35)
 finger_contact(ih, 0, IH_GATE[1])
 strip_to(ih, 1, VDDA_LOW)
 
 # level shift M14 right above M7, its gate joined to M7's by poly; M14 keeps clear of both wells
 m14 = Mos("nmos", GAIN_GATE[0] - 0.59, LEVEL_Y, 1, 0.5)
-rect("GatPoly", switches.gate(0)[0], switches.top, switches.gate(0)[1], m14.bottom)
+rect("GatPoly", GAIN_GATE[0] - 0.15, SWITCH_GATES, GAIN_GATE[0] + 0.15, m14.bottom)
 
 rect("NWell", switches.x - 0.31, SWITCH_Y - 0.31, ih.right + 0.31, ih.top + 0.31)
 rect("NWell", m14.right + 0.32, ih.top, ih.right + 0.31, TAIL_Y)
@@ -265,31 +253,38 @@ SWITCH_TAP = (ih.right - 0.94, LEVEL_Y - 0.05)
 place("ntap1", *SWITCH_TAP, w="1u", l="1u")
 rect("Metal1", SWITCH_TAP[0] + 0.2, SWITCH_TAP[1] + 0.9, SWITCH_TAP[0] + 0.8, VDDA_LOW)
 
-# GAIN and MIR: each drain of the gain stage up to the mirror's on Metal1, and GAIN straight on to M7's gate
-for i in (0, 2):
-    strip_to(gain, i + 1, MIRROR_RAIL)
-    wire("Metal1", 0.16, (gain.strip(i + 1), MIRROR_RAIL), (mirror.strip(i), MIRROR_RAIL))
-    strip_to(mirror, i, MIRROR_RAIL)
-strip_to(mirror, 0, GAIN_GATE[1])
+# GAIN: M13's drain up the left side to M10's drain and M7's gate, on Metal2
+GAIN_X2 = 20.4
+STRIP_VIA = gain.bottom + 0.75
+via(mirror.strip(0), 1.4, "Metal1", "Metal2")
+via(gain.strip(0), STRIP_VIA, "Metal1", "Metal2")
+via(*GAIN_GATE, "Metal1", "Metal2")
+wire("Metal2", 0.2, (mirror.strip(0), 1.4), (GAIN_X2, 1.4), (GAIN_X2, SWITCH_GATES), GAIN_GATE)
+wire("Metal2", 0.2, (GAIN_X2, STRIP_VIA), (gain.strip(0), STRIP_VIA))
 
-# DACP: trunk from the left edge on Metal2 to M7's source, and down the left of the cluster to M10's gate
-DACP_END = switches.strip(0) - 0.6
-wire("Metal2", 0.2, (0.1, 7.9), (0.1, DACP_Y), (DACP_END, DACP_Y))
-DACP_SOURCE = SWITCH_Y + 0.15
-wire("Metal2", 0.2, (DACP_END, DACP_Y), (DACP_END, DACP_SOURCE))
-via(DACP_END, DACP_SOURCE, "Metal1", "Metal2")
-wire("Metal1", 0.16, (DACP_END, DACP_SOURCE), (switches.strip(0), DACP_SOURCE))
-wire("Metal2", 0.2, (DACP_DOWN, DACP_Y), (DACP_DOWN, GAIN_GATES), DACP_GATE)
-via(*DACP_GATE, "Metal1", "Metal2")
+# MIR: the mirror's poly bar up the right side to M11's drain and M8's gate
+MIR_X2 = mirror.strip(2)
+via(MIR_X2, MIRROR_GATES, "Metal1", "Metal2")
+via(gain.strip(2), STRIP_VIA, "Metal1", "Metal2")
+via(*MIR_GATE, "Metal1", "Metal2")
+wire("Metal2", 0.2, (MIR_X2, MIRROR_GATES), (MIR_X2, SWITCH_GATES), MIR_GATE)
+wire("Metal2", 0.2, (MIR_X2, STRIP_VIA), (gain.strip(2), STRIP_VIA))
 
-# DACN: trunk on Metal3, 1.7 um above DACP's, to M8's source, and down over the mirror to M11's gate
+# DACP and DACN: trunks from the left edge, apart by 1.7 um, down into the gap between the wells
+wire("Metal2", 0.2, (0.1, 7.9), (0.1, DACP_Y), (17.2, DACP_Y))
+via(17.2, DACP_Y, "Metal2", "Metal3")
+wire("Metal3", 0.2, (17.2, DACP_Y), (17.2, DACP_RIGHT), (gain.centre(0), DACP_RIGHT))
+via(gain.centre(0), DACP_RIGHT, "Metal1", "Metal3")
+wire("Metal1", 0.16, (gain.centre(0), GAIN_GATES), (gain.centre(0), SWITCH_Y - 0.25),
+     (switches.strip(0), SWITCH_Y - 0.25), (switches.strip(0), SWITCH_Y + 0.15))
+
 wire("Metal3", 0.2, (0.0, 8.35), (0.25, 8.35), (0.25, DACN_Y), (18.0, DACN_Y))
 wire("Metal3", 0.2, (18.0, DACN_Y), (18.0, DACN_RIGHT), (switches.strip(2), DACN_RIGHT),
      (switches.strip(2), SWITCH_Y + 0.05))
 via(switches.strip(2), SWITCH_Y + 0.05, "Metal1", "Metal3")
 pad(switches.strip(2), SWITCH_Y + 0.05)
-wire("Metal3", 0.2, (switches.strip(2), DACN_RIGHT), (DACN_GATE[0], DACN_RIGHT), DACN_GATE)
-via(*DACN_GATE, "Metal1", "Metal3")
+via(gain.centre(1), GAIN_GATES, "Metal1", "Metal3")
+wire("Metal3", 0.2, (gain.centre(1), GAIN_GATES), (gain.centre(1), DACN_RIGHT))
 
 
 # VDDA band: the OTA tail M1 as two rows of seven 0.5u fingers sharing one poly bar on VBOTA,
@@ -339,7 +334,7 @@ via(TAILG_X, TAILG_BAR, "Metal1", "Metal3")
 wire("Metal3", 0.2, (TAILG_X, TAILG_VIA_Y), (TAILG_X, TAILG_BAR))
 
 # VDDA rails and the band's tap
-RIGHT_EDGE = 25.6
+RIGHT_EDGE = ih.right + 0.36
 wire("Metal1", 0.3, (0.6, VDDA_LOW), (ih.strip(1) + 0.1, VDDA_LOW))
 wire("Metal1", 0.3, (0.6, VDDA_HIGH), (rows[1].strip(7) + 0.2, VDDA_HIGH))
 BAND_TAP = (0.5, TAIL_Y + 0.3)
@@ -454,17 +449,15 @@ for x in (12.0, 17.0):
 via(m9.strip(2) + 0.2, VDDA_LOW, "Metal1", "Metal2")
 wire("Metal2", 0.2, (m9.strip(2) + 0.2, VDDA_LOW), (RIGHT_EDGE - 0.1, VDDA_LOW))
 
-# VSSA: the load rail down the left on Metal4, along the bottom on Metal3 and up to the mirror's rail
+# VSSA: the load rail down the left on Metal4 and along the bottom on Metal3 to the mirror's rail
 VSSA_LEFT = 0.8
-VSSA_LOW = 0.28
 via(VSSA_LEFT, LOAD_RAIL, "Metal1", "Metal4")
-via(VSSA_LEFT, VSSA_LOW, "Metal3", "Metal4")
-wire("Metal4", 0.2, (VSSA_LEFT, VSSA_LOW), (VSSA_LEFT, LOAD_RAIL))
-VSSA_UP = mirror_dummies[0].strip(0)
-wire("Metal3", 0.2, (VSSA_LEFT, VSSA_LOW), (VSSA_UP, VSSA_LOW), (VSSA_UP, MIRROR_RAIL))
-via(VSSA_UP, MIRROR_RAIL, "Metal1", "Metal3")
+via(VSSA_LEFT, MIRROR_RAIL, "Metal3", "Metal4")
+wire("Metal4", 0.2, (VSSA_LEFT, MIRROR_RAIL), (VSSA_LEFT, LOAD_RAIL))
+via(mirror.strip(1), MIRROR_RAIL, "Metal1", "Metal3")
+wire("Metal3", 0.2, (VSSA_LEFT, MIRROR_RAIL), (mirror.strip(1), MIRROR_RAIL))
 VSSA_PIN = 10.0
-rect("Metal3", VSSA_PIN - 0.1, 0.0, VSSA_PIN + 0.1, VSSA_LOW)
+rect("Metal3", VSSA_PIN - 0.1, 0.0, VSSA_PIN + 0.1, MIRROR_RAIL)
 
 
 # ports

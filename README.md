@@ -96,12 +96,12 @@ OUT besides Cf.
 
 ![Preamplifier layout](doc/preamp_layout.png)
 
-The discriminator is drawn by `layout/disc.py` at 25.6 um x 21.2 um. Its OTA pair is one
+The discriminator is drawn by `layout/disc.py` at 25.7 um x 21.4 um. Its OTA pair is one
 common-centroid diffusion (A B B A) in its own well on TAIL, with OUT and VTHR leaving the bottom
 edge side by side, and the loads, the gain-stage pair (in its own well on TAILG) and the mirror
-are each interleaved between dummies. The hysteresis switches and the level shift sit on top of
-the gain stage to keep GAIN and MIR short, and the output stage has its own well on VDDD under
-the decoupling MIMs.
+are each interleaved between dummies. The gain stage, the mirror, the hysteresis switches and
+the level shift are stacked on the right so that GAIN is one short Metal1 line (1.0 fF), and
+the output stage has its own well on VDDD under the decoupling MIMs.
 
 ![Discriminator layout](doc/disc_layout.png)
 
