@@ -162,7 +162,7 @@ Performance
 
 These figures come from ``signoff run`` on ``signoff/preamp.toml``, ``signoff/disc.toml``,
 ``signoff/trim_dac.toml`` and ``signoff/pixel.toml`` in the CI run (``.ci/run`` on a clean
-clone, 8 cores, 16.5 minutes) of the commit that last changed this table. Worst is over the four corners, both leakage values or
+clone, 8 cores, 17 minutes) of the commit that last changed this table. Worst is over the four corners, both leakage values or
 Ikrum values where the row names them, and trim codes 0, 8 and 15 where the bench runs them.
 Source says what was simulated: "extracted" is the pixel with all three drawn cells extracted
 and the level above them as SPICE (sign-off reports such runs as "on the schematic", after the

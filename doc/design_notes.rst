@@ -332,9 +332,8 @@ Discriminator and trim DAC layout
 their decoupling MIMs over the devices. In the discriminator the OTA pair is one diffusion in
 the order A B B A between dummies, in its own well on TAIL, and OUT and VTHR leave the bottom
 edge side by side with 1.9 and 1.7 fF of wiring and 0.33 fF between them. The loads, the
-gain-stage pair (in its well on TAILG) and the mirror are each one diffusion between dummies.
-On the right the gain stage, the mirror, the hysteresis switches with Ih, and the level-shift
-device are stacked in that order, each over the one below. The
+gain-stage pair (in its well on TAILG) and the mirror are each one diffusion between dummies,
+and the hysteresis switches, Ih and the level-shift device sit on top of the gain stage. The
 output stage lies under C2, with M15 and M16 in a well on VDDD. In the DAC the 15 units and
 their cascodes form one row in the order 3 2 3 1 3 2 3 0 3 2 3 1 3 2 3 between dummies, the
 steering switches lie in one row above, and the bit inverters sit in a well on VDDD under the
@@ -355,12 +354,8 @@ Time of arrival with the discriminator drawn
    0.05 mV/ns and a slow discriminator adds its delay to both. Rerunning with the GAIN and
    MIR wiring scaled to 30 % in a copy of the extraction gave 23.9 ns. A second drawing put
    the switches, Ih and the level shift on top of the gain stage, with GAIN and MIR climbing
-   on opposite sides of the stack at 1.8 and 2.5 fF, for 23.1 ns. They still crossed the
-   1.8 um between the gain stage's well and the switches'. The third drawing stacks the
-   mirror between the gain stage and the switches, aligns the drains so that GAIN is one
-   Metal1 line from the gain stage through the mirror to M7's gate, takes MIR to M8's gate in
-   poly, and splits the gain pair into four fingers so that GAIN and MIR are inner strips.
-   GAIN now carries 1.0 fF and MIR 1.6 fF.
+   on opposite sides of the stack at 1.8 and 2.5 fF, for 23.1 ns. This is the drawing that
+   is signed off.
 
 DACP and DACN side by side
    The DAC's DACP and DACN buses first ran 25 um side by side on Metal2, with 3.8 fF between
@@ -369,14 +364,26 @@ DACP and DACN side by side
    DACP on Metal2, 0.5 um apart, with 1.15 fF between them.
 
 Where the rest of the time goes
-   With the third drawing the time of arrival at slow_hot is 19.9, 20.8 and 22.1 ns at codes
-   0, 8 and 15, 0.1 ns over the 22 ns aimed at and 2.9 ns inside the 25 ns limit. Scaling
-   each net's wiring in a copy of the extraction gave its cost: 0.92 ns per fF on GAIN, about
-   0.34 on SHN, 0.22 on OUT, 0.14 on MIR, 0.13 on HIT, 0.09 on DACP and 0.04 on TAILG. So
-   the 1.1 ns over the bare schematic is about 0.9 ns of GAIN's 1.0 fF, and the rest is spread
-   over SHN, OUT and the 6 fF that DACP and DACN carry in each cell (2.1 fF of DACP lies to
-   TAIL inside the pair). Most of what remains on GAIN is the outer drain strip of M13; an
-   inner one would need a four-finger mirror, about 1 um wider than the cell has room for.
+   With the signed-off drawing the time of arrival at slow_hot is 20.3 to 23.1 ns over codes
+   0, 8 and 15 (23.1 ns at code 15), 1.1 ns over the 22 ns aimed at and 1.9 ns inside the
+   25 ns limit. Scaling each net's wiring in a copy of the extraction gave its cost, on the
+   third drawing below (SHN on this one): 0.92 ns per fF on GAIN, about 0.34 on SHN, 0.22 on
+   OUT, 0.14 on MIR, 0.13 on HIT, 0.09 on DACP and 0.04 on TAILG. So the 2.1 ns over the bare schematic is mostly GAIN's 1.8 fF (about
+   1.7 ns), and the rest is spread over SHN, MIR, OUT and the 6 fF that DACP and DACN carry
+   in each cell (2.1 fF of DACP lies to TAIL inside the pair).
+
+Third drawing set aside
+   A third drawing stacked the mirror between the gain stage and the switches, aligned the
+   drains so that GAIN was one Metal1 line from the gain stage through the mirror to M7's
+   gate, took MIR to M8's gate in poly, and split the gain pair into four fingers so that GAIN
+   and MIR were inner strips. GAIN carried 1.0 fF and MIR 1.6 fF, and the time of arrival at
+   slow_hot was 19.9 to 22.1 ns, with every function and toa run passing. In its CI run,
+   however, the ToT run of 100 ke- at fast_hot with Ikrum 1 nA stopped with 'timestep too
+   small' at 32.9 us, at the release of HIT, so rows tot_monotonic_ikrum and
+   tot_single_pulse_ikrum had no value. It is the stop of the hysteresis hand-over seen
+   before (Runs that stop where the hysteresis switches), met here on other node
+   capacitances, and the second drawing, which ran every row, is kept. Taking the third
+   drawing needs that run to pass first, with the same step control as every other run.
 
 Ripple run without wire loads
    A sign-off run of the pixel with the schematics stripped of their wire loads, before any
@@ -387,9 +394,9 @@ Ripple run without wire loads
 Dispersion with the drawn cells
    With the same 30 seeds, the dispersion before trim fell from 187.1 e- (disc and DAC as
    schematics) to 129.3 e- (all three drawn), and after trim it rose from 26.1 to 28.5 e-.
-   The drawings split the OTA tail, the OTA pair, the gain-stage tail and pair and the DAC
-   units into parallel devices, and each takes its own mismatch draw, so every sample is a
-   different pixel. Whether that alone explains a drop of a third, about 2.5 standard errors for 30
+   The drawings split the OTA tail, the OTA pair, the gain-stage tail and the DAC units into
+   parallel devices, and each takes its own mismatch draw, so every sample is a different
+   pixel. Whether that alone explains a drop of a third, about 2.5 standard errors for 30
    samples, was not checked.
 
 Wells and taps
@@ -397,9 +404,9 @@ Wells and taps
    cells are placed for NBL.a, NBL.c and NBL.d, and each PMOS lies within 20 um of a well tap
    (LU.a), which costs the DAC a 1 um tap at each bottom corner. Every substrate tap is on
    VSSA. VSSD is metal only, and its NMOS keep their body on the VSSA substrate. In the
-   discriminator the mirror and the output stage's NMOS have no substrate tap beside them, and
-   the nearest one, under the OTA loads, lies up to 16 um away. The kit's DRC passes, but a
-   tap beside them is the first thing to add when the cell is next redrawn.
+   discriminator the output stage's NMOS have no substrate tap beside them and rely on the
+   taps of the load and mirror rails. The kit's DRC passes, but a tap beside them is the
+   first thing to add when the cell is next redrawn.
 
 Model
 -----

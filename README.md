@@ -27,7 +27,7 @@ and the counting logic that HIT drives.
 
 The figures below come from `signoff run` on `signoff/preamp.toml`, `signoff/disc.toml`,
 `signoff/trim_dac.toml` and `signoff/pixel.toml` in the CI run (`.ci/run` on a clean clone, 8
-cores, 16.5 minutes) of the commit that last changed this table. All three cells are drawn, and
+cores, 17 minutes) of the commit that last changed this table. All three cells are drawn, and
 every pixel figure is simulated with their extractions (capacitance only). The level above the
 cells is SPICE with its estimates (8 fF of bump pad, 1 fF on each of DACP and DACN between the
 cells, 5 aF from HIT to IN). sign-off still reports the pixel rows as "on the schematic",
@@ -99,9 +99,9 @@ OUT besides Cf.
 The discriminator is drawn by `layout/disc.py` at 25.7 um x 21.4 um. Its OTA pair is one
 common-centroid diffusion (A B B A) in its own well on TAIL, with OUT and VTHR leaving the bottom
 edge side by side, and the loads, the gain-stage pair (in its own well on TAILG) and the mirror
-are each interleaved between dummies. The gain stage, the mirror, the hysteresis switches and
-the level shift are stacked on the right so that GAIN is one short Metal1 line (1.0 fF), and
-the output stage has its own well on VDDD under the decoupling MIMs.
+are each interleaved between dummies. The hysteresis switches and the level shift sit on top of
+the gain stage to keep GAIN and MIR short (1.8 and 2.5 fF of wiring), and the output stage has
+its own well on VDDD under the decoupling MIMs.
 
 ![Discriminator layout](doc/disc_layout.png)
 
