@@ -162,8 +162,9 @@ Performance
 
 These figures come from ``signoff run`` on ``signoff/preamp.toml``, ``signoff/disc.toml``,
 ``signoff/trim_dac.toml`` and ``signoff/pixel.toml`` in the CI run (``.ci/run`` on a clean
-clone, 8 cores, 17 minutes) of the commit that last changed this table. Worst is over the four corners, both leakage values or
-Ikrum values where the row names them, and trim codes 0, 8 and 15 where the bench runs them.
+clone, 8 cores, 17 minutes) of the commit that last changed this table. Worst is over the
+four corners, both leakage values or Ikrum values where the row names them, and trim codes 0,
+8 and 15 where the bench runs them.
 Source says what was simulated: "extracted" is the pixel with all three drawn cells extracted
 and the level above them as SPICE (sign-off reports such runs as "on the schematic", after the
 kit's standard cells of the fixture, which have no layout), "cell" is one drawn cell extracted
