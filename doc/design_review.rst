@@ -6,7 +6,10 @@ only. Each finding below came with a concrete failing case, and the plan carries
 last column names the test or run of this project that covers it. A second reading of the plan
 added the finding R1 on the trim end codes. The first cut was then reviewed at its netlists and
 waveforms, which gave DR14 to DR23. A review of the signed-off pixel, with the preamplifier drawn,
-gave DR24 to DR27, and a reading of the revised plan DR28 to DR32.
+gave DR24 to DR27, and a reading of the revised plan DR28 to DR32. A review of the pixel with
+its split ground gave DR33 to DR41, and a reading of the plan's later sections (top level,
+studies, count rate) DR42 to DR45. Where the fix of a finding belongs to a later step, the
+last column says that nothing covers it yet.
 
 .. list-table::
    :header-rows: 1
@@ -277,3 +280,96 @@ gave DR24 to DR27, and a reading of the revised plan DR28 to DR32.
      - ``spice/pixel.spice`` carries 5 aF from HIT to IN in every row, and a sweep records
        where double pulses start. HIT and TRIM must not pass under the pad or beside IN.
      - every row with the 5 aF; ``make coupling``, recorded in ``doc/datasheet.rst``.
+   * - DR33
+     - With 20 aF from HIT to IN at fast_hot every code's hysteresis was negative, yet the
+       function bench printed a largest hysteresis of 0, because its largest value starts at
+       0, and the margin row read it as met.
+     - minor
+     - The largest and smallest values start from the first code's result. Not built yet:
+       ``benches/function.sp`` still starts them at 0 and 1e9. The DAC step bench
+       (``benches/trim_steps.sp``) starts its extremes from the first step.
+     - not covered yet; only the floor row hysteresis_floor fails on a negative value.
+   * - DR34
+     - Trains of 13.5 ke- hits above about 650 to 700 kcps hold OUT at the rail at Ikrum
+       3 nA, and below that the baseline sags with the rate (-10 mV at 100 kcps), which moves
+       the real threshold. No figure shows it.
+     - serious
+     - A count-rate study and a datasheet section with the counted fraction and the threshold
+       shift against rate. Not built yet.
+     - not covered yet.
+   * - DR35
+     - 0.27 to 0.36 of VDDA ripple reaches OUT from 1 to 31.6 MHz, and with all rails rippled
+       false hits start at 55 mV peak-to-peak at fast_hot.
+     - minor
+     - The preamplifier step cuts the VDDA path. Not built yet.
+     - rows ripple, ripple_digital and ripple_all_rails at 20 mV, every corner; the margin
+       itself is not measured by any run yet.
+   * - DR36
+     - Trimmed dispersion at slow_hot is 34.1 e- over 30 samples, with the codes crowded
+       around 6 and 7.
+     - minor
+     - A finer LSB or an offset centred on the middle code, with the preamplifier step. Not
+       built yet.
+     - ``make trim-corners``, recorded in ``doc/design_notes.rst``; not rerun on the drawn
+       cells.
+   * - DR37
+     - The startup bench ramps VTHR over a fixed 10 us and ignores ramp_time.
+     - minor
+     - VTHR follows ramp_time. Not built yet.
+     - not covered yet.
+   * - DR38
+     - HIT falls in about 10 ns with a shoulder, and a hit during the release gives a
+       0.65 ns runt that reaches 0.52 V.
+     - minor
+     - The datasheet states the fall time and the runt. Not written yet.
+     - not covered yet.
+   * - DR39
+     - Sign-off rests on trtol = 1. With the default one of twenty startup runs stops, and the
+       figures of the others move by at most 0.6 us.
+     - minor
+     - Accepted. The design notes state the setting and its reason. A third drawing of the
+       discriminator stopped one ToT run even at trtol = 1 and was set aside.
+     - rows startup and startup_fine_step; ``doc/design_notes.rst`` (Runs that stop where the
+       hysteresis switches, Third drawing set aside).
+   * - DR40
+     - The gate of the discriminator's XM14 sits on GAIN with its source on VSSD, so VSSD
+       couples into GAIN (1.7 % at 31.6 MHz) and on to DACP.
+     - minor
+     - None in the drawing: M14 keeps its source on VSSD, now with its extracted wiring.
+     - rows ripple_digital and ripple_all_rails on the extracted discriminator, every corner
+       and codes 0, 8 and 15 (0 false hits in CI).
+   * - DR41
+     - ``make`` fails at its pip install on an externally managed system Python, so the
+       README's set-up does not work with a plain PATH.
+     - moderate
+     - ``make`` creates a virtual environment under build/ and .ci/run installs python3-venv.
+       Not built yet.
+     - not covered yet; .ci/run runs where pip may install.
+   * - DR42
+     - Both circuit faults of ``signoff/pixel.toml`` patch the pad estimate in
+       ``spice/pixel.spice``, which leaves the netlist once the drawn top level is listed.
+     - serious
+     - Before the top level lands, both faults move to slips in ``layout/pixel.py``. The top
+       level is not drawn yet, so the faults still patch ``spice/pixel.spice``.
+     - the [[fault]] entries of ``signoff/pixel.toml``, which pass as they stand.
+   * - DR43
+     - The model bench builds block decks from the leaf subcircuits, which a flat extraction
+       of the top level does not have.
+     - moderate
+     - The model bench keeps the leaf cells for its block runs and takes the drawn top level
+       for its transistor hit. Not built yet; it runs on the three extracted leaf cells now.
+     - model bench (model_tot) at every corner.
+   * - DR44
+     - With a constant-current discharge a hit during a pulse adds its whole ToT, so the
+       pixel counts about 1 - n tau, not the paralysable exp(-n tau).
+     - moderate
+     - The count-rate reference replays the seeded train with the measured ToT; the
+       paralysable curve is printed beside it. Not built yet.
+     - not covered yet.
+   * - DR45
+     - While OUT stays high the net discharge rises toward Ikrum over tens of microseconds, so
+       the counted fraction near 0.7 to 1 Mcps depends on the train's length.
+     - minor
+     - Trains of at least five Cc time constants, counted after the first three, with the
+       first 20 us recorded apart. Not built yet.
+     - not covered yet.
