@@ -3,21 +3,13 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from draw import label, place, rect, start, via, wire, write  # noqa: E402
+from draw import gate_contact, label, place, rect, start, via, wire, write  # noqa: E402
 
 start("disc")
 
 
 def pad(x, y):
     """Metal1 square for a via on a narrow device, whose strip alone is under the minimum area."""
-    rect("Metal1", x - 0.155, y - 0.155, x + 0.155, y + 0.155)
-
-
-def gate_contact(x, y, gate_x1, gate_x2, gate_edge):
-    """Poly landing with one contact at (x, y), joined to a gate end at gate_edge."""
-    rect("GatPoly", gate_x1, gate_edge, gate_x2, y)
-    rect("GatPoly", x - 0.15, y - 0.15, x + 0.15, y + 0.15)
-    via(x, y, "GatPoly", "Metal1")
     rect("Metal1", x - 0.155, y - 0.155, x + 0.155, y + 0.155)
 
 

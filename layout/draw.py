@@ -71,3 +71,25 @@ def via(x, y, bottom, upper):
           vn_columns=1, vn_rows=1, vt1_columns=1, vt1_rows=1)
     for layer in STACK[STACK.index(bottom) + 1:STACK.index(upper)]:
         rect(layer, x - 0.195, y - 0.195, x + 0.195, y + 0.195)
+
+
+def poly_contact(x, y):
+    """Contact on poly that is already drawn around (x, y), with a Metal1 pad of minimum area."""
+    rect("GatPoly", x - 0.15, y - 0.15, x + 0.15, y + 0.15)
+    via(x, y, "GatPoly", "Metal1")
+    rect("Metal1", x - 0.155, y - 0.155, x + 0.155, y + 0.155)
+
+
+def gate_contact(x, y, gate_x1, gate_x2, gate_edge):
+    """Poly landing with one contact at (x, y), joined to a gate end at gate_edge."""
+    rect("GatPoly", gate_x1, gate_edge, gate_x2, y)
+    poly_contact(x, y)
+
+
+def strip(x0, i, pitch):
+    """Centre x of source/drain strip i of a PCell MOS whose Activ starts at x0."""
+    return x0 + 0.15 + i * pitch
+
+
+def mos_pitch(length):
+    return 0.16 + 0.22 + length

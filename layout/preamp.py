@@ -3,17 +3,9 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from draw import label, place, rect, start, via, wire, write  # noqa: E402
+from draw import gate_contact, label, mos_pitch, place, rect, start, strip, via, wire, write  # noqa: E402
 
 start("preamp")
-
-
-def gate_contact(x, y, gate_x1, gate_x2, gate_edge):
-    """Poly landing with one contact at (x, y), joined to a gate end at gate_edge."""
-    rect("GatPoly", gate_x1, gate_edge, gate_x2, y)
-    rect("GatPoly", x - 0.15, y - 0.15, x + 0.15, y + 0.15)
-    via(x, y, "GatPoly", "Metal1")
-    rect("Metal1", x - 0.155, y - 0.155, x + 0.155, y + 0.155)
 
 
 def tie_dummy(x0, side, y0, length, rail_y):
@@ -53,15 +45,6 @@ def substrate_ring(x1, y1, x2, y2, width=0.5):
         for i in range(count):
             cy = start + i * pitch
             rect("Cont", x - size / 2, cy - size / 2, x + size / 2, cy + size / 2)
-
-
-def strip(x0, i, pitch):
-    """Centre x of source/drain strip i of a PCell MOS whose Activ starts at x0."""
-    return x0 + 0.15 + i * pitch
-
-
-def mos_pitch(length):
-    return 0.16 + 0.22 + length
 
 
 # Floorplan (um). Cc covers the left 31 um and two columns of 8 um capacitors the right, with
@@ -314,8 +297,6 @@ VCASP_GATE = (CASP_X + 0.59, CASP_Y - 0.4)
 gate_contact(*VCASP_GATE, CASP_X + 0.44, CASP_X + 0.74, CASP_Y - 0.18)
 VBPRE_GATE = (LOAD_X + 1.34, LOAD_Y + 4.4)
 gate_contact(*VBPRE_GATE, LOAD_X + 1.19, LOAD_X + 1.49, LOAD_Y + 4.18)
-
-
 
 
 # IN: gate, Cf's bottom plate, the B drains and the mirror drain

@@ -3,25 +3,9 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from draw import label, place, rect, start, via, wire, write  # noqa: E402
+from draw import label, mos_pitch, place, poly_contact, rect, start, strip, via, wire, write  # noqa: E402
 
 start("trim_dac")
-
-
-def poly_contact(x, y):
-    """Contact on poly that is already drawn around (x, y), with a Metal1 pad of minimum area."""
-    rect("GatPoly", x - 0.15, y - 0.15, x + 0.15, y + 0.15)
-    via(x, y, "GatPoly", "Metal1")
-    rect("Metal1", x - 0.155, y - 0.155, x + 0.155, y + 0.155)
-
-
-def strip(x0, i, pitch):
-    """Centre x of source/drain strip i of a PCell MOS whose Activ starts at x0."""
-    return x0 + 0.15 + i * pitch
-
-
-def mos_pitch(length):
-    return 0.16 + 0.22 + length
 
 
 # Floorplan (um). One row of seventeen columns carries the current sources (0.5u/10u, rotated)
