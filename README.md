@@ -141,8 +141,8 @@ The longer runs outside CI are make targets. `crossings` and `trim-corners` are 
 table in its own folder under `build/`. `make plots`, `make sensor-cap-plot` and
 `make model-plots` redraw the datasheet's pictures from their results. These studies still
 take the extracted preamplifier by its path with the discriminator and the DAC as schematics,
-and their recorded results predate the drawn discriminator and DAC (`trim-corners` excepted,
-which runs through `signoff sim` and so on the configured cells).
+and their recorded results predate the drawn discriminator and DAC. `trim-corners` runs through
+`signoff sim` and so on the configured cells, but its recorded results predate them too.
 
 ## Contents
 
