@@ -35,8 +35,7 @@ set gain = $&gain
 set half = $&half
 set high = $&high
 set low = $&low
-set worst = 0
-set least = 1e9
+set first = 1
 
 * test pulse levels for 0.3, 0.7, 1, 3 and 10 ke- at 1, 3, 5, 7 and 9 us
 set drop1 = -9.613e-3
@@ -59,6 +58,13 @@ foreach code 0 8 15
   meas tran release find v(vthr) at=release_time
   let hysteresis = (release - trip) / $gain
   echo "hysteresis_e_code_$code = $&hysteresis"
+
+  * largest and smallest start from the first code, so that a negative one stays visible
+  if $first gt 0
+    set worst = $&hysteresis
+    set least = $&hysteresis
+    set first = 0
+  end
   if hysteresis gt $worst
     set worst = $&hysteresis
   end

@@ -1,4 +1,4 @@
-* startup: supplies and biases ramp in 10 us, then OUT settles to rest and HIT stays low
+* startup: supplies, biases and threshold ramp over ramp_time, then OUT settles to rest and HIT stays low
 .include fixtures/pixel_fixture.spice
 .include fixtures/cells.spice
 
@@ -12,15 +12,16 @@ rssd vssd_s vssd_bus 1
 vthreshold threshold 0 pwl(0 {vthr_idle*startup_level} {ramp_time} {vthr_idle})
 vtest pulse 0 0
 
-* the power-up run's maximum step, read back in the control block
+* the power-up run's maximum step and the ramp time, read back in the control block
 vstep max_step 0 {max_step}
+vramp ramp 0 {ramp_time}
 
 xdut in hit trim0 trim1 trim2 trim3 vfbk vthr vbkrum vbpre vcasp vcasn vbota vbgain vbinv vbdac vcasdac
 + vdda vddd 0 vssd_bus pixel
 
 .option noinit
 .control
-save v(xdut.out) v(vthr) v(hit) v(vddd) v(max_step)
+save v(xdut.out) v(vthr) v(hit) v(vddd) v(max_step) v(ramp)
 set wr_singlescale
 
 * rest values with everything up
@@ -32,7 +33,9 @@ meas tran baseline avg v(xdut.out) from=100n to=195n
 meas tran peak max v(xdut.out) from=200n to=700n
 meas tran supply avg v(vddd) from=100n to=195n
 meas tran step_size avg v(max_step) from=100n to=195n
+meas tran ramp_size avg v(ramp) from=100n to=195n
 set step = $&step_size
+set ramp = $&ramp_size
 echo "rest_out = $&baseline"
 let gain = (peak - baseline) / 1000
 let half = supply / 2
@@ -55,7 +58,7 @@ set level = $&level
 * power-up from zero at a 500 e- threshold
 alterparam startup_level = 0
 reset
-alter @vthreshold[pwl] = [ 0 0 10u $level ]
+alter @vthreshold[pwl] = [ 0 0 $ramp $level ]
 tran 10n 1200u 0 $step uic
 wrdata startup v(xdut.out) v(hit) v(vddd)
 .endc

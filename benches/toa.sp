@@ -32,7 +32,7 @@ set gain = $&gain
 set half = $&half
 set high = $&high
 set low = $&low
-set worst = 0
+set first = 1
 
 foreach code 0 8 15
   alterparam code = $code
@@ -53,6 +53,10 @@ foreach code 0 8 15
   meas tran hit_time when v(hit)=$half rise=1
   let delay = (hit_time - 200.5n) * 1e9
   echo "delay_ns_code_$code = $&delay"
+  if $first gt 0
+    set worst = $&delay
+    set first = 0
+  end
   if delay gt $worst
     set worst = $&delay
   end
