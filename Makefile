@@ -3,20 +3,24 @@
 CELLS := preamp disc trim_dac
 SCHEMATICS := $(wildcard xschem/*.sch xschem/*.sym)
 XSCHEM := PDK=ihp-sg13g2 xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
-PYTHON ?= python3
+# the Python packages live in a virtual environment under build/, made with the system's python3
+SYSTEM_PYTHON ?= python3
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
 CORNER ?= typical
+JOBS ?= 2
 
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all packages netlists model layout picture test pytest signoff sim blocks crossings double-pulse coupling ground-bounce pair linearity scan trim-corners curves sensor-cap large-hit plots sensor-cap-plot model-plots clean
+.PHONY: all packages netlists model layout picture test pytest signoff sim blocks studies crossings double-pulse coupling ground-bounce pair linearity scan trim-corners curves sensor-cap large-hit count-rate plots clean
 
 all: packages netlists model layout
 
 # the Python packages that the benches and tests import, once per change of the list
-packages: build/requirements.stamp
+packages: $(VENV)/requirements.stamp
 
-build/requirements.stamp: requirements.txt
-	@mkdir -p build
+$(VENV)/requirements.stamp: requirements.txt
+	$(SYSTEM_PYTHON) -m venv $(VENV)
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
 	@touch $@
 
@@ -48,17 +52,17 @@ build/%.spice: xschem/%.sch $(SCHEMATICS)
 
 test: pytest signoff
 
-pytest:
+pytest: packages
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists layout
+signoff: packages netlists layout
 	signoff run signoff/preamp.toml
 	signoff run signoff/disc.toml
 	signoff run signoff/trim_dac.toml
 	signoff run signoff/pixel.toml
 
 # one bench at one corner, while designing: make sim BENCH=toa CORNER=typical
-sim: netlists layout
+sim: packages netlists layout
 	signoff sim signoff/pixel.toml $(BENCH) --corner $(CORNER)
 
 # each leaf cell's own bench at typical, outside sign-off; logs in build/block
@@ -69,77 +73,66 @@ blocks: netlists
 	  echo "$$bench: build/block/$$bench.log" || exit 1; \
 	done
 
-# the block benches at the crossings outside the corners, with the extracted preamplifier and the
-# other blocks' schematics; results in build/crossings
-crossings: netlists layout
-	signoff extract signoff/preamp.toml preamp
-	$(PYTHON) -m pixfe.crossings 4
+# The studies run through signoff sim on signoff/studies.toml, which takes the cells, corners and
+# benches of signoff/pixel.toml and adds the crossings and the study decks. Each leaves its runs,
+# results.csv, results.txt and a picture in its own folder under build/.
+STUDY_DEPS := packages netlists layout
 
-# a 1 ke- hit 2 to 50 us after a 30 ke- or 100 ke- hit, at typical and slow_hot; results in build/double-pulse
-double-pulse: netlists layout
-	signoff extract signoff/preamp.toml preamp
-	$(PYTHON) -m pixfe.double_pulse 2
+# the shortest bench of each block at the crossings outside the corners
+crossings: $(STUDY_DEPS)
+	$(PYTHON) -m pixfe.crossings $(JOBS)
 
-# the function sequence and single hits with 0 to 200 aF from HIT to IN, at typical, slow_hot and fast_hot;
-# results in build/coupling
-coupling: netlists layout
-	signoff extract signoff/preamp.toml preamp
-	$(PYTHON) -m pixfe.coupling 2
+# a 1 ke- hit 2 to 50 us after a 30 ke- or 100 ke- hit, at typical and slow_hot
+double-pulse: $(STUDY_DEPS)
+	$(PYTHON) -m pixfe.double_pulse $(JOBS)
 
-# a 40 MHz square bounce on VSSA against the sensor's return, stepped up to the first false hit at
-# typical and slow_hot; results in build/ground-bounce
-ground-bounce: netlists layout
-	signoff extract signoff/preamp.toml preamp
-	$(PYTHON) -m pixfe.ground_bounce 2
+# the function sequence and single hits with 0 to 200 aF from HIT to IN, at typical, slow_hot and fast_hot
+coupling: $(STUDY_DEPS)
+	$(PYTHON) -m pixfe.coupling $(JOBS)
 
-# two neighbours on one column: crosstalk through Cip and the shared lines; results in build/pair
-pair: netlists layout
-	signoff extract signoff/preamp.toml preamp
-	$(PYTHON) -m pixfe.pair 2
+# a 40 MHz square bounce on VSSA against the sensor's return, stepped up to the first false hit
+ground-bounce: $(STUDY_DEPS)
+	$(PYTHON) -m pixfe.ground_bounce $(JOBS)
 
-# the 30-sample trim search at the hot corners and with 1 nA of leakage; results in build/trim-corners
-trim-corners: netlists layout
+# two neighbours on one column: crosstalk through Cip and the shared lines
+pair: $(STUDY_DEPS)
+	$(PYTHON) -m pixfe.pair $(JOBS)
+
+# ToT, time of arrival and leakage curves
+curves: $(STUDY_DEPS)
+	$(PYTHON) -m pixfe.curves $(JOBS)
+
+# gain, ENC and time of arrival at 25 to 150 fF of sensor, at typical and slow_hot
+sensor-cap: $(STUDY_DEPS)
+	$(PYTHON) -m pixfe.sensor_cap $(JOBS)
+
+# IN and ToT under a 300 ke- hit against 100 ke-, at the four corners
+large-hit: $(STUDY_DEPS)
+	$(PYTHON) -m pixfe.large_hit $(JOBS)
+
+# Poisson trains of 13.5 ke- hits from 10 kcps to 1 Mcps: counted fraction and baseline shift
+count-rate: $(STUDY_DEPS)
+	$(PYTHON) -m pixfe.count_rate $(JOBS)
+
+# ToT from 0.5 to 300 ke- and threshold scans on the Verilog-A model, with transistor points
+linearity: $(STUDY_DEPS) model
+	$(PYTHON) -m pixfe.linearity linearity $(JOBS)
+
+scan: $(STUDY_DEPS) model
+	$(PYTHON) -m pixfe.linearity scan $(JOBS)
+
+# the 30-sample trim search at the hot corners and with 1 nA of leakage
+trim-corners: $(STUDY_DEPS)
 	signoff sim signoff/pixel.toml trim --corner slow_hot,fast_hot -j 4 --out build/trim-corners/hot
 	signoff sim signoff/pixel.toml trim --corner typical --at ileak=1e-9 -j 4 --out build/trim-corners/leakage
 
-# ToT, time of arrival and leakage curves on transistors with the extracted preamplifier, CSVs in build/curves
-curves: netlists layout
-	signoff extract signoff/preamp.toml preamp
-	$(PYTHON) -m pixfe.curves 2
+studies: crossings double-pulse coupling ground-bounce pair curves sensor-cap large-hit count-rate linearity scan
 
-# gain, ENC and time of arrival at 25 to 150 fF of sensor, at typical and slow_hot; results in build/sensor-cap
-sensor-cap: netlists layout
-	signoff extract signoff/preamp.toml preamp
-	$(PYTHON) -m pixfe.sensor_cap 2
-
-# IN and ToT under a 300 ke- hit against 100 ke-, at the four corners; results in build/large-hit
-large-hit: netlists layout
-	signoff extract signoff/preamp.toml preamp
-	$(PYTHON) -m pixfe.large_hit 2
-
-# ToT from 0.5 to 300 ke- and threshold scans on the Verilog-A model, with transistor points;
-# results in build/linearity and build/scan
-linearity: netlists model layout
-	signoff extract signoff/preamp.toml preamp
-	$(PYTHON) -m pixfe.linearity linearity 4
-
-scan: netlists model layout
-	signoff extract signoff/preamp.toml preamp
-	$(PYTHON) -m pixfe.linearity scan 4
-
-# the committed datasheet pictures, from the curves and a sign-off values.csv
+# the datasheet's pictures in doc/, from the studies' CSVs and a sign-off values.csv
 VALUES ?= build/signoff/pixel/spec/values.csv
 
-plots:
+plots: packages
 	$(PYTHON) -m pixfe.plots $(VALUES)
-
-# the sensor capacitance picture, from make sensor-cap
-sensor-cap-plot:
-	$(PYTHON) -m pixfe.plots sensor-cap
-
-# the model's pictures, from make linearity and make scan
-model-plots:
-	$(PYTHON) -m pixfe.plots model
 
 clean:
 	rm -rf build
