@@ -1,141 +1,49 @@
 """The HIT to IN coupling of the pixel swept against re-firing: function errors, extra pulses and ToT."""
 
-import os
+import shutil
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy
 
-from . import hits, spice, tables
-from .decks import gain_lines, pixel_lines, threshold_lines
-from .corners import header
+from . import hits, spice, study, tables
 from .waves import crossings, hit_errors, read
 
 ROOT = Path(__file__).resolve().parent.parent
 FOLDER = ROOT / "build" / "coupling"
-EXTRACTED = ROOT / "build" / "extracted" / "preamp.spice"
 
 CORNERS = ("typical", "slow_hot", "fast_hot")
 COUPLINGS_AF = (0, 5, 10, 20, 25, 30, 40, 50, 70, 100, 150, 200)
 BUDGET_AF = 5
 
-# the function bench's sequence, and the ToT bench's charges
-SEQUENCE_CHARGES = (300, 700, 1000, 3000, 10000)
 CODES = hits.CODES
 TOT_CHARGES = hits.CHARGES
-
-ELECTRON = 1.602176634e-19
-TEST_CAPACITOR = 5e-15
 INJECTION = 200e-9
-THRESHOLD_E = 500
+KINDS = ("function", "tot")
+BENCHES = {"function": "coupling_function", "tot": "coupling_tot"}
 
-# maximum step of the hit runs in ns, and the one for a retry
-STEPS_NS = {"function": (2, 0.5), "tot": (20, 5)}
+# maximum step of the hit runs: the deck's default, and the one for a retry
+STEPS = {"function": (2e-9, 0.5e-9), "tot": (20e-9, 5e-9)}
 
 # A re-fire at the release of HIT comes within a few hundred ns, so every ToT run goes on for at
-# least this long after its pulse falls. The runs are 1 us longer than the tot bench's for it.
+# least this long after its pulse falls. The deck runs 1 us longer than the tot bench for it.
 AFTER_FALL = 1e-6
 
-
-def drop(charge):
-    return -charge * ELECTRON / TEST_CAPACITOR
-
-
-def tot_stop(charge):
-    return 2.5e-6 + charge * 0.15e-9
-
-
-def sequence_source():
-    """The test pulse only steps down, so every charge adds to the level before it."""
-    points, level = ["0 0"], 0.0
-    for (time, expected), charge in zip(hits.SEQUENCE, SEQUENCE_CHARGES):
-        points.append(f"{time:.6g} {level:.6g}")
-        level += drop(charge)
-        points.append(f"{time + 1e-9:.6g} {level:.6g}")
-    return " ".join(points)
-
-
-def function_control(step_ns):
-    """Per code: trip and release with VTHR falling then rising, and the sequence at 500 e-."""
-    lines = []
-    for code in CODES:
-        lines += [
-            f"* code {code}",
-            f"alterparam code = {code}",
-            "reset",
-            "alter @vtest[pwl] = [ 0 0 1 0 ]",
-            "alter @vthreshold[pwl] = [ 0 $high 200n $high 2.6u $low 5u $high ]",
-            "tran 0.5n 5u 0 5n",
-            "meas tran trip_time when v(hit)=$half rise=1",
-            "meas tran trip find v(vthr) at=trip_time",
-            "meas tran release_time when v(hit)=$half fall=1",
-            "meas tran release find v(vthr) at=release_time",
-            f"echo \"trip_time_{code} = $&trip_time\"",
-            f"echo \"release_time_{code} = $&release_time\"",
-            "let hysteresis = (release - trip) / $gain",
-            f"echo \"hysteresis_e_{code} = $&hysteresis\"",
-            f"let level = trip + {THRESHOLD_E} * $gain",
-            "alter @vthreshold[pwl] = [ 0 $&level 1 $&level ]",
-            f"alter @vtest[pwl] = [ {sequence_source()} ]",
-            f"tran 0.2n 11u 0 {step_ns:g}n",
-            f"wrdata function_code_{code} v(hit) v(vddd)",
-            "",
-        ]
-    return lines
-
-
-def tot_control(step_ns):
-    """One run a charge from rest at the 500 e- threshold."""
-    lines = ["alter @vthreshold[pwl] = [ 0 $&level 1 $&level ]", ""]
-    for charge in TOT_CHARGES:
-        lines += [
-            f"alter @vtest[pwl] = [ 0 0 200n 0 201n {drop(charge):.9g} ]",
-            f"tran 0.5n {tot_stop(charge):.6g} 0 {step_ns:g}n",
-            f"wrdata tot_{charge} v(hit) v(vddd)",
-        ]
-    return lines
-
-
-def deck(corner, coupling_af, kind, step_ns=None, preamp=EXTRACTED):
-    fixtures = ROOT / "benches" / "fixtures"
-    step_ns = STEPS_NS[kind][0] if step_ns is None else step_ns
-    body = function_control(step_ns) if kind == "function" else tot_control(step_ns)
-    control = "\n".join([
-        "save v(xdut.out) v(vthr) v(hit) v(vddd)",
-        "set wr_singlescale",
-        "",
-        "* gain and trip point at code 8, threshold out of the way",
-        *gain_lines(),
-        *threshold_lines(electrons=THRESHOLD_E),
-        "echo \"gain = $gain\"",
-        "echo \"trip_time = $&trip_time\"",
-        "",
-        *body,
-    ])
-    return f"""* coupling: {kind} at {corner}, {coupling_af:g} aF from HIT to IN
-{header(corner)}.include {preamp}
-.include {fixtures}/pixel_fixture.spice
-.include {fixtures}/cells.spice
-
-.param ileak=0 code=8 vthr_idle={{vfbk+0.3}}
-{pixel_lines(chit_in=coupling_af * 1e-18)}
-
-.option noinit
-.control
-{control}
-.endc
-"""
+RUN_MINUTES = 90
 
 
 def calibration(text):
-    """Gain in V/e-, checked with the last trip time printed. A missing, garbled or absurd one raises."""
-    gain, trip_time = spice.values(text, ["gain", "trip_time"])
+    """Gain in V/e-; a missing, garbled or absurd one raises."""
+    gain, = spice.values(text, ["gain"])
     if not gain > 0:
         raise spice.SimulationError(f"gain {gain:.4g} V/e- is not positive")
+    return gain
+
+
+def trip_checked(text):
+    trip_time, = spice.values(text, ["trip_time"])
     if not 200e-9 < trip_time < 2.6e-6:
         raise spice.SimulationError(f"trip point found at {trip_time:.4g} s, outside the sweep")
-    return gain
 
 
 def function_figures(text, folder):
@@ -181,6 +89,7 @@ def single_pulse(time, hit, supply, injection=INJECTION):
 def tot_figures(text, folder):
     """ToT and extra pulses per charge."""
     calibration(text)
+    trip_checked(text)
     found = {}
     for charge in TOT_CHARGES:
         try:
@@ -196,25 +105,6 @@ def monotonic(tots):
     if any(tot is None for tot in tots):
         return False
     return all(later > earlier for earlier, later in zip(tots, tots[1:]))
-
-
-def run(corner, coupling_af, kind):
-    """One deck in its own folder, retried once on a shorter step if the timestep collapses."""
-    if not EXTRACTED.is_file():
-        raise spice.SimulationError(f"{EXTRACTED.relative_to(ROOT)} is missing; run signoff extract first")
-    folder = spice.fresh_folder(FOLDER / corner / f"{kind}_{coupling_af:g}af")
-    step, retry = STEPS_NS[kind]
-    text, step = spice.run_stepped(folder / "run.sp", folder, lambda ns: deck(corner, coupling_af, kind, ns),
-                                   step, retry)
-    measure = function_figures if kind == "function" else tot_figures
-    return {"step_ns": step, "cases": measure(text, folder)}
-
-
-def attempt(job):
-    try:
-        return job, run(*job), ""
-    except spice.SimulationError as error:
-        return job, {}, str(error)
 
 
 def extra_pulses(kind, cases):
@@ -241,7 +131,7 @@ def onset(results, corner, faults=extra_pulses):
     runs = {(coupling, kind): (found, error) for (name, coupling, kind), found, error in results if name == corner}
     for coupling in sorted({coupling for coupling, kind in runs}):
         shown = []
-        for kind in ("function", "tot"):
+        for kind in KINDS:
             found, error = runs.get((coupling, kind), ({}, "not run"))
             if error:
                 return f"unknown, the {kind} run at {coupling:g} aF failed"
@@ -259,7 +149,7 @@ def count(value):
     return "-" if value is None else f"{value:.0f}"
 
 
-def report(results):
+def report(results, config=study.CONFIG):
     function = [f"{'corner':9} {'C/aF':>5} {'step/ns':>7} " + " ".join(f"{'hyst' + str(code) + '/e':>8}" for code in CODES)
                 + "  " + " ".join(f"{'code ' + str(code) + ' m/f/d':>13}" for code in CODES)]
     tot = [f"{'corner':9} {'C/aF':>5} {'step/ns':>7} "
@@ -290,7 +180,7 @@ def report(results):
                     f"{corner}: HIT chatter on the threshold sweep {onset(results, corner, chatter)}",
                     f"{corner}: missed hits {onset(results, corner, missed_hits)}"]
     return "\n".join([
-        "HIT to IN coupling, pixel with the extracted preamplifier and the disc and trim_dac schematics (make coupling)",
+        f"HIT to IN coupling (chit_in), the pixel as {config} configures it (make coupling)",
         "",
         "Function sequence (0.3, 0.7, 1, 3 and 10 ke- at 500 e-): hysteresis at OUT and missed/false/double hits",
         *function,
@@ -302,13 +192,18 @@ def report(results):
     ]) + "\n"
 
 
-def rows(results):
-    """One CSV row per corner, coupling, bench and code or charge."""
+FIELDS = ["config", "corner", "parameters", "cells", "coupling_af", "bench", "code", "charge", "hysteresis_e",
+          "chatter", "missed", "false", "double", "tot_ns", "extra", "step_ns", "status", "error"]
+
+
+def rows(results, labels):
+    """One CSV row per corner, coupling, bench and code or charge; labels names each job's run."""
     table = []
-    for (corner, coupling, kind), found, error in results:
-        base = {"corner": corner, "coupling_af": f"{coupling:g}", "bench": kind}
+    for job, found, error in results:
+        corner, coupling, kind = job
+        base = {**labels[job], "coupling_af": f"{coupling:g}", "bench": kind}
         if error:
-            table.append({**base, "status": "failed"})
+            table.append({**base, "status": "failed", "error": error})
             continue
         for case, figures in found["cases"].items():
             row = {**base, "code": case if kind == "function" else "", "charge": case if kind == "tot" else ""}
@@ -317,30 +212,112 @@ def rows(results):
     return table
 
 
-FIELDS = ["corner", "coupling_af", "bench", "code", "charge", "hysteresis_e", "chatter", "missed", "false", "double",
-          "tot_ns", "extra", "step_ns", "status"]
+def picture(rows, path):
+    """ToT of the 1 ke- hit against the coupling at each corner, with the points that re-fire or chatter."""
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    # as read back from the CSV
+    rows = [{key: str(value) for key, value in row.items()} for row in rows]
+    figure, axes = pyplot.subplots(figsize=(6, 4), dpi=100)
+    corners = list(dict.fromkeys(row["corner"] for row in rows))
+    for corner in corners:
+        mine = [row for row in rows if row["corner"] == corner and row["status"] == "ok"]
+        points = sorted((float(row["coupling_af"]), float(row["tot_ns"])) for row in mine
+                        if row["bench"] == "tot" and row["charge"] == "1000" and row["tot_ns"])
+        line, = axes.plot(*zip(*points), "o-", markersize=3, label=corner) if points else axes.plot([], [], label=corner)
+        tot = dict(points)
+        extra = {float(row["coupling_af"]) for row in mine
+                 if (row["bench"] == "tot" and row["extra"] not in ("", "0"))
+                 or (row["bench"] == "function" and (row["false"] not in ("", "0") or row["double"] not in ("", "0")))}
+        shaky = {float(row["coupling_af"]) for row in mine if row["bench"] == "function" and row["chatter"] in ("1", "True")}
+        for marks, symbol in ((extra, "x"), (shaky, "^")):
+            marked = sorted(point for point in marks if point in tot)
+            if marked:
+                axes.plot(marked, [tot[point] for point in marked], symbol, color=line.get_color(), markersize=8,
+                          fillstyle="none")
+    axes.plot([], [], "kx", label="double, false or extra pulses")
+    axes.plot([], [], "k^", fillstyle="none", label="chatter on the threshold sweep")
+    axes.axvline(BUDGET_AF, color="grey", linestyle=":", linewidth=1)
+    axes.set_xscale("symlog", linthresh=10)
+    axes.set_xlabel("HIT to IN coupling (aF)")
+    axes.set_ylabel("ToT of a 1 ke- hit (ns)")
+    configs = ", ".join(dict.fromkeys(row["config"] for row in rows))
+    couplings = [float(row["coupling_af"]) for row in rows if row["coupling_af"]]
+    axes.set_title(f"HIT to IN coupling, {configs}\n{', '.join(corners)}; chit_in {min(couplings, default=0):g} to "
+                   f"{max(couplings, default=0):g} aF, 500 e-, ToT at code 8", fontsize=9)
+    axes.legend(fontsize=7)
+    axes.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(path)
+    pyplot.close(figure)
 
 
-def jobs():
-    # the longer function runs first, so that the two queues end together
-    return [(corner, coupling, kind) for kind in ("function", "tot") for corner in CORNERS for coupling in COUPLINGS_AF]
+def measure(run, kind):
+    """The figures of one run; its error instead when it failed or cannot be read."""
+    if run.error:
+        return {}, run.error
+    try:
+        step, = run.values(["max_step"])
+        cases = (function_figures if kind == "function" else tot_figures)(run.text, run.folder)
+    except spice.SimulationError as error:
+        return {}, str(error)
+    return {"step_ns": step * 1e9, "cases": cases}, ""
 
 
-def main(workers):
-    # the kit's .spiceinit names the kit through PDK
-    os.environ["PDK"] = "ihp-sg13g2"
-    FOLDER.mkdir(parents=True, exist_ok=True)
-    with ThreadPoolExecutor(workers) as pool:
-        results = list(pool.map(attempt, jobs()))
-    results.sort(key=lambda result: (CORNERS.index(result[0][0]), result[0][1], result[0][2]))
+def label(run):
+    """run.label(), or what is known of the run where signoff wrote no cells.spice."""
+    try:
+        return run.label()
+    except spice.SimulationError:
+        return {"config": study.CONFIG, "corner": run.corner,
+                "parameters": " ".join(f"{key}={value}" for key, value in run.params.items()), "cells": ""}
+
+
+def sweep(corners, jobs):
+    """Every run at every corner and coupling. A run that stopped on a vanishing timestep is
+    repeated once, at the shorter step, with the other failures of its bench and corner."""
+    for stale in FOLDER.glob("retry_*"):
+        shutil.rmtree(stale)
+    at = {"chit_in": [f"{coupling * 1e-18:g}" for coupling in COUPLINGS_AF]}
+    runs = study.sim(list(BENCHES.values()), FOLDER / "runs", corners, at, jobs, RUN_MINUTES * len(at["chit_in"]))
+    final = {}
+    for run in runs:
+        kind = next(kind for kind, bench in BENCHES.items() if bench == run.bench)
+        final[(run.corner, round(run.param("chit_in") * 1e18, 3), kind)] = run
+
+    for kind, bench in BENCHES.items():
+        for corner in corners:
+            again = sorted(coupling for (where, coupling, which), run in final.items()
+                           if where == corner and which == kind and "timestep too small" in run.error.lower())
+            if not again:
+                continue
+            retry = {"chit_in": [f"{coupling * 1e-18:g}" for coupling in again], "max_step": [f"{STEPS[kind][1]:g}"]}
+            for run in study.sim([bench], FOLDER / f"retry_{kind}_{corner}", (corner,), retry, jobs,
+                                RUN_MINUTES * len(again)):
+                final[(corner, round(run.param("chit_in") * 1e18, 3), kind)] = run
+    return final
+
+
+def main(jobs, corners=CORNERS):
+    runs = sweep(corners, jobs)
+    results, labels = [], {}
+    for job in sorted(runs, key=lambda job: (CORNERS.index(job[0]), job[1], job[2])):
+        found, error = measure(runs[job], job[2])
+        results.append((job, found, error))
+        labels[job] = label(runs[job])
+
     text = report(results)
     (FOLDER / "results.txt").write_text(text)
-    tables.write(FOLDER / "results.csv", rows(results), FIELDS)
+    table = rows(results, labels)
+    tables.write(FOLDER / "results.csv", table, FIELDS)
+    picture(table, FOLDER / "coupling.png")
     print(text, end="")
     failed = sum(1 for _, _, error in results if error)
-    print(f"{len(results) - failed} runs passed, {failed} failed; build/coupling/results.txt and results.csv")
+    print(f"{len(results) - failed} runs passed, {failed} failed; build/coupling/results.txt, results.csv and coupling.png")
     return 1 if failed else 0
 
 
 if __name__ == "__main__":
-    sys.exit(main(int(sys.argv[1]) if len(sys.argv) > 1 else 2))
+    sys.exit(main(int(sys.argv[1]) if len(sys.argv) > 1 else 2, tuple(sys.argv[2:]) or CORNERS))

@@ -1,123 +1,38 @@
-"""ToT, time of arrival and leakage curves of the pixel on transistors, outside sign-off."""
+"""ToT, time of arrival and leakage curves of the pixel on the configured cells, outside sign-off."""
 
-import os
+import itertools
+import re
 import sys
-from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass
 from pathlib import Path
 
 import numpy
 
-from . import spice, tables, waves
-from .decks import pixel_lines, threshold_lines
-from .corners import CORNERS, header
+from . import spice, study, tables, waves
 
 ROOT = Path(__file__).resolve().parent.parent
-FIXTURES = ROOT / "benches" / "fixtures"
-EXTRACTED = ROOT / "build" / "extracted" / "preamp.spice"
 OUTPUT = ROOT / "build" / "curves"
 
-ELECTRON = 1.602176634e-19
-TEST_CAPACITOR = 5e-15
 INJECTION = 200.5e-9
-THRESHOLD_E = 500
 
-TOT_CHARGES = (600, 1000, 2000, 3000, 5000, 10000, 20000, 30000, 50000, 100000, 200000, 300000)
-TOA_CHARGES = (600, 700, 800, 1000, 1500, 2000, 3000, 5000, 10000, 30000, 100000)
-LEAKAGE_CHARGES = (10000, 100000)
+BENCHES = {"tot": "curves_tot", "toa": "curves_toa", "leakage": "curves_leakage"}
+CHARGES = {
+    "tot": (600, 1000, 2000, 3000, 5000, 10000, 20000, 30000, 50000, 100000, 200000, 300000),
+    "toa": (600, 700, 800, 1000, 1500, 2000, 3000, 5000, 10000, 30000, 100000),
+    "leakage": (10000, 100000),
+}
 IKRUM = (1e-9, 2e-9, 3e-9, 5e-9, 10e-9)
 ILEAK = (0, 0.1e-9, 0.25e-9, 0.5e-9, 0.75e-9, 1e-9, 1.5e-9, 2e-9, 3e-9, 5e-9)
-
-# a rest window that moves by more than this has no baseline
-REST_SPREAD = 2e-3
 
 # statuses that mean the check itself could not finish
 BROKEN = ("failed", "no_fall")
 
-
-@dataclass(frozen=True)
-class Job:
-    curve: str
-    corner: str
-    charges: tuple
-    ikrum: float = 3e-9
-    ileak: float = 0.0
-
-    @property
-    def name(self):
-        return f"{self.corner}_ikrum_{self.ikrum * 1e9:g}n_ileak_{self.ileak * 1e9:g}n"
-
-    @property
-    def stretch(self):
-        # the discharge is (Ikrum - Ileak)/2, so runs lengthen against the 3 nA default
-        return 3e-9 / max(self.ikrum - self.ileak, 0.1e-9)
+# the line that signoff sim prints for a run with figures, name=value with commas
+FIGURES = re.compile(r"\w+=\S+(, \w+=\S+)*( and \d+ more)?|no line 'name = number' was printed")
 
 
-def jobs():
-    found = [Job("tot", corner, TOT_CHARGES) for corner in CORNERS]
-    found += [Job("toa", corner, TOA_CHARGES) for corner in CORNERS]
-    found += [Job("leakage", "typical", LEAKAGE_CHARGES, ikrum, ileak)
-              for ikrum in IKRUM for ileak in ILEAK if ileak < ikrum]
-    return found
-
-
-def charge_run(job):
-    """Control lines of one charge's transient. ToA runs are short with a fine step, ToT runs
-    last past the discharge and take a long step in the quiet tail."""
-    if job.curve == "toa":
-        return "tran 0.1n 1u"
-    return (f"let stop = 1.5u + $charge * 0.15n * {job.stretch:.6g}\n"
-            "  tran 0.5n $&stop 0 20n")
-
-
-def deck(job, preamp=EXTRACTED):
-    """One run's deck. Like the tot bench, it measures its own gain from a 1 ke- hit, finds the trip
-    point with VTHR falling and no charge, sets the threshold 500 e- above it and injects each charge
-    from rest. HIT is written for each charge, and we take its edges in pulse()."""
-    charges = " ".join(str(charge) for charge in job.charges)
-    calibration = "\n".join(f"  {line}" if line else "" for line in threshold_lines(electrons=THRESHOLD_E))
-    return header(job.corner) + f"""* curves: {job.curve}, Ikrum {job.ikrum:g} A, leakage {job.ileak:g} A
-.include {preamp}
-.include {FIXTURES / "pixel_fixture.spice"}
-.include {FIXTURES / "cells.spice"}
-
-.param ileak={job.ileak:g} ikrum={job.ikrum:g} vthr_idle={{vfbk+0.3}}
-{pixel_lines()}
-
-.option noinit
-.control
-save v(xdut.out) v(vfbk) v(vthr) v(hit) v(vddd)
-set wr_singlescale
-
-* rest and gain from a 1 ke- hit, threshold out of the way
-tran 0.1n 700n
-meas tran baseline avg v(xdut.out) from=100n to=195n
-meas tran rest_low min v(xdut.out) from=100n to=195n
-meas tran rest_high max v(xdut.out) from=100n to=195n
-meas tran vfbk_rest avg v(vfbk) from=100n to=195n
-meas tran rest_hit max v(hit) from=100n to=195n
-meas tran peak max v(xdut.out) from=200n to=700n
-meas tran supply avg v(vddd) from=100n to=195n
-let half = supply / 2
-let quiet = (rest_hit lt half) & (rest_high - rest_low lt {REST_SPREAD})
-print baseline rest_low rest_high vfbk_rest rest_hit peak supply quiet
-
-* a pixel that fires at rest or has no steady baseline gets no threshold
-if quiet
-{calibration}
-  print trip level
-  alter @vthreshold[pwl] = [ 0 $&level 1 $&level ]
-
-  * each charge from rest
-  foreach charge {charges}
-  let drop = -$charge * {ELECTRON} / {TEST_CAPACITOR}
-  alter @vtest[pwl] = [ 0 0 200n 0 201n $&drop ]
-  {charge_run(job)}
-  wrdata {job.curve}_$charge v(hit) v(vddd)
-  end
-end
-.endc
-"""
+def leakage_points():
+    """(Ikrum, [leakages]) for each Ikrum, the leakage below Ikrum, where the compensation holds."""
+    return [(ikrum, [ileak for ileak in ILEAK if ileak < ikrum]) for ikrum in IKRUM]
 
 
 def rest(text):
@@ -159,30 +74,35 @@ def pulse(time, hit, supply, injection=INJECTION, falls=True):
     return rising[0] - injection, falling[0] - rising[0], len(rising), status
 
 
-def measure(job, folder, text):
+def measure(curve, folder, text):
     """Figures of a finished run: rest and threshold, and a pulse for each charge."""
     figures = rest(text)
     pulses = {}
     if figures["quiet"]:
         figures.update(threshold(text))
-        for charge in job.charges:
-            time, hit, supply = waves.read(folder / f"{job.curve}_{charge}", 3)
-            pulses[charge] = pulse(time, hit, supply, falls=job.curve != "toa")
+        for charge in CHARGES[curve]:
+            time, hit, supply = waves.read(Path(folder) / f"{curve}_{charge}", 3)
+            pulses[charge] = pulse(time, hit, supply, falls=curve != "toa")
     return figures, pulses
 
 
-def attempt(job):
-    folder = OUTPUT / job.curve / job.name
+def attempt(curve, run):
+    """(curve, run, figures, pulses, error) of one run; an unreadable result is its error."""
     try:
-        if not EXTRACTED.is_file():
-            raise spice.SimulationError(f"{EXTRACTED.relative_to(ROOT)} is missing; run signoff extract first")
-        spice.fresh_folder(folder)
-        path = folder / "run.sp"
-        path.write_text(deck(job))
-        text = spice.run(path, folder, minutes=60)
-        return job, *measure(job, folder, text), ""
+        if run.error:
+            raise spice.SimulationError(run.error)
+        return curve, run, label(run), *measure(curve, run.folder, run.text), ""
     except spice.SimulationError as error:
-        return job, {}, {}, str(error)
+        return curve, run, label(run), {}, {}, str(error)
+
+
+def label(run):
+    """The run's label() columns. A run that stopped before signoff wrote its cells names none."""
+    try:
+        return run.label()
+    except spice.SimulationError:
+        return {"config": study.CONFIG, "corner": run.corner,
+                "parameters": " ".join(f"{key}={value}" for key, value in run.params.items()), "cells": ""}
 
 
 def _number(value, scale=1.0):
@@ -192,15 +112,15 @@ def _number(value, scale=1.0):
 def charge_rows(results, curve):
     """Rows of the ToT or time-of-arrival curve."""
     rows = []
-    for job, figures, pulses, error in results:
-        if job.curve != curve:
+    for name, run, label, figures, pulses, error in results:
+        if name != curve:
             continue
-        for charge in job.charges:
+        for charge in CHARGES[curve]:
             toa, tot, count, status = pulses.get(charge, (None, None, 0, "failed" if error else "not_run"))
             if not error and not figures.get("quiet"):
                 status = "hit_at_rest" if figures["hit_at_rest"] else "no_baseline"
             rows.append({
-                "corner": job.corner,
+                **label,
                 "charge_ke": f"{charge / 1000:g}",
                 f"{curve}_ns": _number(tot if curve == "tot" else toa, 1e9),
                 "pulses": count,
@@ -214,20 +134,20 @@ def charge_rows(results, curve):
 
 def leakage_rows(results):
     rows = []
-    for job, figures, pulses, error in results:
-        if job.curve != "leakage":
+    for name, run, label, figures, pulses, error in results:
+        if name != "leakage":
             continue
-        row = {"ikrum_na": f"{job.ikrum * 1e9:g}", "ileak_na": f"{job.ileak * 1e9:g}"}
+        row = {**label, "ikrum_na": f"{run.param('ikrum') * 1e9:g}", "ileak_na": f"{run.param('ileak') * 1e9:g}"}
         if error:
             statuses = ["failed"]
         elif not figures["quiet"]:
             statuses = ["hit_at_rest" if figures["hit_at_rest"] else "no_baseline"]
         else:
-            statuses = sorted({pulses[charge][3] for charge in job.charges} - {"ok"}) or ["ok"]
+            statuses = sorted({pulses[charge][3] for charge in CHARGES["leakage"]} - {"ok"}) or ["ok"]
         row["baseline_shift_mv"] = _number(figures.get("baseline_shift_mv"))
         row["hit_at_rest"] = "" if error else ("yes" if figures["hit_at_rest"] else "no")
         row["gain_mv_per_ke"] = _number(figures.get("gain_mv_per_ke"))
-        for charge in job.charges:
+        for charge in CHARGES["leakage"]:
             tot = pulses.get(charge, (None, None))[1]
             row[f"tot_{charge // 1000}ke_ns"] = _number(tot, 1e9)
         row["status"] = " ".join(statuses)
@@ -235,28 +155,111 @@ def leakage_rows(results):
     return rows
 
 
-def main(workers):
-    # the kit's .spiceinit names the kit through PDK
-    os.environ["PDK"] = "ihp-sg13g2"
+def _grid(rows, column, scale, fmt):
+    """A table of one column, charges down and corners across."""
+    corners = list(dict.fromkeys(row["corner"] for row in rows))
+    lines = [f"{'ke-':>6} " + " ".join(f"{corner:>10}" for corner in corners)]
+    for charge in dict.fromkeys(row["charge_ke"] for row in rows):
+        cells = []
+        for corner in corners:
+            row = next(row for row in rows if row["corner"] == corner and row["charge_ke"] == charge)
+            value = format(float(row[column]) * scale, fmt) if row[column] else row["status"]
+            cells.append(f"{value:>10}")
+        lines.append(f"{charge:>6} " + " ".join(cells))
+    return lines
+
+
+def text(tot, toa, leakage):
+    lines = ["ToT at a 500 e- threshold, code 8, Ikrum 3 nA, no leakage (us)"]
+    lines += _grid(tot, "tot_ns", 1e-3, ".3f")
+    lines += ["", "Time of arrival at a 500 e- threshold (ns)"]
+    lines += _grid(toa, "toa_ns", 1, ".1f")
+    lines += ["", "Leakage at typical", f"{'Ikrum/nA':>8} {'Ileak/nA':>8} {'shift/mV':>8} {'ToT 10ke/us':>11} "
+              f"{'ToT 100ke/us':>12} status"]
+    for row in leakage:
+        tot10, tot100 = (f"{float(row[key]) / 1000:.3f}" if row[key] else "" for key in ("tot_10ke_ns", "tot_100ke_ns"))
+        lines.append(f"{row['ikrum_na']:>8} {row['ileak_na']:>8} {row['baseline_shift_mv']:>8} {tot10:>11} "
+                     f"{tot100:>12} {row['status']}")
+    return "\n".join(lines) + "\n"
+
+
+def _series(rows, x, y, scale=1.0, **match):
+    points = sorted((float(row[x]), float(row[y]) * scale) for row in rows
+                    if row[y] and all(row[key] == value for key, value in match.items()))
+    return [a for a, b in points], [b for a, b in points]
+
+
+def picture(rows, path):
+    """ToT and time of arrival against charge at each corner, and ToT against leakage at each Ikrum,
+    from the rows of results.csv."""
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    by_curve = {curve: [row for row in rows if row["curve"] == curve] for curve in BENCHES}
+    if not all(by_curve.values()):
+        raise spice.SimulationError(f"no rows of {', '.join(curve for curve, found in by_curve.items() if not found)}")
+    corners = list(dict.fromkeys(row["corner"] for row in by_curve["tot"]))
+    plot, (tot_axes, toa_axes, leakage_axes) = pyplot.subplots(1, 3, figsize=(6, 4), dpi=100)
+    plot.suptitle(f"{rows[0]['config']}: curves at {', '.join(corners)}\ncode 8, 500 e- threshold, "
+                  "Ikrum 3 nA and no leakage; leakage at typical", fontsize=8)
+    for corner in corners:
+        tot_axes.plot(*_series(by_curve["tot"], "charge_ke", "tot_ns", 1e-3, corner=corner), marker="o",
+                      markersize=2, label=corner)
+        toa_axes.plot(*_series(by_curve["toa"], "charge_ke", "toa_ns", corner=corner), marker="o", markersize=2,
+                      label=corner)
+    for ikrum in sorted({row["ikrum_na"] for row in by_curve["leakage"]}, key=float):
+        leakage_axes.plot(*_series(by_curve["leakage"], "ileak_na", "tot_100ke_ns", 1e-3, ikrum_na=ikrum),
+                          marker="o", markersize=2, label=f"{ikrum} nA")
+    tot_axes.set(xscale="log", yscale="log", xlabel="charge (ke-)", ylabel="ToT (us)")
+    toa_axes.set(xscale="log", xlabel="charge (ke-)", ylabel="time of arrival (ns)")
+    leakage_axes.set(yscale="log", xlabel="leakage (nA)", ylabel="ToT at 100 ke- (us)")
+    tot_axes.legend(fontsize=6)
+    leakage_axes.legend(title="Ikrum", fontsize=6, title_fontsize=6)
+    for axes in (tot_axes, toa_axes, leakage_axes):
+        axes.grid(True, which="both", alpha=0.3)
+        axes.tick_params(labelsize=7)
+        axes.xaxis.label.set_size(7)
+        axes.yaxis.label.set_size(7)
+    plot.tight_layout()
+    plot.savefig(path, dpi=100)
+    pyplot.close(plot)
+
+
+def main(jobs):
     OUTPUT.mkdir(parents=True, exist_ok=True)
-    with ThreadPoolExecutor(workers) as pool:
-        results = list(pool.map(attempt, jobs()))
+    runs = [(curve, run) for run in study.sim([BENCHES["tot"], BENCHES["toa"]], OUTPUT / "runs" / "corners",
+                                             study.CORNERS, jobs=jobs)
+            for curve in ("tot", "toa") if run.bench == BENCHES[curve]]
+    for ikrum, leakages in leakage_points():
+        found = study.sim([BENCHES["leakage"]], OUTPUT / "runs" / f"leakage_ikrum_{ikrum * 1e9:g}n", ("typical",),
+                         {"ikrum": [ikrum], "ileak": leakages}, jobs)
+        runs += [("leakage", run) for run in found]
+    results = [attempt(curve, run) for curve, run in runs]
+    results.sort(key=lambda result: (list(BENCHES).index(result[0]), study.CORNERS.index(result[1].corner),
+                                     [study.number(value) for _, value in sorted(result[1].params.items())]))
 
     written = {
         "tot_vs_charge.csv": charge_rows(results, "tot"),
         "timewalk.csv": charge_rows(results, "toa"),
         "leakage.csv": leakage_rows(results),
     }
+    everything = []
     for name, rows in written.items():
         tables.write(OUTPUT / name, rows)
-        print(f"wrote build/curves/{name}")
+        curve = {"tot_vs_charge.csv": "tot", "timewalk.csv": "toa", "leakage.csv": "leakage"}[name]
+        everything += [{"curve": curve, **row} for row in rows]
+    fields = list(dict.fromkeys(itertools.chain.from_iterable(everything)))
+    tables.write(OUTPUT / "results.csv", everything, fields)
+    report = text(*written.values())
+    (OUTPUT / "results.txt").write_text(f"Curves, {study.CONFIG} (make curves)\n\n" + report)
+    picture(everything, OUTPUT / "curves.png")
+    print(report, end="")
 
-    broken = [job for job, figures, pulses, error in results
-              if error or any(pulse[3] in BROKEN for pulse in pulses.values())]
-    for job, figures, pulses, error in results:
-        if error:
-            print(f"{job.curve} {job.name}: FAILED {error}")
-    print(f"{len(results) - len(broken)} passed, {len(broken)} failed")
+    broken = [result for result in results if result[5] or any(pulse[3] in BROKEN for pulse in result[4].values())]
+    for curve, run, label, figures, pulses, error in broken:
+        print(f"{curve} {run.where()}: FAILED {error or 'a hit did not end'}")
+    print(f"{len(results) - len(broken)} runs passed, {len(broken)} failed; build/curves")
     return 1 if broken else 0
 
 

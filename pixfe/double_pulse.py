@@ -1,99 +1,33 @@
 """A 1 ke- hit shortly after a large one: its time of arrival, ToT and the OUT baseline it sees."""
 
-import os
+import math
+import shutil
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy
 
-from . import spice
-from .decks import gain_lines, pixel_lines, threshold_lines
-from .corners import header
+from . import spice, study, tables
+from .coupling import label
 from .waves import crossings, read
 
 ROOT = Path(__file__).resolve().parent.parent
 FOLDER = ROOT / "build" / "double-pulse"
-EXTRACTED = ROOT / "build" / "extracted" / "preamp.spice"
+BENCH = "double_pulse"
 
 CORNERS = ("typical", "slow_hot")
 LARGE = (30000, 100000)
 SMALL = 1000
 DELAYS = (2e-6, 5e-6, 10e-6, 20e-6, 50e-6)
 
-ELECTRON = 1.602176634e-19
-TEST_CAPACITOR = 5e-15
 FIRST = 200e-9
 RAMP = 1e-9
 WINDOW = 100e-9
+RUN_MINUTES = 60
 
-# maximum steps: fine through each hit's rise and the 1 ke- ToT, coarse between
-FINE_STEP = 0.5e-9
-FINE_SPAN = 600e-9
-QUIET_STEP = 20e-9
-
-
-def drop(charge):
-    return -charge * ELECTRON / TEST_CAPACITOR
-
-
-def stop_time(hits):
-    return max(time + 3e-6 + charge * 0.2e-9 for time, charge in hits)
-
-
-def pulse_source(hits):
-    points, level = ["0 0"], 0.0
-    for time, charge in hits:
-        points.append(f"{time:.6g} {level:.9g}")
-        level += drop(charge)
-        points.append(f"{time + RAMP:.6g} {level:.9g}")
-    return " ".join(points)
-
-
-def grid_source(hits):
-    """PWL corners every FINE_STEP near each hit, on a node of its own.
-
-    ngspice stops at every PWL corner, so this caps the step near the edges while the
-    quiet spans run at QUIET_STEP.
-    """
-    times = numpy.unique(numpy.concatenate([
-        numpy.arange(time - 5e-9, time + FINE_SPAN, FINE_STEP) for time, charge in hits]))
-    pairs = [f"{time:.6g} {index % 2}m" for index, time in enumerate(times)]
-    lines = [" ".join(pairs[index:index + 8]) for index in range(0, len(pairs), 8)]
-    return "vgrid grid 0 pwl(\n+ " + "\n+ ".join(lines) + ")\nrgrid grid 0 1k\n"
-
-
-def deck(corner, hits, preamp=EXTRACTED):
-    fixtures = ROOT / "benches" / "fixtures"
-    stop = stop_time(hits)
-    calibration = "\n".join(gain_lines() + threshold_lines())
-    return f"""* double pulse at {corner}: {', '.join(f'{charge} e- at {time * 1e6:.4g} us' for time, charge in hits)}
-{header(corner)}.include {preamp}
-.include {fixtures}/pixel_fixture.spice
-.include {fixtures}/cells.spice
-
-.param ileak=0 code=8 vthr_idle={{vfbk+0.3}}
-{pixel_lines()}
-{grid_source(hits)}
-
-.option noinit
-.control
-save v(xdut.out) v(vthr) v(hit) v(vddd)
-set wr_singlescale
-
-* gain from a 1 ke- hit, threshold out of the way
-{calibration}
-echo "gain = $gain"
-echo "trip_time = $&trip_time"
-echo "trip = $&trip"
-
-* the hits at a 500 e- threshold
-alter @vthreshold[pwl] = [ 0 $&level 1 $&level ]
-alter @vtest[pwl] = [ {pulse_source(hits)} ]
-tran 0.5n {stop:.6g} 0 {QUIET_STEP:.6g}
-wrdata hits v(hit) v(xdut.out) v(vddd)
-.endc
-"""
+# maximum step between the hits: the deck's default, and the one for a retry
+STEP = 20e-9
+RETRY_STEP = 5e-9
 
 
 def mean(time, value, start, stop):
@@ -149,17 +83,6 @@ def figures(time, hit, out, supply, gain, hits):
     return result
 
 
-def run(corner, name, hits):
-    """One deck in its own folder; the figures of its wrdata file."""
-    if not EXTRACTED.is_file():
-        raise spice.SimulationError(f"{EXTRACTED.relative_to(ROOT)} is missing; run signoff extract first")
-    folder = FOLDER / corner / name
-    spice.fresh_folder(folder)
-    path = folder / "run.sp"
-    path.write_text(deck(corner, hits))
-    return measure(folder, spice.run(path, folder, minutes=60), hits)
-
-
 def measure(folder, text, hits):
     """The figures of one run, from what it printed and the waveform that it wrote."""
     gain, trip_time = spice.values(text, ["gain", "trip_time"])
@@ -169,21 +92,53 @@ def measure(folder, text, hits):
     return figures(time, hit, out, supply, gain, hits)
 
 
-def cases():
-    for corner in CORNERS:
-        yield corner, "alone_1ke", [(FIRST, SMALL)]
-        for large in LARGE:
-            yield corner, f"alone_{large // 1000}ke", [(FIRST, large)]
-            for delay in DELAYS:
-                yield corner, f"{large // 1000}ke_{delay * 1e6:g}us", [(FIRST, large), (FIRST + delay, SMALL)]
+def hits_of(run):
+    """The (time, charge) of each hit of a run, from the parameters that signoff set."""
+    first = (FIRST, round(run.param("first")))
+    second = round(run.param("second"))
+    return [first, (FIRST + run.param("delay"), second)] if second else [first]
 
 
-def attempt(job):
-    corner, name, hits = job
+def name_of(hits):
+    if len(hits) == 1:
+        return f"alone_{hits[0][1] // 1000}ke"
+    return f"{hits[0][1] // 1000}ke_{(hits[1][0] - hits[0][0]) * 1e6:g}us"
+
+
+def attempt(run):
+    """The job (corner, name, hits), the figures and the error of one run."""
+    hits = hits_of(run)
+    job = (run.corner, name_of(hits), hits)
+    if run.error:
+        return job, {}, run.error
     try:
-        return job, run(corner, name, hits), ""
+        step, = run.values(["max_step"])
+        return job, {**measure(run.folder, run.text, hits), "step_ns": step * 1e9}, ""
     except spice.SimulationError as error:
         return job, {}, str(error)
+
+
+def simulations(corners, jobs):
+    """The hits alone, then the pairs, each as one call of signoff sim. A run that stopped on a
+    vanishing timestep is repeated once on its own, at the shorter step."""
+    alone = {"first": [SMALL, *LARGE], "second": [0]}
+    pairs = {"first": list(LARGE), "second": [SMALL], "delay": [f"{delay:g}" for delay in DELAYS]}
+    runs = []
+    for name, at in (("alone", alone), ("pairs", pairs)):
+        runs += study.sim([BENCH], FOLDER / name, corners, at, jobs, RUN_MINUTES * 15)
+
+    for index, run in enumerate(runs):
+        if "timestep too small" not in run.error.lower():
+            continue
+        again = {name: [run.params[name]] for name in ("first", "second", "delay") if name in run.params}
+        runs[index], = study.sim([BENCH], FOLDER / f"retry_{run.corner}_{name_of(hits_of(run))}", (run.corner,),
+                                {**again, "max_step": [f"{RETRY_STEP:g}"]}, 1, RUN_MINUTES)
+    return runs
+
+
+def order(result):
+    (corner, name, hits), found, error = result
+    return CORNERS.index(corner), len(hits), hits[0][1], hits[-1][0]
 
 
 def table(results):
@@ -195,40 +150,111 @@ def table(results):
         if error:
             lines.append(f"{corner:9} {name}: FAILED {error}")
             continue
+        step = found.get("step_ns", STEP * 1e9)
+        retried = "" if math.isclose(step, STEP * 1e9) else f"  at a {step:g} ns step"
         if len(hits) == 1:
             lines.append(f"{corner:9} {name}: ToA {found.get('toa_ns', float('nan')):.4g} ns, "
-                         f"ToT {found['tot_ns']:.5g} ns, rest {found['rest_mv']:.2f} mV, HIT edges {found['edges']}")
+                         f"ToT {found['tot_ns']:.5g} ns, rest {found['rest_mv']:.2f} mV, HIT edges {found['edges']}"
+                         + retried)
             continue
         large, delay = hits[0][1], (hits[1][0] - hits[0][0]) * 1e6
         small, big = alone.get((corner, SMALL), {}), alone.get((corner, large), {})
         start = f"{corner:9} {large // 1000:>4}ke {delay:>4g}us "
         if found["merged"]:
             lines.append(start + f"merged: ToT {found['tot_ns']:.5g} ns against {big.get('tot_ns', float('nan')):.5g} ns "
-                         f"for {large // 1000} ke- alone")
+                         f"for {large // 1000} ke- alone" + retried)
             continue
         if found["missed"]:
-            lines.append(start + f"missed: no HIT pulse, shift {found['shift_mv']:.2f} mV ({found['shift_e']:.0f} e-)")
+            lines.append(start + f"missed: no HIT pulse, shift {found['shift_mv']:.2f} mV ({found['shift_e']:.0f} e-)"
+                         + retried)
             continue
         note = "" if found["edges"] == 2 else f"  {found['edges']} HIT edges"
         lines.append(start + f"{found['toa_ns']:>8.3f} {small.get('toa_ns', float('nan')):>8.3f} "
                      f"{found['tot_ns']:>9.2f} {small.get('tot_ns', float('nan')):>9.2f} "
-                     f"{found['rest_mv']:>8.2f} {found['shift_mv']:>9.3f} {found['shift_e']:>9.1f}" + note)
+                     f"{found['rest_mv']:>8.2f} {found['shift_mv']:>9.3f} {found['shift_e']:>9.1f}" + note + retried)
     return "\n".join(lines) + "\n"
 
 
-def main(workers):
-    # the kit's .spiceinit names the kit through PDK
-    os.environ["PDK"] = "ihp-sg13g2"
+FIELDS = ["config", "corner", "parameters", "cells", "first_e", "second_e", "delay_us", "toa_ns", "tot_ns", "rest_mv",
+          "shift_mv", "shift_e", "edges", "merged", "missed", "step_ns", "status", "error"]
+
+
+def rows(results, labels):
+    table = []
+    for job, found, error in results:
+        corner, name, hits = job
+        row = {**labels[name, corner], "first_e": hits[0][1], "second_e": hits[1][1] if len(hits) > 1 else 0,
+               "delay_us": f"{(hits[1][0] - hits[0][0]) * 1e6:g}" if len(hits) > 1 else ""}
+        if error:
+            table.append({**row, "status": "failed", "error": error})
+            continue
+        for key in ("toa_ns", "tot_ns", "rest_mv", "shift_mv", "shift_e", "step_ns"):
+            row[key] = f"{found[key]:.6g}" if key in found else ""
+        table.append({**row, "edges": found["edges"], "merged": found["merged"], "missed": found["missed"],
+                      "status": "ok"})
+    return table
+
+
+def picture(rows, path):
+    """ToA and ToT of the 1 ke- hit against its delay after the large one, with the hit alone as a line."""
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    # as read back from the CSV
+    rows = [{key: str(value) for key, value in row.items()} for row in rows]
+    figure, (arrival, length) = pyplot.subplots(1, 2, figsize=(6, 4), dpi=100, sharex=True)
+    corners = list(dict.fromkeys(row["corner"] for row in rows))
+    styles = {large: style for large, style in zip(LARGE, ("o-", "s--"))}
+    for index, corner in enumerate(corners):
+        color = f"C{index}"
+        for row in rows:
+            if (row["corner"], row["status"], row["first_e"], row["second_e"]) == (corner, "ok", str(SMALL), "0"):
+                arrival.axhline(float(row["toa_ns"]), color=color, linewidth=0.8, linestyle=":")
+                length.axhline(float(row["tot_ns"]), color=color, linewidth=0.8, linestyle=":")
+        for large in LARGE:
+            points = sorted((float(row["delay_us"]), float(row["toa_ns"]), float(row["tot_ns"])) for row in rows
+                            if row["corner"] == corner and row["status"] == "ok" and row["first_e"] == str(large)
+                            and row["second_e"] != "0" and row["toa_ns"])
+            if points:
+                delays, toas, tots = zip(*points)
+                arrival.plot(delays, toas, styles[large], color=color, markersize=3,
+                             label=f"{corner}, after {large // 1000} ke-")
+                length.plot(delays, tots, styles[large], color=color, markersize=3)
+    for axes, name in ((arrival, "arrival of the 1 ke- hit (ns)"), (length, "ToT of the 1 ke- hit (ns)")):
+        axes.set_xscale("log")
+        axes.set_xticks([delay * 1e6 for delay in DELAYS], [f"{delay * 1e6:g}" for delay in DELAYS])
+        axes.minorticks_off()
+        axes.set_xlabel("delay after the large hit (us)")
+        axes.set_ylabel(name)
+        axes.grid(alpha=0.3, which="both")
+    arrival.legend(fontsize=6)
+    configs = ", ".join(dict.fromkeys(row["config"] for row in rows))
+    figure.suptitle(f"Double pulses, {configs}\n{', '.join(corners)}; 1 ke- 2 to 50 us after 30 or 100 ke-, code 8, "
+                    "500 e-\nmerged runs left out, dotted: 1 ke- alone", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(path)
+    pyplot.close(figure)
+
+
+def main(workers, corners=CORNERS):
+    for stale in FOLDER.glob("retry_*"):
+        shutil.rmtree(stale)
     FOLDER.mkdir(parents=True, exist_ok=True)
-    with ThreadPoolExecutor(workers) as pool:
-        results = list(pool.map(attempt, list(cases())))
+    runs = simulations(corners, workers)
+    results = sorted((attempt(run) for run in runs), key=order)
+    labels = {(name_of(hits_of(run)), run.corner): label(run) for run in runs}
     report = table(results)
     (FOLDER / "results.txt").write_text(report)
+    found = rows(results, labels)
+    tables.write(FOLDER / "results.csv", found, FIELDS)
+    picture(found, FOLDER / "double-pulse.png")
     print(report, end="")
     failed = sum(1 for job, found, error in results if error)
-    print(f"{len(results) - failed} runs done, {failed} failed")
+    print(f"{len(results) - failed} runs done, {failed} failed; build/double-pulse/results.txt, results.csv and "
+          "double-pulse.png")
     return 1 if failed else 0
 
 
 if __name__ == "__main__":
-    sys.exit(main(int(sys.argv[1]) if len(sys.argv) > 1 else 2))
+    sys.exit(main(int(sys.argv[1]) if len(sys.argv) > 1 else 2, tuple(sys.argv[2:]) or CORNERS))

@@ -1,22 +1,21 @@
 """Bounce of the pixel's VSSA pin (and the substrate) against node 0: the largest square ripple with no false hit."""
 
 import math
-import os
+import shutil
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy
 
-from . import spice, tables
-from .corners import header
-from .decks import gain_lines, pixel_lines, threshold_lines
+from . import spice, study, tables
+from .coupling import label
 from .hits import CODES, RIPPLE_HIT, SLOT
 from .waves import crossings, hit_errors, read
 
 ROOT = Path(__file__).resolve().parent.parent
 FOLDER = ROOT / "build" / "ground-bounce"
-EXTRACTED = ROOT / "build" / "extracted" / "preamp.spice"
+BENCH = "ground_bounce"
 
 CORNERS = ("typical", "slow_hot")
 
@@ -24,14 +23,12 @@ CORNERS = ("typical", "slow_hot")
 STEPS_MV = (0.1, 0.2, 0.5, 1, 2, 5, 10, 20)
 RESOLUTION_MV = 0.05
 
-# maximum step of the bounce run in ns, and the one for a retry
-STEP_NS = 0.5
-RETRY_STEP_NS = 0.2
+# maximum step of the bounce run: the deck's default, and the one for a retry
+STEP = 0.5e-9
+RETRY_STEP = 0.2e-9
+RUN_MINUTES = 60
 
 STOP = 10e-6
-ELECTRON = 1.602176634e-19
-TEST_CAPACITOR = 5e-15
-CHARGE = 10000
 
 # OUT ripple is taken after the start-up and before the 10 ke- hit
 QUIET = (1e-6, 1.95e-6)
@@ -40,57 +37,6 @@ QUIET = (1e-6, 1.95e-6)
 # peak-to-peak step and OUT overshoots for a few hundred ns. False hits are also counted
 # after this onset, to tell a bounce that starts from a quiet ground from a steady one.
 ONSET = 0.5e-6
-
-
-def bounce_source(amplitude_mv):
-    """The square wave on VSSA against node 0, with the edges and period of the ripple bench."""
-    half = amplitude_mv * 1e-3 / 2
-    return f"pulse({-half:.6g} {half:.6g} 0 1n 1n 11.5n 25n)"
-
-
-def deck(corner, amplitude_mv, step_ns=STEP_NS, preamp=EXTRACTED):
-    fixtures = ROOT / "benches" / "fixtures"
-    calibration = "\n".join(f"  {line}" if line else "" for line in gain_lines() + threshold_lines())
-    drop = -CHARGE * ELECTRON / TEST_CAPACITOR
-    return f"""* ground bounce at {corner}: {amplitude_mv:g} mV pp, 40 MHz square on VSSA against node 0, {CHARGE // 1000} ke- at 2 us
-{header(corner)}.include {preamp}
-.include {fixtures}/pixel_fixture.spice
-.include {fixtures}/cells.spice
-
-.param ileak=0 code=8 vthr_idle={{vfbk+0.3}}
-{pixel_lines(ground="vssa")}
-
-* VSSA and every body in the pixel move against the sensor's return, the test pulse and the column
-vbounce vssa_s 0 {bounce_source(amplitude_mv)}
-rssa vssa_s vssa 1
-
-.option noinit
-.control
-save v(xdut.out) v(vthr) v(hit) v(vddd)
-set wr_singlescale
-
-foreach code {' '.join(str(code) for code in CODES)}
-  alterparam code = $code
-  reset
-
-  * gain and trip point, bounce off
-  alter @vbounce[pulse] = [ 0 0 0 1n 1n 11.5n 25n ]
-{calibration}
-  set threshold = $&level
-  echo "gain_$code = $gain"
-  echo "trip_time_$code = $&trip_time"
-  echo "trip_$code = $&trip"
-  echo "level_$code = $threshold"
-
-  * 10 us of bounce at a 500 e- threshold, {CHARGE // 1000} ke- at 2 us
-  reset
-  alter @vthreshold[pwl] = [ 0 $threshold 1 $threshold ]
-  alter @vtest[pwl] = [ 0 0 {RIPPLE_HIT:g} 0 {RIPPLE_HIT + 1e-9:g} {drop:.6g} ]
-  tran 0.1n {STOP:g} 0 {step_ns:g}n
-  wrdata bounce_code_$code v(hit) v(xdut.out) v(vddd)
-end
-.endc
-"""
 
 
 def peak_to_peak(time, value, start, stop):
@@ -133,13 +79,21 @@ def measure(folder, text):
 
 
 def run(corner, amplitude_mv):
-    """One deck in its own folder, retried once on a shorter step if it stops on a vanishing timestep."""
-    if not EXTRACTED.is_file():
-        raise spice.SimulationError(f"{EXTRACTED.relative_to(ROOT)} is missing; run signoff extract first")
-    folder = spice.fresh_folder(FOLDER / corner / f"{amplitude_mv:g}mV")
-    text, step = spice.run_stepped(folder / "run.sp", folder, lambda ns: deck(corner, amplitude_mv, ns),
-                                   STEP_NS, RETRY_STEP_NS)
-    return {"codes": measure(folder, text), "step_ns": step}
+    """One run in its own folder, repeated once on a shorter step if it stops on a vanishing timestep."""
+    folder = FOLDER / corner / f"{amplitude_mv:g}mV"
+    at = {"bounce": [f"{amplitude_mv * 1e-3:g}"]}
+    found, = study.sim([BENCH], folder, (corner,), at, 1, RUN_MINUTES)
+    if "timestep too small" in found.error.lower():
+        found, = study.sim([BENCH], folder.with_name(folder.name + "_retry"), (corner,),
+                          {**at, "max_step": [f"{RETRY_STEP:g}"]}, 1, RUN_MINUTES)
+    if found.error:
+        raise spice.SimulationError(f"{found.where()}: {found.error}")
+    step, = found.values(["max_step"])
+    try:
+        codes = measure(found.folder, found.text)
+    except spice.SimulationError as error:
+        raise spice.SimulationError(f"{found.where()}: {error}") from None
+    return {"codes": codes, "step_ns": step * 1e9, "label": label(found)}
 
 
 def worst(result, figure="false_hits"):
@@ -233,12 +187,12 @@ def after_onset(corner, runs, error):
            f"the first at {late[0]:g} mV pp (runs of the search only, not bisected)"
 
 
-def table(searches):
+def table(searches, config=study.CONFIG):
     codes = " ".join(f"{'code ' + str(code):>7}" for code in CODES)
     lines = [
         "Ground bounce on VSSA against node 0 (make ground-bounce): 40 MHz square, 1 ns edges, 10 us, "
         "10 ke- at 2 us, 500 e- threshold.",
-        "Extracted preamplifier (build/extracted/preamp.spice), discriminator and trim DAC from their schematics.",
+        f"The pixel as {config} configures it, cells as signoff supplied them (cells column of results.csv).",
         "False hits are counted per trim code over the whole 10 us, as the ripple bench counts them. The source",
         "starts at its low level, so its first edge is a whole peak-to-peak step, and the next column gives the",
         f"worst code's false hits after {ONSET * 1e6:g} us, once that overshoot has passed. OUT ripple is the largest",
@@ -263,38 +217,85 @@ def table(searches):
     return "\n".join(lines) + "\n"
 
 
+FIELDS = ["config", "corner", "parameters", "cells", "bounce_mv_pp", "code", "false_hits", "false_hits_after_onset",
+          "missed", "out_mv_pp", "out_e_pp", "gain_mv_per_ke", "trip_mv", "threshold_mv", "step_ns", "status", "error"]
+
+
 def rows(searches):
     found = []
     for corner, runs, passed, failed, error in searches:
         for amplitude, result in sorted(runs, key=lambda item: item[0]):
             for code, figures in result["codes"].items():
                 found.append({
-                    "corner": corner, "bounce_mv_pp": f"{amplitude:g}", "code": code,
+                    **result["label"], "bounce_mv_pp": f"{amplitude:g}", "code": code,
                     "false_hits": figures["false_hits"], "false_hits_after_onset": figures["late_false_hits"],
                     "missed": figures["missed"],
                     "out_mv_pp": f"{figures['out_pp_mv']:.4g}", "out_e_pp": f"{figures['out_pp_e']:.4g}",
                     "gain_mv_per_ke": f"{figures['gain_mv_per_ke']:.4g}", "trip_mv": f"{figures['trip_mv']:.4g}",
                     "threshold_mv": f"{figures['threshold_mv']:.4g}", "step_ns": f"{result['step_ns']:g}",
+                    "status": "ok",
                 })
+        if error:
+            found.append({"config": study.CONFIG, "corner": corner, "status": "failed", "error": error})
     return found
 
 
-def main(workers):
-    # the kit's .spiceinit names the kit through PDK
-    os.environ["PDK"] = "ihp-sg13g2"
+def picture(rows, path):
+    """OUT ripple against the bounce at each corner, with the runs that gave a false hit."""
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    # as read back from the CSV
+    rows = [{key: str(value) for key, value in row.items()} for row in rows]
+    figure, axes = pyplot.subplots(figsize=(6, 4), dpi=100)
+    corners = list(dict.fromkeys(row["corner"] for row in rows))
+    for corner in corners:
+        runs = {}
+        for row in rows:
+            if row["corner"] == corner and row["status"] == "ok":
+                ripple, false = runs.get(float(row["bounce_mv_pp"]), (0.0, 0))
+                runs[float(row["bounce_mv_pp"])] = (max(ripple, float(row["out_mv_pp"])), false + int(row["false_hits"]))
+        if not runs:
+            continue
+        amplitudes = sorted(runs)
+        line, = axes.plot(amplitudes, [runs[amplitude][0] for amplitude in amplitudes], "o-", markersize=3,
+                          label=corner)
+        failing = [amplitude for amplitude in amplitudes if runs[amplitude][1]]
+        axes.plot(failing, [runs[amplitude][0] for amplitude in failing], "x", color=line.get_color(), markersize=8)
+    axes.plot([], [], "kx", label="false hit at code 0, 8 or 15")
+    axes.set_xscale("log")
+    axes.set_yscale("log")
+    axes.set_xlabel("bounce of VSSA against node 0 (mV pp)")
+    axes.set_ylabel("OUT ripple, largest code (mV pp)")
+    configs = ", ".join(dict.fromkeys(row["config"] for row in rows))
+    axes.set_title(f"Ground bounce, {configs}\n{', '.join(corners)}; 40 MHz square, 10 ke- at 2 us, 500 e-, "
+                   "codes 0, 8, 15", fontsize=9)
+    axes.legend(fontsize=7)
+    axes.grid(alpha=0.3, which="both")
+    figure.tight_layout()
+    figure.savefig(path)
+    pyplot.close(figure)
+
+
+def main(workers, corners=CORNERS):
+    for corner in corners:
+        shutil.rmtree(FOLDER / corner, ignore_errors=True)
     FOLDER.mkdir(parents=True, exist_ok=True)
-    with ThreadPoolExecutor(workers) as pool:
-        searches = list(pool.map(corner_search, CORNERS))
+    with ThreadPoolExecutor(max(1, min(workers, len(corners)))) as pool:
+        searches = list(pool.map(corner_search, corners))
 
     report = table(searches)
     (FOLDER / "results.txt").write_text(report)
-    if found := rows(searches):
-        tables.write(FOLDER / "results.csv", found)
+    found = rows(searches)
+    tables.write(FOLDER / "results.csv", found, FIELDS)
+    picture(found, FOLDER / "ground-bounce.png")
     print(report, end="")
     failed = [corner for corner, _, _, _, error in searches if error]
-    print(f"{len(searches) - len(failed)} corners done, {len(failed)} failed")
+    print(f"{len(searches) - len(failed)} corners done, {len(failed)} failed; build/ground-bounce/results.txt, "
+          "results.csv and ground-bounce.png")
     return 1 if failed else 0
 
 
 if __name__ == "__main__":
-    sys.exit(main(int(sys.argv[1]) if len(sys.argv) > 1 else 2))
+    sys.exit(main(int(sys.argv[1]) if len(sys.argv) > 1 else 2, tuple(sys.argv[2:]) or CORNERS))

@@ -1,71 +1,23 @@
 """What a 300 ke- hit does at IN and to ToT, against 100 ke-, at the four corners."""
 
-import os
-import shutil
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy
 
-from . import spice, tables, waves
-from .curves import pulse
-from .decks import gain_lines, pixel_lines, threshold_lines
-from .corners import CORNERS, header
+from . import spice, study, tables, waves
+from .curves import label, pulse
 
 ROOT = Path(__file__).resolve().parent.parent
-FIXTURES = ROOT / "benches" / "fixtures"
-EXTRACTED = ROOT / "build" / "extracted" / "preamp.spice"
 OUTPUT = ROOT / "build" / "large-hit"
+BENCH = "large_hit"
 
 CHARGES = (100000, 300000)
-ELECTRON = 1.602176634e-19
-TEST_CAPACITOR = 5e-15
 INJECTION = 200.5e-9
-THRESHOLD_E = 500
 
-# maximum step of the hit runs in ns, and the one for a retry
-STEP_NS = 20
-RETRY_STEP_NS = 5
-
-
-def deck(corner, preamp=EXTRACTED, step_ns=STEP_NS):
-    """Gain and trip point as in the tot bench (code 8, Ikrum 3 nA, no leakage), then each charge
-    from rest at 500 e- above the trip point. The run lasts 0.2 ns per electron, which leaves
-    the 300 ke- hit about twice its expected ToT."""
-    calibration = "\n".join(gain_lines() + threshold_lines(electrons=THRESHOLD_E))
-    charges = " ".join(str(charge) for charge in CHARGES)
-    return header(corner) + f"""* large hit at {corner}: {', '.join(f'{charge // 1000} ke-' for charge in CHARGES)}
-.include {preamp}
-.include {FIXTURES / "pixel_fixture.spice"}
-.include {FIXTURES / "cells.spice"}
-
-.param ileak=0 code=8 ikrum=3n vthr_idle={{vfbk+0.3}}
-{pixel_lines()}
-
-.option noinit
-.control
-save v(in) v(xdut.out) v(vthr) v(hit) v(vddd)
-set wr_singlescale
-
-* gain from a 1 ke- hit, threshold out of the way
-{calibration}
-echo "gain = $gain"
-echo "trip_time = $&trip_time"
-echo "trip = $&trip"
-echo "level = $&level"
-alter @vthreshold[pwl] = [ 0 $&level 1 $&level ]
-
-* each charge from rest; the quiet tail takes a long step
-foreach charge {charges}
-  let drop = -$charge * {ELECTRON} / {TEST_CAPACITOR}
-  let stop = 1.5u + $charge * 0.2n
-  alter @vtest[pwl] = [ 0 0 200n 0 201n $&drop ]
-  tran 0.5n $&stop 0 {step_ns}n
-  wrdata large_$charge v(hit) v(in) v(xdut.out) v(vddd)
-end
-.endc
-"""
+# A long step can land in a HIT edge and stop the run on a vanishing timestep, so such a run is
+# repeated once at the finer step.
+RETRY_STEP = 5e-9
 
 
 def time_below(time, value, level=0.0):
@@ -104,38 +56,42 @@ def hit_figures(time, hit, vin, out, supply):
 
 def measure(folder, text):
     """Calibration and the figures of each charge from a finished run."""
-    gain, trip_time, trip, level = spice.values(text, ["gain", "trip_time", "trip", "level"])
+    gain, trip_time, trip, level, step = spice.values(text, ["gain", "trip_time", "trip", "level", "max_step"])
     if gain <= 0:
         raise spice.SimulationError(f"gain {gain:.4g} V/e- is not positive")
     if not 200e-9 < trip_time < 2.6e-6:
         raise spice.SimulationError(f"trip point found at {trip_time:.4g} s, outside the sweep")
-    found = {"gain_mv_per_ke": gain * 1e6, "threshold_mv": level * 1e3}
+    found = {"gain_mv_per_ke": gain * 1e6, "threshold_mv": level * 1e3, "step_ns": step * 1e9}
     for charge in CHARGES:
         found[charge] = hit_figures(*waves.read(Path(folder) / f"large_{charge}", 5))
     return found
 
 
-def attempt(corner):
-    folder = OUTPUT / corner
+def stopped_on_step(run):
+    return "timestep too small" in run.error.lower()
+
+
+def attempt(run):
+    """(run, figures, error) of one run; an unreadable result is its error."""
     try:
-        if not EXTRACTED.is_file():
-            raise spice.SimulationError(f"{EXTRACTED.relative_to(ROOT)} is missing; run signoff extract first")
-        spice.fresh_folder(folder)
-        text, step = spice.run_stepped(folder / "run.sp", folder, lambda ns: deck(corner, step_ns=ns),
-                                       STEP_NS, RETRY_STEP_NS)
-        return corner, {**measure(folder, text), "step_ns": step}, ""
+        if run.error:
+            raise spice.SimulationError(run.error)
+        return run, measure(run.folder, run.text), ""
     except spice.SimulationError as error:
-        return corner, {}, str(error)
+        return run, {}, str(error)
 
 
 def rows(results):
     found = []
-    for corner, figures, error in results:
+    for run, figures, error in results:
+        if error:
+            found.append({**label(run), "charge_ke": "", "status": f"failed: {error}"})
+            continue
         small, large = (figures[charge] for charge in CHARGES)
         for charge in CHARGES:
             hit = figures[charge]
             found.append({
-                "corner": corner,
+                **label(run),
                 "charge_ke": charge // 1000,
                 "in_min_mv": f"{hit['in_min_v'] * 1e3:.1f}",
                 "in_below_0_ns": f"{hit['in_below_0_ns']:.1f}",
@@ -145,9 +101,14 @@ def rows(results):
                 "out_peak_mv": f"{hit['out_peak_v'] * 1e3:.1f}",
                 "gain_mv_per_ke": f"{figures['gain_mv_per_ke']:.2f}",
                 "threshold_mv": f"{figures['threshold_mv']:.1f}",
-                "step_ns": figures["step_ns"],
+                "step_ns": f"{figures['step_ns']:g}",
+                "status": "ok",
             })
     return found
+
+
+FIELDS = ["config", "corner", "parameters", "cells", "charge_ke", "in_min_mv", "in_below_0_ns", "tot_us", "tot_ratio",
+          "pulses", "out_peak_mv", "gain_mv_per_ke", "threshold_mv", "step_ns", "status"]
 
 
 def text(table):
@@ -156,34 +117,72 @@ def text(table):
                ("pulses", "pulses", 6), ("out_peak_mv", "OUT peak mV", 11), ("gain_mv_per_ke", "mV/ke-", 7),
                ("threshold_mv", "VTHR mV", 8), ("step_ns", "step ns", 7)]
     lines = [" ".join(f"{title:>{width}}" for key, title, width in columns)]
-    lines += [" ".join(f"{row[key]!s:>{width}}" for key, title, width in columns) for row in table]
+    for row in table:
+        if row["status"] != "ok":
+            lines.append(f"{row['corner']:>9} {row['status']}")
+            continue
+        lines.append(" ".join(f"{row[key]!s:>{width}}" for key, title, width in columns))
     lines += ["", "ratio is ToT at 300 ke- over ToT at 100 ke-; threshold 500 e- above the trip point, code 8, "
               "Ikrum 3 nA, no leakage"]
     return "\n".join(lines) + "\n"
 
 
-def main(workers):
-    # the kit's .spiceinit names the kit through PDK
-    os.environ["PDK"] = "ihp-sg13g2"
-    shutil.rmtree(OUTPUT, ignore_errors=True)
-    OUTPUT.mkdir(parents=True)
-    with ThreadPoolExecutor(workers) as pool:
-        results = list(pool.map(attempt, CORNERS))
+def picture(rows, path):
+    """Lowest IN and ToT at 100 and 300 ke- at each corner, from the rows of results.csv."""
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
 
-    broken = [(corner, error) for corner, figures, error in results if error]
-    for corner, error in broken:
-        print(f"{corner}: FAILED {error}")
-    if broken:
-        print(f"{len(results) - len(broken)} runs done, {len(broken)} failed")
-        return 1
+    done = [row for row in rows if row["status"] == "ok"]
+    if not done:
+        raise spice.SimulationError("no large-hit rows to draw")
+    corners = list(dict.fromkeys(row["corner"] for row in done))
+    plot, (in_axes, tot_axes) = pyplot.subplots(1, 2, figsize=(6, 4), dpi=100)
+    plot.suptitle(f"{done[0]['config']}: large hits at {', '.join(corners)}\n"
+                  "code 8, 500 e- threshold, Ikrum 3 nA, no leakage", fontsize=8)
+    width = 0.38
+    for shift, charge in ((-width / 2, "100"), (width / 2, "300")):
+        chosen = [next(row for row in done if row["corner"] == corner and str(row["charge_ke"]) == charge)
+                  for corner in corners]
+        places = [index + shift for index in range(len(corners))]
+        in_axes.bar(places, [float(row["in_min_mv"]) for row in chosen], width, label=f"{charge} ke-")
+        tot_axes.bar(places, [float(row["tot_us"]) for row in chosen], width, label=f"{charge} ke-")
+    in_axes.axhline(0, color="black", linewidth=0.8)
+    in_axes.set_ylabel("lowest IN (mV)", fontsize=7)
+    tot_axes.set_ylabel("ToT (us)", fontsize=7)
+    for axes in (in_axes, tot_axes):
+        axes.set_xticks(range(len(corners)), corners, rotation=20, fontsize=7)
+        axes.tick_params(labelsize=7)
+        axes.grid(True, axis="y", alpha=0.3)
+        axes.legend(fontsize=7)
+    plot.tight_layout()
+    plot.savefig(path, dpi=100)
+    pyplot.close(plot)
+
+
+def main(jobs):
+    OUTPUT.mkdir(parents=True, exist_ok=True)
+    runs = study.sim([BENCH], OUTPUT / "runs" / "first", study.CORNERS, jobs=jobs)
+    again = [run.corner for run in runs if stopped_on_step(run)]
+    if again:
+        print(f"repeating {', '.join(again)} at a {RETRY_STEP * 1e9:g} ns step")
+        retried = study.sim([BENCH], OUTPUT / "runs" / "retry", again, {"max_step": [RETRY_STEP]}, jobs)
+        runs = [run for run in runs if not stopped_on_step(run)] + retried
+    runs.sort(key=lambda run: study.CORNERS.index(run.corner))
+    results = [attempt(run) for run in runs]
 
     table = rows(results)
-    report = "Large hits, extracted preamplifier, schematic disc and trim DAC (make large-hit)\n\n" + text(table)
-    tables.write(OUTPUT / "results.csv", table)
+    report = f"Large hits, {study.CONFIG} (make large-hit)\n\n" + text(table)
+    tables.write(OUTPUT / "results.csv", table, FIELDS)
     (OUTPUT / "results.txt").write_text(report)
     print(report, end="")
-    print(f"{len(results)} runs done; build/large-hit/results.txt and results.csv")
-    return 0
+    broken = [(run, error) for run, figures, error in results if error]
+    if len(broken) < len(results):
+        picture(table, OUTPUT / "large-hit.png")
+    for run, error in broken:
+        print(f"{run.where()}: FAILED {error}")
+    print(f"{len(results) - len(broken)} runs done, {len(broken)} failed; build/large-hit/results.txt and results.csv")
+    return 1 if broken else 0
 
 
 if __name__ == "__main__":

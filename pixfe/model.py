@@ -14,7 +14,6 @@ from pathlib import Path
 import numpy
 
 from . import spice
-from .decks import pixel_lines
 from .waves import crossings, read
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -45,6 +44,23 @@ DROOP_READS = (0.3e-6, 2e-6, 20e-6)
 # between the Cc pole (a few kHz) and the TAIL node's (a few MHz)
 PAIR_FREQUENCIES = (0.3e6, 0.6e6, 1.2e6)
 PAIR_LEVELS = (-20e-3, 0, 20e-3, 40e-3, 80e-3, 300e-3)
+
+
+def pixel_lines(threshold="pwl(0 {vthr_idle} 1 {vthr_idle})", test="pwl(0 0 200n 0 201n -32.04m)"):
+    """Supplies through 1 ohm, the threshold and test-pulse sources and the pixel, for pixel_fixture.spice,
+    in the decks of the command benches (this one and the trim search)."""
+    return "\n".join([
+        "vdda_source vdda_s 0 {vdd}",
+        "rdda vdda_s vdda_bus 1",
+        "vddd_source vddd_s 0 {vddd}",
+        "rddd vddd_s vddd_bus 1",
+        "vssd_source vssd_s 0 0",
+        "rssd vssd_s vssd_bus 1",
+        f"vthreshold threshold 0 {threshold}",
+        f"vtest pulse 0 {test}",
+        "xdut in hit trim0 trim1 trim2 trim3 vfbk vthr vbkrum vbpre vcasp vcasn vbota vbgain vbinv vbdac vcasdac",
+        "+ vdda vddd 0 vssd_bus pixel",
+    ])
 
 
 def slowing(ikrum):

@@ -1,4 +1,4 @@
-"""Datasheet pictures of the pixel, from make curves and a sign-off values.csv."""
+"""Datasheet pictures of the pixel, from the studies' CSVs and a sign-off values.csv."""
 
 # The PNGs in doc/ are written here and committed with this file, so a change to either goes with
 # a fresh make plots.
@@ -12,12 +12,14 @@ import matplotlib
 matplotlib.use("Agg")
 from matplotlib import pyplot  # noqa: E402
 
-from .corners import CORNERS  # noqa: E402
+from . import study  # noqa: E402
 
+CORNERS = study.CORNERS
 ROOT = Path(__file__).resolve().parent.parent
-CURVES = ROOT / "build" / "curves"
+BUILD = ROOT / "build"
+CURVES = BUILD / "curves"
 DOC = ROOT / "doc"
-SOURCE = "transistors, extracted preamplifier, make curves"
+SOURCE = f"make curves, {study.CONFIG}, cells extracted"
 SIZE = (6, 4)
 DPI = 100
 
@@ -44,9 +46,17 @@ def number(row, column):
         raise SystemExit(f"plots: '{text}' in column {column} is not a number") from None
 
 
+def same(text, value):
+    """A field equals a wanted value, as numbers where both are numbers."""
+    try:
+        return float(text) == float(value)
+    except ValueError:
+        return text == value
+
+
 def series(rows, x, y, **match):
     points = [(number(row, x), number(row, y)) for row in rows
-              if all(row[key] == value for key, value in match.items())]
+              if all(same(row[key], value) for key, value in match.items())]
     points = sorted((a, b) for a, b in points if a is not None and b is not None)
     return [a for a, b in points], [b for a, b in points]
 
@@ -58,11 +68,12 @@ def figure(title):
     return plot, axes
 
 
-def save(plot, name):
+def save(plot, name, folder=DOC):
     plot.tight_layout()
-    plot.savefig(DOC / name, dpi=DPI)
+    folder.mkdir(parents=True, exist_ok=True)
+    plot.savefig(folder / name, dpi=DPI)
     pyplot.close(plot)
-    print(f"wrote doc/{name}")
+    print(f"wrote {(folder / name).relative_to(ROOT)}")
 
 
 def tot_vs_charge(rows):
@@ -97,8 +108,7 @@ def where(text):
 
 def gain_enc_corners(rows):
     plot, (gain_axes, enc_axes) = pyplot.subplots(1, 2, figsize=SIZE, dpi=DPI)
-    # sign-off names the run by its schematic blocks; the preamplifier in it is the extraction
-    plot.suptitle("gain and ENC over the corners: signoff run, extracted preamplifier", fontsize=9)
+    plot.suptitle("gain and ENC over the corners: signoff run signoff/pixel.toml, cells extracted", fontsize=9)
     positions = range(len(CORNERS))
     for axes, name, label in ((gain_axes, "gain", "gain (mV/ke-)"), (enc_axes, "enc", "ENC (e- rms)")):
         for ileak, marker in ((0.0, "o"), (1e-9, "s")):
@@ -143,11 +153,11 @@ def leakage(rows):
     save(plot, "leakage.png")
 
 
-def linearity(rows):
+def linearity(rows, folder=DOC):
     plot, (typical_axes, corner_axes) = pyplot.subplots(1, 2, figsize=SIZE, dpi=DPI)
-    plot.suptitle("ToT at a 500 e- threshold: model (lines), transistors (points), make linearity", fontsize=8)
+    plot.suptitle(f"ToT at a 500 e- threshold: model (lines), transistors (points)\nmake linearity, {study.CONFIG}, cells extracted", fontsize=8)
     for ikrum in sorted({row["ikrum_na"] for row in rows}, key=float):
-        for ileak, style in (("0.0", "-"), ("1.0", "--")):
+        for ileak, style in (("0", "-"), ("1", "--")):
             charge, tot = series(rows, "charge_e", "tot_model_ns", corner="typical", ikrum_na=ikrum, ileak_na=ileak)
             if not charge:
                 continue
@@ -158,9 +168,9 @@ def linearity(rows):
                               markersize=4, linestyle="none", color=line.get_color())
     typical_axes.set_title("typical, Ikrum and leakage", fontsize=8)
     for corner in CORNERS:
-        charge, tot = series(rows, "charge_e", "tot_model_ns", corner=corner, ikrum_na="3.0", ileak_na="0.0")
+        charge, tot = series(rows, "charge_e", "tot_model_ns", corner=corner, ikrum_na="3", ileak_na="0")
         line, = corner_axes.plot([value / 1000 for value in charge], [value / 1000 for value in tot], label=corner)
-        charge, tot = series(rows, "charge_e", "tot_transistors_ns", corner=corner, ikrum_na="3.0", ileak_na="0.0")
+        charge, tot = series(rows, "charge_e", "tot_transistors_ns", corner=corner, ikrum_na="3", ileak_na="0")
         corner_axes.plot([value / 1000 for value in charge], [value / 1000 for value in tot], marker="o", markersize=4,
                          linestyle="none", color=line.get_color())
     corner_axes.set_title("3 nA, 0 nA, every corner", fontsize=8)
@@ -171,12 +181,12 @@ def linearity(rows):
         axes.set_ylabel("ToT (us)")
         axes.grid(True, which="both", alpha=0.3)
         axes.legend(fontsize=6)
-    save(plot, "linearity.png")
+    save(plot, "linearity.png", folder)
 
 
-def scan(rows):
+def scan(rows, folder=DOC):
     from .linearity import s_curve
-    plot, axes = figure("threshold scans at typical: model (lines), transistors (points), make scan")
+    plot, axes = figure(f"threshold scans at typical: model (lines), transistors (points)\nmake scan, {study.CONFIG}, cells extracted")
     for row in rows:
         if row["corner"] != "typical":
             continue
@@ -190,42 +200,20 @@ def scan(rows):
     axes.set_xlabel("charge (ke-)")
     axes.set_ylabel("share of hits that fire")
     axes.legend(fontsize=7)
-    save(plot, "scan.png")
-
-
-def sensor_capacitance(rows):
-    """Gain, ENC at 1 nA and the worst time of arrival against the sensor, each against its limit."""
-    plot, panels = pyplot.subplots(1, 3, figsize=(8, 3.2), dpi=DPI)
-    plot.suptitle("against sensor capacitance: make sensor-cap, extracted preamplifier", fontsize=9)
-    for axes, column, label, limit in ((panels[0], "gain_0na", "gain (mV/ke-)", 35),
-                                       (panels[1], "enc_1na", "ENC at 1 nA (e- rms)", 110),
-                                       (panels[2], "toa_ns", "time of arrival (ns)", 25)):
-        for corner in ("typical", "slow_hot"):
-            capacitance, value = series(rows, "csensor_ff", column, corner=corner)
-            if not capacitance:
-                raise SystemExit(f"plots: no {column} at {corner} in the sensor-cap results")
-            axes.plot(capacitance, value, marker="o", markersize=3, label=corner)
-        axes.axhline(limit, color="gray", linestyle="--", linewidth=1)
-        axes.set_xlabel("sensor (fF)", fontsize=8)
-        axes.set_ylabel(label, fontsize=8)
-        axes.tick_params(labelsize=7)
-        axes.grid(True, alpha=0.3)
-    panels[0].legend(fontsize=7)
-    save(plot, "sensor_capacitance.png")
+    save(plot, "scan.png", folder)
 
 
 def main(values):
-    if values == "sensor-cap":
-        sensor_capacitance(table(ROOT / "build" / "sensor-cap" / "results.csv"))
-        return
-    if values == "model":
-        linearity(table(ROOT / "build" / "linearity" / "results.csv"))
-        scan(table(ROOT / "build" / "scan" / "results.csv"))
-        return
+    from . import count_rate, sensor_cap
     tot_vs_charge(table(CURVES / "tot_vs_charge.csv"))
     timewalk(table(CURVES / "timewalk.csv"))
-    gain_enc_corners(table(values))
     leakage(table(CURVES / "leakage.csv"))
+    gain_enc_corners(table(values))
+    linearity(table(BUILD / "linearity" / "results.csv"))
+    scan(table(BUILD / "scan" / "results.csv"))
+    sensor_cap.picture(table(BUILD / "sensor-cap" / "results.csv"), DOC / "sensor_capacitance.png")
+    count_rate.picture(table(BUILD / "count-rate" / "results.csv"), DOC / "count_rate.png")
+    print("wrote doc/sensor_capacitance.png and doc/count_rate.png")
 
 
 if __name__ == "__main__":

@@ -1,23 +1,15 @@
 """Gain, ENC and time of arrival of the whole pixel against sensor capacitance, outside sign-off."""
 
-import os
-import shutil
 import sys
-from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass
 from pathlib import Path
 
-from . import spice, tables
-from .decks import ONE_KE, pixel_lines
-from .corners import header
+from . import spice, study, tables
 
 ROOT = Path(__file__).resolve().parent.parent
-BENCHES = ROOT / "benches"
-EXTRACTED = ROOT / "build" / "extracted" / "preamp.spice"
 OUTPUT = ROOT / "build" / "sensor-cap"
 
 CORNERS = ("typical", "slow_hot")
-CAPACITANCES = (25e-15, 50e-15, 75e-15, 100e-15, 150e-15)
+CAPACITANCES = ("25f", "50f", "75f", "100f", "150f")
 LEAKAGES = (0.0, 1e-9)
 CODES = (0, 8, 15)
 
@@ -26,122 +18,41 @@ GAIN_LIMITS = (35.0, 65.0)
 ENC_LIMIT = 110.0
 TOA_LIMIT = 25.0
 
-# what each sign-off bench prints
+# the rows' own benches; gain and enc run at both leakages of their rows, toa without leakage
+BENCHES = ("gain", "enc", "toa")
 FIGURES = {
     "gain": ["gain_mv_per_ke"],
     "enc": ["enc_e"],
     "toa": [f"delay_ns_code_{code}" for code in CODES] + ["delay_ns"],
 }
 
-# The deck prints what the sensor's devices really got, so that a parameter that did not reach
-# them fails the run instead of giving a curve of one capacitance.
-SENSOR_CHECK = """* what the sensor got
-let sensor_capacitance = @c.xsensor.csensor[capacitance]
-let sensor_leakage = @i.xsensor.ileakage[dc]
-print sensor_capacitance sensor_leakage
-"""
 
-
-@dataclass(frozen=True)
-class Job:
-    bench: str
-    corner: str
-    capacitance: float
-    ileak: float = 0.0
-
-    @property
-    def name(self):
-        return f"{self.bench}_{self.capacitance * 1e15:g}f_{self.ileak * 1e9:g}n"
-
-
-def jobs():
-    found = []
-    for corner in CORNERS:
-        for capacitance in CAPACITANCES:
-            found += [Job("gain", corner, capacitance, ileak) for ileak in LEAKAGES]
-            found += [Job("enc", corner, capacitance, ileak) for ileak in LEAKAGES]
-            found.append(Job("toa", corner, capacitance))
-    return found
-
-
-def control(bench):
-    """The .control block of a sign-off bench, as it stands, so that the study measures exactly as sign-off does."""
-    text = (BENCHES / f"{bench}.sp").read_text()
-    start, end = text.find("\n.control\n"), text.find("\n.endc")
-    if start < 0 or end < start:
-        raise spice.SimulationError(f"benches/{bench}.sp has no .control block")
-    return text[start + 1:end + 1]
-
-
-def deck(job, preamp=EXTRACTED):
-    """The bench's own measurement on the pixel of pixel_lines(), with the extracted preamplifier
-    ahead of the schematic that the cell fixture includes."""
-    body = control(job.bench).replace(".control\n", ".control\n" + SENSOR_CHECK + "\n", 1)
-    test = ONE_KE + " ac 1" if job.bench == "enc" else ONE_KE
-    return header(job.corner) + f"""* sensor capacitance: {job.bench} bench, {job.capacitance * 1e15:g} fF, leakage {job.ileak:g} A
-.include {preamp}
-.include {BENCHES / "fixtures" / "pixel_fixture.spice"}
-.include {BENCHES / "fixtures" / "cells.spice"}
-
-.param ileak={job.ileak:g} csensor={job.capacitance:g} vthr_idle={{vfbk+0.3}}
-{pixel_lines(test=test)}
-
-.option noinit
-{body}.endc
-"""
-
-
-def figures(job, text):
-    """The bench's figures from a run's printout, after checking that the sensor got the job's values."""
-    capacitance, leakage = spice.values(text, ["sensor_capacitance", "sensor_leakage"])
-    if abs(capacitance - job.capacitance) > 1e-3 * job.capacitance:
-        raise spice.SimulationError(f"the sensor got {capacitance:.4g} F, not {job.capacitance:.4g} F")
-    if abs(leakage - job.ileak) > 1e-15:
-        raise spice.SimulationError(f"the sensor leaks {leakage:.4g} A, not {job.ileak:.4g} A")
-
-    found = dict(zip(FIGURES[job.bench], spice.values(text, FIGURES[job.bench])))
-    if job.bench == "enc" and found["enc_e"] <= 0:
-        raise spice.SimulationError(f"ENC of {found['enc_e']:.4g} e- is not positive")
-    if job.bench == "toa":
+def figures(run):
+    """A run's figures, checked for what a broken run would print."""
+    found = dict(zip(FIGURES[run.bench], run.values(FIGURES[run.bench])))
+    if run.bench == "enc" and found["enc_e"] <= 0:
+        raise spice.SimulationError(f"{run.where()}: ENC of {found['enc_e']:.4g} e- is not positive")
+    if run.bench == "toa":
         delays = [found[f"delay_ns_code_{code}"] for code in CODES]
         if min(delays) <= 0:
-            raise spice.SimulationError(f"HIT rose before the test pulse: {delays} ns")
+            raise spice.SimulationError(f"{run.where()}: HIT rose before the test pulse: {delays} ns")
         if abs(found["delay_ns"] - max(delays)) > 1e-3:
-            raise spice.SimulationError(f"worst delay {found['delay_ns']:.4g} ns is not the worst of {delays} ns")
+            raise spice.SimulationError(f"{run.where()}: worst delay {found['delay_ns']:.4g} ns is not the worst of {delays} ns")
     return found
 
 
-def attempt(job):
-    folder = OUTPUT / job.corner / job.name
-    try:
-        if not EXTRACTED.is_file():
-            raise spice.SimulationError(f"{EXTRACTED.relative_to(ROOT)} is missing; run signoff extract first")
-        spice.fresh_folder(folder)
-        path = folder / "run.sp"
-        path.write_text(deck(job))
-        return job, figures(job, spice.run(path, folder, minutes=60)), ""
-    except spice.SimulationError as error:
-        return job, {}, str(error)
-
-
-def point(results, corner, capacitance):
-    """Gain at each leakage, ENC at each leakage and time of arrival at each code, for one corner and capacitance.
-    A run that failed or did not happen raises."""
+def point(runs, corner, capacitance):
+    """Gain and ENC at each leakage and time of arrival at each code, for one corner and capacitance.
+    A run that failed or is missing raises."""
     found = {}
-    for job, figures, error in results:
-        if job.corner != corner or job.capacitance != capacitance:
-            continue
-        if error:
-            raise spice.SimulationError(f"{corner} {job.name}: {error}")
-        if job.bench == "toa":
-            found.update({f"toa_code_{code}_ns": figures[f"delay_ns_code_{code}"] for code in CODES})
-            found["toa_ns"] = figures["delay_ns"]
-        else:
-            key, figure = ("gain", "gain_mv_per_ke") if job.bench == "gain" else ("enc", "enc_e")
-            found[f"{key}_{job.ileak * 1e9:g}na"] = figures[figure]
-    wanted = [f"{key}_{ileak * 1e9:g}na" for key in ("gain", "enc") for ileak in LEAKAGES] + ["toa_ns"]
-    if missing := [key for key in wanted if key not in found]:
-        raise spice.SimulationError(f"{corner} at {capacitance * 1e15:g} fF has no " + ", ".join(missing))
+    for ileak in LEAKAGES:
+        gain = study.pick(runs, "gain", corner, csensor=capacitance, ileak=ileak)
+        enc = study.pick(runs, "enc", corner, csensor=capacitance, ileak=ileak)
+        found[f"gain_{ileak * 1e9:g}na"] = figures(gain)["gain_mv_per_ke"]
+        found[f"enc_{ileak * 1e9:g}na"] = figures(enc)["enc_e"]
+    toa = figures(study.pick(runs, "toa", corner, csensor=capacitance))
+    found.update({f"toa_code_{code}_ns": toa[f"delay_ns_code_{code}"] for code in CODES})
+    found["toa_ns"] = toa["delay_ns"]
     return found
 
 
@@ -171,13 +82,14 @@ def largest(passes):
     return best
 
 
-def rows(results):
+def rows(runs):
     found = []
     for corner in CORNERS:
         for capacitance in CAPACITANCES:
-            figures = point(results, corner, capacitance)
+            figures = point(runs, corner, capacitance)
             missed = failures(figures)
-            found.append({"corner": corner, "csensor_ff": f"{capacitance * 1e15:g}",
+            label = study.pick(runs, "toa", corner, csensor=capacitance).label()
+            found.append({**label, "csensor_ff": f"{study.number(capacitance) * 1e15:g}",
                           **{key: f"{value:.4g}" for key, value in figures.items()},
                           "missed": " ".join(missed) or "none"})
     return found
@@ -205,28 +117,49 @@ def text(table, best):
     return "\n".join(lines) + "\n"
 
 
-def main(workers):
-    # the kit's .spiceinit names the kit through PDK
-    os.environ["PDK"] = "ihp-sg13g2"
-    shutil.rmtree(OUTPUT, ignore_errors=True)
-    OUTPUT.mkdir(parents=True)
-    with ThreadPoolExecutor(workers) as pool:
-        results = list(pool.map(attempt, jobs()))
+def picture(rows, path):
+    """Gain, ENC at 1 nA and the worst time of arrival against the sensor, each against its limit."""
+    from matplotlib import pyplot
 
-    broken = [(job, error) for job, figures, error in results if error]
-    for job, error in broken:
-        print(f"{job.corner} {job.name}: FAILED {error}")
-    if broken:
-        print(f"{len(results) - len(broken)} runs done, {len(broken)} failed")
+    plot, panels = pyplot.subplots(1, 3, figsize=(8, 3.3), dpi=100)
+    plot.suptitle(f"make sensor-cap: {study.CONFIG}, typical and slow_hot, csensor 25 to 150 fF, cells extracted\n"
+                  "gain and ENC at code 8, ToA the worst of codes 0, 8 and 15 at 0 nA", fontsize=8)
+    for axes, column, label, limit in ((panels[0], "gain_0na", "gain at 0 nA (mV/ke-)", 35),
+                                       (panels[1], "enc_1na", "ENC at 1 nA (e- rms)", 110),
+                                       (panels[2], "toa_ns", "time of arrival (ns)", 25)):
+        for corner in CORNERS:
+            points = sorted((float(row["csensor_ff"]), float(row[column])) for row in rows if row["corner"] == corner)
+            if not points:
+                raise spice.SimulationError(f"no {column} at {corner} in the sensor-cap results")
+            axes.plot(*zip(*points), marker="o", markersize=3, label=corner)
+        axes.axhline(limit, color="gray", linestyle="--", linewidth=1)
+        axes.set_xlabel("sensor (fF)", fontsize=8)
+        axes.set_ylabel(label, fontsize=8)
+        axes.tick_params(labelsize=7)
+        axes.grid(True, alpha=0.3)
+    panels[0].legend(fontsize=7)
+    plot.tight_layout()
+    path.parent.mkdir(parents=True, exist_ok=True)
+    plot.savefig(path)
+    pyplot.close(plot)
+
+
+def main(workers):
+    runs = study.sim(BENCHES, OUTPUT / "runs", CORNERS, {"csensor": CAPACITANCES}, jobs=workers)
+    if broken := study.failed(runs):
+        print("\n".join(broken))
+        print(f"{len(runs) - len(broken)} runs done, {len(broken)} failed")
         return 1
 
-    table = rows(results)
-    report = "Sensor capacitance study, extracted preamplifier, schematic disc and trim DAC (make sensor-cap)\n\n"
+    table = rows(runs)
+    report = (f"Sensor capacitance study on the configured cells ({study.CONFIG}; {table[0]['cells']})\n"
+              "(make sensor-cap)\n\n")
     report += text(table, summary(table))
     tables.write(OUTPUT / "results.csv", table)
     (OUTPUT / "results.txt").write_text(report)
+    picture(table, OUTPUT / "sensor_cap.png")
     print(report, end="")
-    print(f"{len(results)} runs done; build/sensor-cap/results.txt and results.csv")
+    print(f"{len(runs)} runs done; build/sensor-cap/results.txt, results.csv and sensor_cap.png")
     return 0
 
 

@@ -3,11 +3,9 @@
 import math
 import os
 import re
-import shutil
 import subprocess
 from pathlib import Path
 
-from .corners import MODELS
 
 VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
 NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
@@ -36,31 +34,6 @@ def run(deck, folder, minutes=20):
     if done.returncode != 0 or bad:
         raise SimulationError(f"{deck.name}: " + (bad[0] if bad else f"exit code {done.returncode}"))
     return text
-
-
-def fresh_folder(folder):
-    """An empty run folder with the kit's .spiceinit, for a deck that includes the kit's models."""
-    folder = Path(folder)
-    shutil.rmtree(folder, ignore_errors=True)
-    folder.mkdir(parents=True)
-    shutil.copy(MODELS / ".spiceinit", folder)
-    return folder
-
-
-def run_stepped(path, folder, write, step, retry_step, minutes=60):
-    """Write the deck for a maximum step and run it. A long step can land in a HIT edge and stop the
-    run on a vanishing timestep, so such a run is written again for retry_step and repeated once.
-    Returns the printed text and the step that ran."""
-    path = Path(path)
-    path.write_text(write(step))
-    try:
-        return run(path, folder, minutes), step
-    except SimulationError as error:
-        if "timestep too small" not in str(error).lower():
-            raise
-    (Path(folder) / (path.stem + ".log")).rename(Path(folder) / f"{path.stem}_step_{step:g}n.log")
-    path.write_text(write(retry_step))
-    return run(path, folder, minutes), retry_step
 
 
 def values(text, names):

@@ -11,7 +11,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import spice
-from .decks import pixel_lines
+from .model import pixel_lines
 
 CODES = range(16)
 CENTRE = 8

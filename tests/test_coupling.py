@@ -1,7 +1,10 @@
+import re
+from pathlib import Path
+
 import numpy
 import pytest
 
-from pixfe import coupling, decks, spice
+from pixfe import coupling, hits, spice, study
 
 TIME = numpy.arange(0, 12e-6, 0.5e-9)
 CALIBRATION = "gain = 4.4e-05\ntrip_time = 1.5e-06\n"
@@ -27,34 +30,32 @@ def function_text(trip=1.5e-6, release=3.8e-6):
     return "".join(lines)
 
 
-def test_pixel_lines_keep_their_default():
-    plain, coupled = decks.pixel_lines().splitlines(), decks.pixel_lines(chit_in=20e-18).splitlines()
-    assert "chit_in" not in "\n".join(plain)
-    assert coupled[:-1] == plain[:-1]
-    assert coupled[-1] == plain[-1] + " chit_in=2e-17"
-    assert decks.pixel_lines(chit_in=0).endswith(" pixel chit_in=0")
+DECKS = Path(__file__).resolve().parent.parent / "benches" / "studies"
 
 
-def test_sequence_steps_down_and_adds_up():
-    points = [float(word) for word in coupling.sequence_source().split()]
-    times, levels = points[0::2], points[1::2]
-    assert times[:4] == pytest.approx([0, 1e-6, 1.001e-6, 3e-6])
-    # 0.3, 1, 2, 5 and 15 ke- in total on 5 fF
-    assert levels[2] == pytest.approx(-9.613e-3, rel=1e-3)
-    assert levels[4] == pytest.approx(-32.04e-3, rel=1e-3)
-    assert levels[-1] == pytest.approx(-480.7e-3, rel=1e-3)
-    assert all(later <= earlier for earlier, later in zip(levels, levels[1:]))
+def deck(kind):
+    return (DECKS / f"{coupling.BENCHES[kind]}.sp").read_text()
 
 
-def test_deck():
-    text = coupling.deck("slow_hot", 50, "tot")
-    assert text.startswith("* coupling: tot at slow_hot, 50 aF from HIT to IN")
-    assert decks.pixel_lines(chit_in=50e-18) in text
-    assert text.index("build/extracted/preamp.spice") < text.index("fixtures/pixel_fixture.spice")
-    assert "tran 0.5n 1.75e-05 0 20n" in text and "wrdata tot_100000 v(hit) v(vddd)" in text
-    function = coupling.deck("typical", 0, "function", step_ns=0.5)
-    assert "chit_in=0" in function and function.count("tran 0.2n 11u 0 0.5n") == 3
-    assert "alterparam code = 15" in function and "wrdata function_code_15 v(hit) v(vddd)" in function
+@pytest.mark.parametrize("kind", coupling.KINDS)
+def test_deck_matches_the_module(kind):
+    text = deck(kind)
+    assert text.startswith(f"* {coupling.BENCHES[kind]}: ")
+    assert ".include ../fixtures/pixel_fixture.spice\n.include ../fixtures/cells.spice\n" in text
+    assert f"chit_in=5a max_step={coupling.STEPS[kind][0] * 1e9:g}n" in text
+    assert "+ vdda vddd 0 vssd_bus pixel chit_in={chit_in}" in text
+    assert 'echo "max_step = $step"' in text and 'echo "gain = $gain"' in text
+
+
+def test_decks_loop_over_the_module_cases():
+    assert "foreach code " + " ".join(map(str, coupling.CODES)) + "\n" in deck("function")
+    assert "wrdata function_code_$code v(hit) v(vddd)" in deck("function")
+    assert "foreach charge " + " ".join(map(str, coupling.TOT_CHARGES)) + "\n" in deck("tot")
+    assert "wrdata tot_$charge v(hit) v(vddd)" in deck("tot")
+    # 0.3, 1, 2, 5 and 15 ke- in total, at the times of the function bench's sequence
+    totals = [int(word) for word in re.findall(r"let drop = (\d+) \* unit", deck("function"))]
+    assert totals == [300, 1000, 2000, 5000, 15000]
+    assert [time for time, expected in hits.SEQUENCE] == [1e-6, 3e-6, 5e-6, 7e-6, 9e-6]
 
 
 def test_single_pulse_known_answer():
@@ -204,3 +205,25 @@ def test_report_of_a_missed_hit():
     lines = coupling.report(sweep({5: "tot"}, missed=1)).splitlines()
     assert any(line.split()[:4] == ["typical", "5", "2", "-"] and line.endswith("  no") for line in lines)
     assert "typical: missed hits from 5 aF, 1 times the 5 aF budget (clean at 0 aF): tot 1 ke-" in lines
+
+
+def test_rows_and_picture(tmp_path):
+    results = sweep({50: "tot"}, extra=1) + [result("slow_hot", 0, "tot", error="timestep too small")]
+    labels = {job: {"config": "signoff/studies.toml", "corner": job[0], "parameters": f"chit_in={job[1] * 1e-18:g}",
+                    "cells": "preamp extracted by Magic"} for job, found, error in results}
+    table = coupling.rows(results, labels)
+    assert {row["config"] for row in table} == {"signoff/studies.toml"}
+    assert table[-1]["status"] == "failed" and table[-1]["error"] == "timestep too small"
+    assert [row["extra"] for row in table if row["coupling_af"] == "50" and row["bench"] == "tot"] == ["0", "1", "0", "0", "0"]
+    coupling.picture([{key: str(value) for key, value in row.items()} for row in table], tmp_path / "coupling.png")
+    assert (tmp_path / "coupling.png").stat().st_size > 1000
+
+
+def test_measure_keeps_the_error(tmp_path):
+    run = study.Run("coupling_tot", "typical", {"chit_in": "0.0"}, tmp_path, "Timestep too small")
+    assert coupling.measure(run, "tot") == ({}, "Timestep too small")
+    run.error, run.text = "", CALIBRATION + "max_step = 2e-08\n"
+    found, error = coupling.measure(run, "tot")
+    assert found == {} and "tot_1000 was not written" in error
+    run.text = CALIBRATION
+    assert "max_step" in coupling.measure(run, "tot")[1]

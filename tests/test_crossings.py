@@ -1,26 +1,39 @@
-from pixfe import crossings
+import pytest
+
+from pixfe import crossings, spice, study
+
+SEQUENCE = "\n".join(f"{time:.9e} {level} 1.2" for time, level in
+                     [(0, 0), (3.02e-6, 0), (3.03e-6, 1.2), (3.5e-6, 0), (5.02e-6, 0), (5.03e-6, 1.2), (5.5e-6, 0),
+                      (7.02e-6, 0), (7.03e-6, 1.2), (7.5e-6, 0), (9.02e-6, 0), (9.03e-6, 1.2), (9.5e-6, 0), (11e-6, 0)])
 
 
-def test_header_of_opposite_supplies():
-    text = crossings.header("ss_70c_vdda_low")
-    assert "cornerMOSlv.lib mos_ss" in text and "cornerCAP.lib cap_wcs" in text and "cornerRES.lib res_wcs" in text
-    assert ".param vdd=1.08" in text and ".param vddd=1.32" in text and ".temp 70" in text
-    text = crossings.header("ff_0c_vddd_low")
-    assert ".param vdd=1.32" in text and ".param vddd=1.08" in text and ".temp 0" in text
+def test_crossings_are_corners_of_the_studies_configuration():
+    text = (study.ROOT / study.CONFIG).read_text()
+    for name in crossings.CROSSINGS:
+        assert f'name = "{name}"' in text
 
 
-def test_passives_against_typical_devices():
-    text = crossings.header("tt_passives_bcs")
-    assert "mos_tt" in text and "cap_bcs" in text and "res_bcs" in text and ".param vdd=1.2" in text
+def test_function_run_counts_its_sequence(tmp_path):
+    text = "hysteresis_e_code_0 = 210\nhysteresis_e_code_8 = 220\nhysteresis_e_code_15 = 230\n"
+    for code in (0, 8, 15):
+        (tmp_path / f"function_code_{code}").write_text(SEQUENCE + "\n")
+    found = crossings.figures(study.Run("function", "sf_1v2_27c", {}, tmp_path, text=text))
+    assert found["hysteresis_e_code_15"] == 230 and found["errors_code_0"] == 0 and found["errors_code_8"] == 0
 
 
-def test_deck_finds_its_fixtures():
-    text = crossings.deck("sf_1v2_27c", "toa")
-    assert text.startswith("* crossing sf_1v2_27c")
-    assert f".include {crossings.ROOT}/benches/fixtures/pixel_fixture.spice" in text
-    assert "\n.include fixtures/" not in text
+def test_missing_waveform_or_figure_raises(tmp_path):
+    text = "hysteresis_e_code_0 = 210\nhysteresis_e_code_8 = 220\nhysteresis_e_code_15 = 230\n"
+    with pytest.raises(spice.SimulationError):
+        crossings.figures(study.Run("function", "sf_1v2_27c", {}, tmp_path, text=text))
+    with pytest.raises(spice.SimulationError):
+        crossings.figures(study.Run("toa", "sf_1v2_27c", {}, tmp_path, text="delay_ns = 20\n"))
 
 
-def test_extracted_preamplifier_comes_first(tmp_path):
-    text = crossings.deck("tt_passives_wcs", "gain", tmp_path / "preamp.spice")
-    assert text.index(f".include {tmp_path / 'preamp.spice'}") < text.index("fixtures/pixel_fixture.spice")
+def test_picture_needs_one_toa_and_one_function_row_a_crossing(tmp_path):
+    rows = [{"corner": "sf_1v2_27c", "bench": "toa", "delay_ns": "21.2"},
+            {"corner": "sf_1v2_27c", "bench": "function", "hysteresis_e_code_0": "219",
+             "hysteresis_e_code_8": "200", "hysteresis_e_code_15": "218"}]
+    crossings.picture(rows, tmp_path / "crossings.png")
+    assert (tmp_path / "crossings.png").stat().st_size > 1000
+    with pytest.raises(spice.SimulationError):
+        crossings.picture(rows[:1], tmp_path / "again.png")

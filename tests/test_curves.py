@@ -1,7 +1,7 @@
 import numpy
 import pytest
 
-from pixfe import curves, spice
+from pixfe import curves, spice, study
 
 
 def square(rise, fall, stop=2e-6, supply=1.2):
@@ -67,28 +67,88 @@ def test_missing_or_garbled_printout_raises():
 
 
 def test_missing_or_garbled_waveform_raises(tmp_path):
-    job = curves.Job("tot", "typical", (1000,))
     with pytest.raises(spice.SimulationError):
-        curves.measure(job, tmp_path, PRINTOUT)
-    (tmp_path / "tot_1000").write_text("1e-9 0.0 1.2\n2e-9 garbage 1.2\n")
+        curves.measure("tot", tmp_path, PRINTOUT)
+    (tmp_path / "tot_600").write_text("1e-9 0.0 1.2\n2e-9 garbage 1.2\n")
     with pytest.raises(spice.SimulationError):
-        curves.measure(job, tmp_path, PRINTOUT)
-    time, hit, supply = square(300e-9, 500e-9)
-    numpy.savetxt(tmp_path / "tot_1000", numpy.column_stack([time, hit, supply]))
-    figures, pulses = curves.measure(job, tmp_path, PRINTOUT)
-    assert pulses[1000][1] == pytest.approx(200e-9, abs=0.2e-9)
+        curves.measure("tot", tmp_path, PRINTOUT)
 
 
-def test_leakage_jobs_stay_below_ikrum():
-    leakage = [job for job in curves.jobs() if job.curve == "leakage"]
-    assert len(leakage) == 39
-    assert all(job.ileak < job.ikrum for job in leakage)
-    assert max(job.stretch for job in leakage) == pytest.approx(12.0)
+def test_toa_run_takes_a_pulse_without_its_fall(tmp_path):
+    for charge in curves.CHARGES["toa"]:
+        numpy.savetxt(tmp_path / f"toa_{charge}", numpy.column_stack(square(220.5e-9, 3e-6, stop=1e-6)))
+    figures, pulses = curves.measure("toa", tmp_path, PRINTOUT)
+    assert figures["threshold_mv"] == pytest.approx(492.0)
+    assert all(pulse[0] == pytest.approx(20e-9, abs=0.2e-9) and pulse[3] == "ok" for pulse in pulses.values())
 
 
-def test_deck_puts_extracted_preamplifier_first(tmp_path):
-    text = curves.deck(curves.Job("leakage", "slow_hot", (10000,), 2e-9, 0.5e-9), tmp_path / "preamp.spice")
-    assert text.startswith("* corner slow_hot")
-    assert text.index(f".include {tmp_path / 'preamp.spice'}") < text.index("pixel_fixture.spice")
-    assert ".param ileak=5e-10 ikrum=2e-09" in text
-    assert "0.15n * 2\n" in text and "wrdata leakage_$charge" in text
+def run_folder(tmp_path, bench="curves_leakage", name="typical_ikrum_2e-09_ileak_5e-10", error=""):
+    folder = tmp_path / name
+    folder.mkdir()
+    (folder / "cells.spice").write_text("* The cells of bench curves_leakage\n* preamp, extracted by Magic\n"
+                                        "* disc, extracted by Magic\n.subckt preamp IN\n")
+    params = {"ikrum": "2e-09", "ileak": "5e-10"} if "ikrum" in name else {}
+    return study.Run(bench, "typical", params, folder, error, PRINTOUT)
+
+
+def test_leakage_row_names_its_run(tmp_path):
+    run = run_folder(tmp_path)
+    for charge, fall in ((10000, 1.2305e-6), (100000, 10.2305e-6)):
+        numpy.savetxt(run.folder / f"leakage_{charge}", numpy.column_stack(square(230.5e-9, fall, stop=12e-6)))
+    rows = curves.leakage_rows([curves.attempt("leakage", run)])
+    assert rows[0]["config"] == "signoff/studies.toml" and rows[0]["corner"] == "typical"
+    assert rows[0]["parameters"] == "ikrum=2e-09 ileak=5e-10"
+    assert rows[0]["cells"] == "preamp extracted by Magic; disc extracted by Magic"
+    assert (rows[0]["ikrum_na"], rows[0]["ileak_na"], rows[0]["status"]) == ("2", "0.5", "ok")
+    assert float(rows[0]["tot_10ke_ns"]) == pytest.approx(1000, abs=0.5)
+    assert float(rows[0]["tot_100ke_ns"]) == pytest.approx(10000, abs=0.5)
+    assert rows[0]["baseline_shift_mv"] == "30"
+
+
+def test_failed_run_gives_failed_rows(tmp_path):
+    run = run_folder(tmp_path, "curves_tot", "typical", "timestep too small")
+    rows = curves.charge_rows([curves.attempt("tot", run)], "tot")
+    assert len(rows) == len(curves.CHARGES["tot"])
+    assert all(row["status"] == "failed" and row["tot_ns"] == "" for row in rows)
+    assert rows[0]["cells"].startswith("preamp extracted")
+
+
+PRINTED = """signoff sim signoff/studies.toml curves_leakage --corner typical
+
+curves_leakage typical ikrum=1e-09 ileak=0.0: baseline=0.45047, quiet=1, trip=0.44445 and 12 more
+curves_leakage typical ikrum=1e-09 ileak=5e-10: ngspice: doAnalyses: TRAN:  Timestep too small; see run.log
+curves_leakage typical ikrum=1e-09 ileak=7.5e-10: no line 'name = number' was printed
+"""
+
+
+def test_leakage_points_stay_below_ikrum():
+    points = curves.leakage_points()
+    assert sum(len(leakages) for ikrum, leakages in points) == 39
+    assert all(ileak < ikrum for ikrum, leakages in points for ileak in leakages)
+    assert dict(points)[1e-9] == [0, 0.1e-9, 0.25e-9, 0.5e-9, 0.75e-9]
+
+
+def results_rows():
+    rows = []
+    for corner in ("typical", "slow_hot"):
+        for charge in ("1", "10"):
+            rows.append({"curve": "tot", "config": "signoff/studies.toml", "corner": corner, "charge_ke": charge,
+                         "tot_ns": "1000" if charge == "1" else "", "status": "ok"})
+            rows.append({"curve": "toa", "config": "signoff/studies.toml", "corner": corner, "charge_ke": charge,
+                         "toa_ns": "20", "status": "ok"})
+    rows.append({"curve": "leakage", "config": "signoff/studies.toml", "corner": "typical", "ikrum_na": "3",
+                 "ileak_na": "0", "tot_100ke_ns": "9580", "status": "ok"})
+    return rows
+
+
+def test_picture_from_results_rows(tmp_path):
+    curves.picture(results_rows(), tmp_path / "curves.png")
+    assert (tmp_path / "curves.png").stat().st_size > 1000
+    with pytest.raises(spice.SimulationError):
+        curves.picture([row for row in results_rows() if row["curve"] != "leakage"], tmp_path / "none.png")
+    garbled = results_rows()
+    garbled[0]["tot_ns"] = "fast"
+    with pytest.raises(ValueError):
+        curves.picture(garbled, tmp_path / "garbled.png")
+
+

@@ -1,7 +1,10 @@
+import itertools
+from pathlib import Path
+
 import numpy
 import pytest
 
-from pixfe import double_pulse, spice
+from pixfe import double_pulse, spice, study
 
 GAIN = 44e-6
 TIME = numpy.arange(0, 8e-6, 0.5e-9)
@@ -90,9 +93,84 @@ def test_missing_or_garbled_output(tmp_path):
         double_pulse.measure(tmp_path, text, HITS)
 
 
-def test_deck():
-    text = double_pulse.deck("slow_hot", HITS)
-    assert text.startswith("* double pulse at slow_hot")
-    assert text.index("build/extracted/preamp.spice") < text.index("fixtures/pixel_fixture.spice")
-    assert "alter @vtest[pwl] = [ 0 0 2e-07 0 2.01e-07 -0.96130598 5.2e-06 -0.96130598 5.201e-06 -0.993349513 ]" in text
+DECK = Path(__file__).resolve().parent.parent / "benches" / "studies" / "double_pulse.sp"
+
+
+def test_deck_matches_the_module():
+    text = DECK.read_text()
+    assert text.startswith("* double_pulse: ")
+    assert ".include ../fixtures/pixel_fixture.spice\n.include ../fixtures/cells.spice\n" in text
+    assert f"first=30000 second=1000 delay=5u max_step={double_pulse.STEP * 1e9:g}n" in text
+    assert "tran 0.5n $stop 0 $step" in text and 'echo "max_step = $step"' in text
+    assert "vtest pulse 0 pwl(0 0 200n 0 201n {-first * 32.04353268u} {200n + delay}" in text
+    assert double_pulse.FIRST == 200e-9 and double_pulse.RAMP == 1e-9
+    assert 1.602176634e-19 / 5e-15 == pytest.approx(32.04353268e-6, rel=1e-9)
     assert "wrdata hits v(hit) v(xdut.out) v(vddd)" in text
+    assert 'echo "gain = $gain"' in text and 'echo "trip_time = $&trip_time"' in text
+
+
+def run_with(tmp_path, **params):
+    return study.Run("double_pulse", "typical", {key: str(value) for key, value in params.items()}, tmp_path)
+
+
+def test_hits_of_a_run(tmp_path):
+    pair = double_pulse.hits_of(run_with(tmp_path, first=100000.0, second=1000.0, delay=5e-06))
+    assert pair[0] == (200e-9, 100000) and pair[1][1] == 1000
+    assert pair[1][0] == pytest.approx(5.2e-6)
+    assert double_pulse.name_of(pair) == "100ke_5us"
+    alone = double_pulse.hits_of(run_with(tmp_path, first=1000.0, second=0.0))
+    assert alone == [(200e-9, 1000)] and double_pulse.name_of(alone) == "alone_1ke"
+    with pytest.raises(spice.SimulationError):
+        double_pulse.hits_of(run_with(tmp_path, first=30000.0, second=1000.0))
+
+
+def test_attempt_keeps_a_failed_run(tmp_path):
+    run = run_with(tmp_path, first=30000.0, second=1000.0, delay=2e-06)
+    run.error = "doAnalyses: TRAN:  Timestep too small"
+    job, found, error = double_pulse.attempt(run)
+    assert job[1] == "30ke_2us" and found == {} and "too small" in error
+    run.error, run.text = "", "gain = 4.4E-05\ntrip_time = 1.5E-06\n"
+    assert "max_step" in double_pulse.attempt(run)[2]
+    run.text += "max_step = 2e-08\n"
+    assert "hits was not written" in double_pulse.attempt(run)[2]
+    numpy.savetxt(tmp_path / "hits", numpy.column_stack([TIME, hit_wave([(220e-9, 3.2e-6)]), out_wave(),
+                                                         numpy.full_like(TIME, 1.2)]))
+    job, found, error = double_pulse.attempt(run)
+    assert error == "" and found["merged"] and found["step_ns"] == pytest.approx(20)
+
+
+def test_simulations_repeat_a_collapsed_step(tmp_path, monkeypatch):
+    calls = []
+
+    def simulate(benches, out, corners, at, jobs, minutes):
+        calls.append((corners, at))
+        runs = []
+        for values in itertools.product(*at.values()):
+            params = {key: str(value) for key, value in zip(at, values)}
+            collapsed = params.get("delay") == "1e-05" and "max_step" not in params
+            runs.append(study.Run("double_pulse", corners[0], params, out, "Timestep too small" if collapsed else ""))
+        return runs
+
+    monkeypatch.setattr(double_pulse.study, "sim", simulate)
+    monkeypatch.setattr(double_pulse, "FOLDER", tmp_path)
+    runs = double_pulse.simulations(("slow_hot",), 2)
+    assert len(runs) == 13 and not any(run.error for run in runs)
+    assert calls[2:] == [(("slow_hot",), {"first": ["30000"], "second": ["1000"], "delay": ["1e-05"], "max_step": ["5e-09"]}),
+                         (("slow_hot",), {"first": ["100000"], "second": ["1000"], "delay": ["1e-05"], "max_step": ["5e-09"]})]
+
+
+def test_rows_and_picture(tmp_path):
+    label = {"config": "signoff/studies.toml", "corner": "typical", "parameters": "", "cells": "preamp extracted"}
+    results = [(("typical", "alone_1ke", [(200e-9, 1000)]), {"toa_ns": 18.3, "tot_ns": 208.0, "rest_mv": 450.0,
+                 "shift_mv": 0.0, "shift_e": 0.0, "edges": 1, "merged": False, "missed": False}, ""),
+               (("typical", "30ke_5us", HITS), figures([(220e-9, 3.2e-6), (5.2185e-6, 5.4265e-6)]), ""),
+               (("typical", "30ke_2us", [(200e-9, 30000), (2.2e-6, 1000)]), {}, "timestep too small")]
+    labels = {(name, corner): label for (corner, name, hits), found, error in results}
+    found = double_pulse.rows(results, labels)
+    assert [row["status"] for row in found] == ["ok", "ok", "failed"]
+    assert found[1]["delay_us"] == "5" and found[1]["toa_ns"] == "18" and found[0]["second_e"] == 0
+    assert "at a" not in double_pulse.table(results)
+    results[1][1]["step_ns"] = 5.0
+    assert "-227.3  at a 5 ns step" in double_pulse.table(results)
+    double_pulse.picture([{key: str(value) for key, value in row.items()} for row in found], tmp_path / "pulses.png")
+    assert (tmp_path / "pulses.png").stat().st_size > 1000

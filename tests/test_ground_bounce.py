@@ -1,7 +1,9 @@
+from pathlib import Path
+
 import numpy
 import pytest
 
-from pixfe import ground_bounce, spice
+from pixfe import ground_bounce, spice, study
 
 GAIN = 44e-6
 TIME = numpy.arange(0, 10e-6 + 0.25e-9, 0.5e-9)
@@ -58,11 +60,6 @@ def test_out_ripple_before_the_hit_only():
     out = out_wave(4e-3)
     out[(TIME > 2e-6) & (TIME < 3e-6)] += 0.44
     assert code_figures([2.02e-6], out)["out_pp_mv"] == pytest.approx(4.0, abs=1e-6)
-
-
-def test_bounce_source():
-    assert ground_bounce.bounce_source(2) == "pulse(-0.001 0.001 0 1n 1n 11.5n 25n)"
-    assert ground_bounce.bounce_source(0.1) == "pulse(-5e-05 5e-05 0 1n 1n 11.5n 25n)"
 
 
 def test_bisections():
@@ -161,11 +158,68 @@ def test_missing_or_short_waveform_raises(tmp_path):
         ground_bounce.measure(tmp_path, LOG)
 
 
-def test_deck():
-    text = ground_bounce.deck("slow_hot", 2.5)
-    assert text.startswith("* ground bounce at slow_hot: 2.5 mV pp")
-    assert "+ vdda vddd vssa vssd_bus pixel" in text
-    assert "vbounce vssa_s 0 pulse(-0.00125 0.00125 0 1n 1n 11.5n 25n)\nrssa vssa_s vssa 1" in text
-    assert "alter @vtest[pwl] = [ 0 0 2e-06 0 2.001e-06 -0.320435 ]" in text
-    assert "tran 0.1n 1e-05 0 0.5n" in ground_bounce.deck("typical", 1)
-    assert "tran 0.1n 1e-05 0 0.2n" in ground_bounce.deck("typical", 1, step_ns=0.2)
+DECK = Path(__file__).resolve().parent.parent / "benches" / "studies" / "ground_bounce.sp"
+
+
+def test_deck_matches_the_module():
+    text = DECK.read_text()
+    assert text.startswith("* ground_bounce: ")
+    assert ".include ../fixtures/pixel_fixture.spice\n.include ../fixtures/cells.spice\n" in text
+    assert f"bounce=2m max_step={ground_bounce.STEP * 1e9:g}n" in text
+    assert "+ vdda vddd vssa vssd_bus pixel\n" in text
+    assert "vbounce vssa_s 0 pulse({-bounce/2} {bounce/2} 0 1n 1n 11.5n 25n)\nrssa vssa_s vssa 1" in text
+    assert "foreach code " + " ".join(map(str, ground_bounce.CODES)) + "\n" in text
+    assert f"alter @vtest[pwl] = [ 0 0 2u 0 2.001u -320.435m ]" in text and ground_bounce.RIPPLE_HIT == 2e-6
+    assert f"tran 0.1n {ground_bounce.STOP * 1e6:g}u 0 $step" in text
+    assert "wrdata bounce_code_$code v(hit) v(xdut.out) v(vddd)" in text
+    for name in ("gain", "trip_time", "trip", "level"):
+        assert f'echo "{name}_$code = ' in text
+
+
+def fake_run(folder, log, error=""):
+    folder.mkdir(parents=True, exist_ok=True)
+    return study.Run("ground_bounce", "typical", {"bounce": "0.002"}, folder, error, log)
+
+
+def test_run_repeats_a_collapsed_step(tmp_path, monkeypatch):
+    calls = []
+
+    def simulate(benches, out, corners, at, jobs, minutes):
+        calls.append(at)
+        if "max_step" not in at:
+            return [fake_run(out, "", "doAnalyses: TRAN:  Timestep too small; time = 3e-06")]
+        run = fake_run(out, LOG + "max_step = 2e-10\n")
+        write_waves(out)
+        return [run]
+
+    monkeypatch.setattr(ground_bounce.study, "sim", simulate)
+    monkeypatch.setattr(ground_bounce, "FOLDER", tmp_path)
+    found = ground_bounce.run("typical", 2)
+    assert calls == [{"bounce": ["0.002"]}, {"bounce": ["0.002"], "max_step": ["2e-10"]}]
+    assert found["step_ns"] == pytest.approx(0.2) and found["codes"][8]["false_hits"] == 0
+
+
+def test_run_raises_on_another_failure(tmp_path, monkeypatch):
+    monkeypatch.setattr(ground_bounce.study, "sim",
+                        lambda benches, out, *rest: [fake_run(out, "", "Error: no such vector hit")])
+    monkeypatch.setattr(ground_bounce, "FOLDER", tmp_path)
+    with pytest.raises(spice.SimulationError):
+        ground_bounce.run("typical", 2)
+
+
+def searched():
+    codes = {code: {"false_hits": 0, "late_false_hits": 0, "missed": 0, "out_pp_mv": 9.4 * amplitude,
+                    "out_pp_e": 214 * amplitude, "gain_mv_per_ke": 44, "trip_mv": 450, "threshold_mv": 472}
+             for code in ground_bounce.CODES for amplitude in [1]}
+    label = {"config": "signoff/studies.toml", "corner": "typical", "parameters": "bounce=0.001", "cells": "preamp"}
+    return [("typical", [(1, {"codes": codes, "step_ns": 0.5, "label": label})], 1, None, ""),
+            ("slow_hot", [], None, None, "ground_bounce slow_hot bounce=0.0001: timestep too small")]
+
+
+def test_rows_and_picture(tmp_path):
+    found = ground_bounce.rows(searched())
+    assert [row["status"] for row in found] == ["ok"] * 3 + ["failed"]
+    assert found[0]["parameters"] == "bounce=0.001" and found[0]["config"] == "signoff/studies.toml"
+    assert "timestep too small" in found[-1]["error"]
+    ground_bounce.picture([{key: str(value) for key, value in row.items()} for row in found], tmp_path / "bounce.png")
+    assert (tmp_path / "bounce.png").stat().st_size > 1000

@@ -1,10 +1,11 @@
 import numpy
 import pytest
 
-from pixfe import large_hit, spice
+from pixfe import large_hit, spice, study
 
 TIME = numpy.linspace(0, 20e-6, 40001)
-LOG = "gain = 4.4e-05\ntrip_time = 1.5e-06\ntrip = 0.4667\nlevel = 0.4887\n"
+LOG = ("gain = 4.4e-05\nmax_step            =  2.000000e-08 from=  1.000000e-07 to=  1.950000e-07\n"
+       "trip_time = 1.5e-06\ntrip = 0.4667\nlevel = 0.4887\n")
 
 
 def waves(rise=220.5e-9, fall=10.2205e-6, low=-0.2):
@@ -56,16 +57,36 @@ def save(folder, charge, **shape):
     numpy.savetxt(folder / f"large_{charge}", numpy.column_stack(waves(**shape)))
 
 
+def run_in(folder, corner="typical", error="", params=None):
+    (folder / "cells.spice").write_text("* The cells of bench large_hit\n* preamp, extracted by Magic\n")
+    return study.Run("large_hit", corner, params or {}, folder, error, LOG)
+
+
 def test_measure_and_ratio(tmp_path):
     save(tmp_path, 100000, fall=10.2205e-6, low=0.1)
     save(tmp_path, 300000, fall=16.2205e-6)
     found = large_hit.measure(tmp_path, LOG)
     assert found["gain_mv_per_ke"] == pytest.approx(44.0) and found["threshold_mv"] == pytest.approx(488.7)
+    assert found["step_ns"] == pytest.approx(20)
     assert found[100000]["tot_us"] == pytest.approx(10.0, abs=1e-3)
     assert found[300000]["tot_us"] == pytest.approx(16.0, abs=1e-3)
-    rows = large_hit.rows([("typical", {**found, "step_ns": 20}, "")])
+    rows = large_hit.rows([large_hit.attempt(run_in(tmp_path, params={"max_step": "5e-09"}))])
     assert [row["charge_ke"] for row in rows] == [100, 300]
     assert rows[1]["tot_ratio"] == "1.600" and rows[0]["tot_ratio"] == ""
+    assert rows[0]["config"] == "signoff/studies.toml" and rows[0]["parameters"] == "max_step=5e-09"
+    assert rows[0]["cells"] == "preamp extracted by Magic" and rows[0]["status"] == "ok"
+    large_hit.picture(rows, tmp_path / "large-hit.png")
+    assert (tmp_path / "large-hit.png").stat().st_size > 1000
+
+
+def test_failed_run_is_a_failed_row(tmp_path):
+    run = run_in(tmp_path, "slow_hot", "doAnalyses: TRAN:  Timestep too small")
+    assert large_hit.stopped_on_step(run)
+    assert not large_hit.stopped_on_step(run_in(tmp_path))
+    rows = large_hit.rows([large_hit.attempt(run)])
+    assert len(rows) == 1 and rows[0]["status"].startswith("failed") and rows[0]["corner"] == "slow_hot"
+    with pytest.raises(spice.SimulationError):
+        large_hit.picture(rows, tmp_path / "none.png")
 
 
 def test_missing_or_garbled_input_raises(tmp_path):
@@ -76,6 +97,8 @@ def test_missing_or_garbled_input_raises(tmp_path):
     with pytest.raises(spice.SimulationError):
         large_hit.measure(tmp_path, LOG.replace("level = 0.4887\n", ""))
     with pytest.raises(spice.SimulationError):
+        large_hit.measure(tmp_path, LOG.replace("max_step ", "step "))
+    with pytest.raises(spice.SimulationError):
         large_hit.measure(tmp_path, LOG.replace("gain = 4.4e-05", "gain = 4.4e-0x5"))
     with pytest.raises(spice.SimulationError):
         large_hit.measure(tmp_path, LOG.replace("gain = 4.4e-05", "gain = -4.4e-05"))
@@ -84,13 +107,3 @@ def test_missing_or_garbled_input_raises(tmp_path):
     (tmp_path / "large_300000").write_text("0 0 0.3 0.45 1.2\n1e-9 x 0.3 0.45 1.2\n")
     with pytest.raises(spice.SimulationError):
         large_hit.measure(tmp_path, LOG)
-
-
-def test_deck(tmp_path):
-    text = large_hit.deck("fast_hot", tmp_path / "preamp.spice", step_ns=5)
-    assert text.startswith("* corner fast_hot")
-    assert text.index(str(tmp_path / "preamp.spice")) < text.index("pixel_fixture.spice")
-    assert ".param ileak=0 code=8 ikrum=3n" in text
-    assert "let level = trip + 500 * $gain" in text
-    assert "foreach charge 100000 300000" in text and "tran 0.5n $&stop 0 5n" in text
-    assert "wrdata large_$charge v(hit) v(in) v(xdut.out) v(vddd)" in text

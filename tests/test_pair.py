@@ -1,11 +1,12 @@
 import numpy
 import pytest
 
-from pixfe import pair, spice
+from pixfe import pair, spice, study
 
 # 40 mV/ke-, OUT 8 mV above and 2 mV below a 450 mV rest, aggressor IN from 300 mV down to 180 mV
 LOG = """\
 gain = 4.0e-05
+max_step            =  2.000000e-08 from=  1.000000e-07 to=  1.950000e-07
 victim_rest         =  4.500000e-01 from=  1.000000e-07 to=  1.950000e-07
 victim_high         =  4.580000e-01 at=  2.150000e-07
 victim_low          =  4.480000e-01 at=  3.200000e-07
@@ -32,6 +33,7 @@ def test_known_answer(tmp_path):
     assert result["gain_mv_per_ke"] == pytest.approx(40, rel=1e-6)
     assert result["aggressor_tot_ns"] == pytest.approx(1500, rel=1e-6)
     assert result["edges"] == 0
+    assert result["step_ns"] == pytest.approx(20)
 
 
 def test_victim_edges_counted(tmp_path):
@@ -49,6 +51,7 @@ def test_victim_high_at_rest_raises(tmp_path):
     LOG.replace("4.480000e-01", "failed"),
     LOG.replace("gain = 4.0e-05", "gain = nan"),
     LOG.replace("gain = 4.0e-05", "gain = -4.0e-05"),
+    LOG.replace("max_step ", "step "),
 ])
 def test_garbled_log_raises(tmp_path, text):
     with pytest.raises(spice.SimulationError):
@@ -63,20 +66,44 @@ def test_missing_waveform_raises(tmp_path):
         pair.figures(LOG, tmp_path / "pair_victim")
 
 
-def test_deck_places_the_victim_a_pitch_on(tmp_path):
-    text = pair.deck("typical", 0, 30000, tmp_path / "preamp.spice")
-    assert text.index(f".include {tmp_path / 'preamp.spice'}") < text.index("pixel_fixture.spice")
-    assert "cip " not in text and "rpitch_vssa 0 vssa_victim 0.968" in text
-    assert "rpitch_vssd vssd_bus vssd_victim 0.968" in text
-    assert "rpitch_vbpre vbpre vbpre_victim 9.68" in text
-    assert "201n -0.961306 ]" in text and "tran 0.5n 6e-06 0 20n" in text
-    assert "cip in in_victim 2f" in pair.deck("typical", 2, 30000, tmp_path / "preamp.spice")
+def run_in(folder, cip="2e-15", charge="30000.0", error="", corner="typical"):
+    folder.mkdir(exist_ok=True)
+    (folder / "cells.spice").write_text("* The cells of bench pair\n* preamp, extracted by Magic\n")
+    return study.Run("pair", corner, {"charge": charge, "cip": cip}, folder, error, LOG)
+
+
+def test_run_gives_a_named_row_and_a_picture(tmp_path):
+    run = run_in(tmp_path / "a")
+    hit_file(run.folder / "pair_victim", [(0.5e-6, 0.6e-6)])
+    assert pair.key(run) == ("typical", 2, 30000)
+    assert pair.key(run_in(tmp_path / "b", cip="5e-16")) == ("typical", 0.5, 30000)
+    rows = [pair.attempt(run)]
+    table = pair.csv_rows(rows, {pair.key(run): run})
+    assert table[0]["config"] == "signoff/studies.toml" and table[0]["parameters"] == "charge=30000.0 cip=2e-15"
+    assert table[0]["cells"] == "preamp extracted by Magic"
+    assert (table[0]["cip_ff"], table[0]["charge_ke"], table[0]["fires"]) == ("2", 30, "yes")
+    assert table[0]["positive_e"] == "200.0" and table[0]["status"] == "ok"
+    pair.picture(table, tmp_path / "pair.png")
+    assert (tmp_path / "pair.png").stat().st_size > 1000
+
+
+def test_failed_run_gives_a_failed_row(tmp_path):
+    run = run_in(tmp_path / "a", error="doAnalyses: TRAN:  Timestep too small")
+    assert pair.stopped_on_step(run) and not pair.stopped_on_step(run_in(tmp_path / "b"))
+    rows = [pair.attempt(run)]
+    assert rows[0][2].startswith("doAnalyses")
+    table = pair.csv_rows(rows, {pair.key(run): run})
+    assert table[0]["status"].startswith("failed") and table[0]["cip_ff"] == "2"
+    with pytest.raises(spice.SimulationError):
+        pair.picture(table, tmp_path / "none.png")
+    assert "FAILED" in pair.report(rows)
 
 
 def test_quiet_limit():
     def rows(fired):
         return [(("typical", cip, 30000), {"edges": int(fire)}, "") for cip, fire in zip(pair.CIP_FF, fired)]
     assert pair.quiet_limit(rows([0, 0, 0, 1, 1]), "typical") == "1 fF"
+    assert pair.quiet_limit(rows([0, 0, 0, 1, 1])[::-1], "typical") == "1 fF"
     assert pair.quiet_limit(rows([0, 0, 1, 0, 1]), "typical") == "0.5 fF"
     assert pair.quiet_limit(rows([1, 1, 1, 1, 1]), "typical").startswith("none")
     assert pair.quiet_limit(rows([0] * 5), "typical").startswith("at least 5")

@@ -1,16 +1,17 @@
 import pytest
 
-from pixfe import sensor_cap, spice
-from pixfe.sensor_cap import Job
+from pixfe import sensor_cap, spice, study
 
-SENSOR = "sensor_capacitance = 1.000000e-13\nsensor_leakage = 1.000000e-09\n"
-TOA = """sensor_capacitance = 1.000000e-13
-sensor_leakage = 0.000000e+00
-delay_ns_code_0 = 19.5
+TOA = """delay_ns_code_0 = 19.5
 delay_ns_code_8 = 21.25
 delay_ns_code_15 = 20.0
 delay_ns = 21.25
 """
+
+
+def run(bench, text, corner="typical", error="", **params):
+    params = {"csensor": "100f", **params}
+    return study.Run(bench, corner, params, None, error=error, text=text)
 
 
 def point(gain_0=44.0, gain_1=44.0, enc_0=80.0, enc_1=90.0, toa=20.0):
@@ -18,38 +19,39 @@ def point(gain_0=44.0, gain_1=44.0, enc_0=80.0, enc_1=90.0, toa=20.0):
 
 
 def test_figures_known_answer():
-    enc = sensor_cap.figures(Job("enc", "typical", 100e-15, 1e-9), SENSOR + "enc_e = 9.649820e+01\n")
-    assert enc == {"enc_e": pytest.approx(96.4982)}
-    gain = sensor_cap.figures(Job("gain", "typical", 100e-15, 1e-9), SENSOR + "gain_mv_per_ke = 4.127e+01\n")
-    assert gain == {"gain_mv_per_ke": pytest.approx(41.27)}
-    toa = sensor_cap.figures(Job("toa", "slow_hot", 100e-15), TOA)
+    assert sensor_cap.figures(run("enc", "enc_e = 9.649820e+01\n")) == {"enc_e": pytest.approx(96.4982)}
+    assert sensor_cap.figures(run("gain", "gain_mv_per_ke = 4.127e+01\n")) == {"gain_mv_per_ke": pytest.approx(41.27)}
+    toa = sensor_cap.figures(run("toa", TOA, "slow_hot"))
     assert toa["delay_ns"] == pytest.approx(21.25) and toa["delay_ns_code_0"] == pytest.approx(19.5)
 
 
-def test_sensor_that_did_not_get_its_values_raises():
-    with pytest.raises(spice.SimulationError, match="sensor got"):
-        sensor_cap.figures(Job("enc", "typical", 50e-15, 1e-9), SENSOR + "enc_e = 96.5\n")
-    with pytest.raises(spice.SimulationError, match="leaks"):
-        sensor_cap.figures(Job("enc", "typical", 100e-15, 0.0), SENSOR + "enc_e = 96.5\n")
+def test_point_picks_each_bench_at_its_capacitance_and_leakage():
+    runs = [run("gain", f"gain_mv_per_ke = {40 + index}\n", csensor=capacitance, ileak=ileak)
+            for index, (capacitance, ileak) in enumerate([("50f", "0.0"), ("50f", "1e-09"), ("100f", "0.0"), ("100f", "1e-09")])]
+    runs += [run("enc", f"enc_e = {80 + index}\n", csensor=capacitance, ileak=ileak)
+             for index, (capacitance, ileak) in enumerate([("50f", "0.0"), ("50f", "1e-09"), ("100f", "0.0"), ("100f", "1e-09")])]
+    runs += [run("toa", TOA, csensor="50f"), run("toa", TOA.replace("21.25", "22.5"), csensor="100f")]
+    found = sensor_cap.point(runs, "typical", "100f")
+    assert found["gain_0na"] == 42 and found["gain_1na"] == 43 and found["enc_1na"] == 83 and found["toa_ns"] == 22.5
 
 
-def test_missing_or_garbled_printout_raises():
-    job = Job("enc", "typical", 100e-15, 1e-9)
+def test_failed_missing_or_garbled_run_raises():
     with pytest.raises(spice.SimulationError):
-        sensor_cap.figures(job, SENSOR)
+        sensor_cap.figures(run("enc", ""))
     with pytest.raises(spice.SimulationError):
-        sensor_cap.figures(job, SENSOR + "enc_e = 9.6e+0x1\n")
+        sensor_cap.figures(run("enc", "enc_e = 9.6e+0x1\n"))
+    with pytest.raises(spice.SimulationError, match="timestep"):
+        sensor_cap.figures(run("enc", "enc_e = 96.5\n", error="doAnalyses: timestep too small"))
     with pytest.raises(spice.SimulationError):
-        sensor_cap.figures(job, "enc_e = 96.5\n")
+        sensor_cap.figures(run("enc", "enc_e = 0\n"))
     with pytest.raises(spice.SimulationError):
-        sensor_cap.figures(job, SENSOR + "enc_e = 0\n")
-    toa = Job("toa", "typical", 100e-15)
+        sensor_cap.figures(run("toa", TOA.replace("delay_ns_code_15 = 20.0\n", "")))
     with pytest.raises(spice.SimulationError):
-        sensor_cap.figures(toa, TOA.replace("delay_ns_code_15 = 20.0\n", ""))
+        sensor_cap.figures(run("toa", TOA.replace("delay_ns = 21.25", "delay_ns = 20.0")))
     with pytest.raises(spice.SimulationError):
-        sensor_cap.figures(toa, TOA.replace("delay_ns = 21.25", "delay_ns = 20.0"))
-    with pytest.raises(spice.SimulationError):
-        sensor_cap.figures(toa, TOA.replace("delay_ns_code_0 = 19.5", "delay_ns_code_0 = -3"))
+        sensor_cap.figures(run("toa", TOA.replace("delay_ns_code_0 = 19.5", "delay_ns_code_0 = -3")))
+    with pytest.raises(spice.SimulationError, match="0 runs"):
+        sensor_cap.point([run("toa", TOA)], "typical", "100f")
 
 
 def test_failures_in_both_orders():
@@ -82,30 +84,3 @@ def test_summary_takes_the_worse_corner_in_either_order():
     assert best == {"typical": 75, "slow_hot": 25, "overall": 25}
     best = sensor_cap.summary(table({25: True, 50: False, 75: False}, {25: True, 50: True, 75: True}))
     assert best == {"typical": 25, "slow_hot": 75, "overall": 25}
-
-
-def test_point_with_a_failed_or_missing_run_raises():
-    runs = [(Job("gain", "typical", 50e-15, 0.0), {"gain_mv_per_ke": 44.0}, ""),
-            (Job("gain", "typical", 50e-15, 1e-9), {"gain_mv_per_ke": 44.1}, ""),
-            (Job("enc", "typical", 50e-15, 0.0), {"enc_e": 75.0}, ""),
-            (Job("enc", "typical", 50e-15, 1e-9), {"enc_e": 82.0}, ""),
-            (Job("toa", "typical", 50e-15), {"delay_ns_code_0": 18.0, "delay_ns_code_8": 19.0,
-                                             "delay_ns_code_15": 20.0, "delay_ns": 20.0}, "")]
-    found = sensor_cap.point(runs, "typical", 50e-15)
-    assert (found["enc_0na"], found["enc_1na"], found["gain_1na"], found["toa_ns"]) == (75.0, 82.0, 44.1, 20.0)
-    with pytest.raises(spice.SimulationError):
-        sensor_cap.point(runs[:-1], "typical", 50e-15)
-    with pytest.raises(spice.SimulationError):
-        sensor_cap.point(runs[:2] + [(runs[2][0], {}, "timestep too small")] + runs[3:], "typical", 50e-15)
-
-
-def test_deck_sets_the_sensor_after_the_fixture(tmp_path):
-    text = sensor_cap.deck(Job("enc", "slow_hot", 150e-15, 1e-9), tmp_path / "preamp.spice")
-    assert text.startswith("* corner slow_hot")
-    assert text.index(str(tmp_path / "preamp.spice")) < text.index("pixel_fixture.spice") < text.index("csensor=1.5e-13")
-    assert ".param ileak=1e-09 csensor=1.5e-13" in text
-    assert "-32.04m) ac 1" in text and "noise v(xdut.out) vtest" in text
-    assert text.index("sensor_capacitance") < text.index("tran ") and text.rstrip().endswith(".endc")
-    toa = sensor_cap.deck(Job("toa", "typical", 25e-15))
-    assert "foreach code 0 8 15" in toa and "ac 1" not in toa
-    assert len(sensor_cap.jobs()) == 2 * 5 * 5
