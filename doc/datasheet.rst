@@ -98,6 +98,14 @@ reference current below, with column-foot decoupling and 2 kOhm of line to the p
      - sources of the VDDD devices, ground of the counting logic that HIT drives
      - 0 V
 
+HIT falls in about 7.5 ns from 90 to 10 % of VDDD at typical, with a shoulder, because its
+pull-down is starved (read from the function bench's waveforms of ``signoff sim
+signoff/pixel.toml function --corner typical``, all three cells extracted, at a 2 ns maximum
+step). A hit that arrives during the release can leave a runt: the design review of the split
+pixel saw one of 0.65 ns that reached 0.52 V, which no run of this project has measured on the
+drawn cells. The counting logic's input must therefore count only pulses of at least 1 ns, or
+tolerate such a runt.
+
 Grounds and references
 ----------------------
 
@@ -115,7 +123,8 @@ the array's ground bounce reaches VSSA. A charge amplifier cannot tell bounce be
 and the sensor's return from signal: every millivolt across the sensor's 50 fF is about 300 e-.
 ``make ground-bounce`` ripples the pixel's VSSA pin, and with it the substrate, against the
 sensor's return, the test pulse and the references with a 40 MHz square wave with 1 ns edges
-and one 10 ke- hit, at a 500 e- threshold and codes 0, 8 and 15.
+and one 10 ke- hit, at a 500 e- threshold and codes 0, 8 and 15 (``benches/studies/ground_bounce.sp``
+on the configured cells, 12 runs a corner).
 
 .. list-table::
    :header-rows: 1
@@ -126,20 +135,23 @@ and one 10 ke- hit, at a 500 e- threshold and codes 0, 8 and 15.
      - OUT ripple there (mV pp)
      - No false hit after the first 0.5 us up to (mV pp)
    * - typical
-     - 2.14
-     - 2.19
-     - 20.2 (459 e-)
-     - 3.5 (first at 5)
-   * - slow_hot
      - 2.19
      - 2.23
-     - 17.5 (442 e-)
+     - 21.3 (482 e-)
      - 3.5 (first at 5)
+   * - slow_hot
+     - 2.23
+     - 2.28
+     - 18.4 (464 e-)
+     - 5 (none in any run)
 
 The bounce starts as a full step from a quiet ground, and every false hit up to 3.5 mV comes in
 the first 0.5 us, while OUT overshoots its steady swing. A bounce that is already running
-tolerates 3.5 mV and gives false hits after the first 0.5 us at 5 mV (the amplitudes between
-were not bisected). Each millivolt of bounce moves OUT by about 9.4 mV at typical (214 e-).
+tolerates 3.5 mV at typical and gives false hits after the first 0.5 us at 5 mV (the amplitudes
+between were not bisected), and at slow_hot it gave none up to 5 mV. Each millivolt of bounce
+moves OUT by about 9.7 mV at typical (220 e-). Before the discriminator and the DAC were drawn
+the same search gave 2.14 and 2.19 mV, and at slow_hot a false hit after the first 0.5 us at
+5 mV.
 
 The array's substrate taps and the sensor's decoupling to VSSA must therefore hold the bounce
 between VSSA and the sensor's return below 2 mV peak-to-peak at 40 MHz with 1 ns edges, ten
@@ -376,23 +388,24 @@ Time of arrival with the drawn cells
 Curves
 ------
 
-The curves, the model's linearity and scans, the pixel pair and the double pulses below were run
-on the pixel before its ground was split and its steering gates moved to VDDA and VSSA (the
-commit that introduced the model), and have not been run again. The sign-off rows above, and
-the power-up, sensor capacitance, large-hit, coupling and ground-bounce figures, come from the
-split pixel.
+Every curve and study of this datasheet (the curves, the model's linearity and scans, sensor
+capacitance, large hits, coupling, ground bounce, the pixel pair, double pulses and count rate)
+comes from one run of its make target through ``signoff sim`` on ``signoff/studies.toml``, so on
+the cells exactly as sign-off configures them, all three drawn and extracted. Each study's CSV
+names the configuration, corner, parameters and cells of every run. The power-up sweep is older
+and is marked where it stands.
 
-ToT against charge on the transistors, at the four corners (``make curves``, one run of 47
-simulations). ToT rises by 240 ns or more per step up to 100 ke-. Above that IN falls below
-ground (-0.27 V at 300 ke-), charge leaves through the junctions on IN, and ToT flattens to
-16.0 us at 200 ke- and 16.5 us at 300 ke- at typical. The specification asks for monotony to
-100 ke-.
+ToT against charge on the transistors, at the four corners (``make curves``, 47 runs). ToT
+rises at every step up to 100 ke- (87 ns from 0.6 to 1 ke- at typical, and by at least 240 ns
+between the tot bench's charges). Above that IN falls below ground (-0.27 V at 300 ke-), charge
+leaves through the junctions on IN, and ToT flattens to 16.0 us at 200 ke- and 16.5 us at
+300 ke- at typical. The specification asks for monotony to 100 ke-.
 
 .. image:: tot_vs_charge.png
 
 Time of arrival against charge at a 500 e- threshold (``make curves``). The timewalk from 1 ke- to
-100 ke- is 14 ns at typical and 15 ns at slow_hot, and 0.6 ke- (100 e- above the threshold)
-arrives after 32 to 37 ns.
+100 ke- is 14.6 ns at typical and 16.2 ns at slow_hot, and 0.6 ke- (100 e- above the threshold)
+arrives after 34.1 to 38.8 ns.
 
 .. image:: timewalk.png
 
@@ -421,7 +434,11 @@ Power-up
 
 At power-up IN starts at 0 V, and only the Krummenacher's nanoamps bring it to its rest, so OUT
 sits at the VDDA rail for the first tens of microseconds and HIT gives one pulse. The startup
-bench ramps the supplies, references and VTHR in 10 us. Over every corner, codes 0, 8 and 15,
+bench ramps the supplies, references and VTHR over ramp_time, 10 us in the rows. With a 100 us
+ramp at typical (``signoff sim signoff/pixel.toml startup --at ramp_time=100u``, all three cells
+extracted) HIT gave one pulse, which fell 157 us (0 nA) and 185 us (1 nA) after the ramp
+started, and OUT settled after 297 and 367 us. The sweep that follows was run before the
+discriminator and the DAC were drawn. Over every corner, codes 0, 8 and 15,
 0 and 1 nA of leakage and maximum steps of 0.15 to 1 us (144 runs of ``signoff sim
 signoff/pixel.toml startup`` with ``--at max_step`` and ``--at code``), HIT gave exactly one
 pulse, which fell between 83 us (fast_hot, 0 nA) and 171 us (slow_cold, 1 nA) after the ramp
@@ -433,15 +450,15 @@ Sensor capacitance
 ------------------
 
 Every row holds with the specification's 50 fF sensor. ``make sensor-cap`` runs the gain, ENC
-and time of arrival benches with 25 to 150 fF, at typical and slow_hot (extracted
-preamplifier). The time of arrival is the first row to fail as the sensor grows, and at the
-points run the rows hold up to 100 fF at typical and 75 fF at slow_hot. That sweep was run
-before the discriminator and the DAC were drawn, and their extraction adds about 2 ns to the
-time of arrival at slow_hot (21.9 to 23.1 ns at 50 fF), so the limit at slow_hot is likely
-lower until the sweep is repeated on the drawn cells.
-So the pixel is specified for sensors up to 75 fF, against the 25 to 100 fF for which
-the Timepix3 front end was specified (A front-end for hybrid pixel readout chips, developed for
-Timepix3 and Smallpix, Table 1).
+and time-of-arrival benches of the rows with 25 to 150 fF, at typical and slow_hot, on the
+configured cells (all three extracted). The time of arrival is the first row to fail as the
+sensor grows, and at the points run the rows hold up to 75 fF at typical and 50 fF at slow_hot.
+The pixel is therefore specified for sensors up to 50 fF, against the 25 to 100 fF for which the
+Timepix3 front end was specified (A front-end for hybrid pixel readout chips, developed for
+Timepix3 and Smallpix, Table 1). Before the discriminator and the DAC were drawn the same sweep
+held to 100 fF at typical and 75 fF at slow_hot. Their wiring adds 0.8 to 1.3 ns to the time of
+arrival at every sensor, which moves the crossing of 25 ns by one point of the grid at each
+corner (see the design notes).
 
 .. list-table::
    :header-rows: 1
@@ -451,28 +468,29 @@ Timepix3 and Smallpix, Table 1).
      - ENC, 1 nA (e- rms)
      - Time of arrival, worst code (ns)
    * - 25
-     - 45.7 / 41.1
-     - 75.9 / 84.3
-     - 17.3 / 19.1
+     - 45.9 / 41.3
+     - 75.7 / 84.2
+     - 18.3 / 20.3
    * - 50
-     - 44.0 / 39.5
+     - 44.2 / 39.7
      - 82.8 / 91.9
-     - 20.0 / 21.9
+     - 20.9 / 23.1
    * - 75
-     - 42.5 / 38.1
-     - 89.7 / 99.5
-     - 22.4 / 24.4
+     - 42.7 / 38.3
+     - 89.7 / 99.6
+     - 23.2 / 25.5
    * - 100
-     - 41.1 / 36.9
-     - 96.5 / 107.0
-     - 24.6 / 26.7
+     - 41.3 / 37.0
+     - 96.6 / 107.1
+     - 25.4 / 27.8
    * - 150
-     - 38.8 / 34.7
-     - 109.9 / 121.6
-     - 28.6 / 30.8
+     - 39.0 / 34.8
+     - 110.1 / 122.0
+     - 29.2 / 31.8
 
-Each cell gives typical / slow_hot. ENC at 0 nA is 68.1 to 104.2 e- at typical and 75.4 to
-114.6 e- at slow_hot over the same range.
+Each cell gives typical / slow_hot. ENC at 0 nA is 68.0 to 104.5 e- at typical and 75.3 to
+115.0 e- at slow_hot over the same range. At 150 fF the gain at slow_hot (34.8 mV/ke-) and the
+ENC at 1 nA fail as well.
 
 .. image:: sensor_capacitance.png
 
@@ -480,7 +498,9 @@ Large hits
 ----------
 
 Above about 14 ke- OUT saturates and the rest of the charge sits on IN. ``make large-hit`` sends
-100 ke- and 300 ke- at every corner (code 8, 500 e- threshold, extracted preamplifier).
+100 ke- and 300 ke- at every corner (code 8, 500 e- threshold), with ``benches/studies/large_hit.sp``
+on the configured cells, all three extracted. Every figure below is the same as that of the
+earlier run with only the preamplifier extracted, to the digits shown.
 
 .. list-table::
    :header-rows: 1
@@ -524,8 +544,10 @@ Coupling from HIT to IN
 
 The level above the cells is SPICE, so the coupling between HIT and IN is not extracted.
 ``spice/pixel.spice`` carries 5 aF from HIT to IN as the budget for the pixel's routing, and
-every row runs with it. ``make coupling`` sweeps that capacitance at typical, slow_hot and fast_hot through the
-function sequence (0.3 to 10 ke- at codes 0, 8 and 15) and single hits of 1 to 100 ke-.
+every row runs with it. ``make coupling`` sweeps that capacitance (the pixel's parameter
+chit_in, 0 to 200 aF) at typical, slow_hot and fast_hot through the function sequence (0.3 to
+10 ke- at codes 0, 8 and 15) and single hits of 1 to 100 ke-, with the decks
+``benches/studies/coupling_function.sp`` and ``coupling_tot.sp`` on the configured cells.
 
 .. list-table::
    :header-rows: 1
@@ -539,27 +561,28 @@ function sequence (0.3 to 10 ke- at codes 0, 8 and 15) and single hits of 1 to 1
      - 25 (clean at 20)
      - 50 (clean at 40)
      - none
-     - 208 / 202
+     - 209 / 202
    * - slow_hot
      - 25 (clean at 20)
      - 50 (clean at 40)
      - none
-     - 275 / 268
+     - 278 / 271
    * - fast_hot
      - 20 (clean at 10)
      - 50 (clean at 40)
      - none
-     - 216 / 210
+     - 217 / 211
 
 The chatter column comes from the function bench's own trip and release sweep, in which VTHR
 moves at 50 mV/us: HIT falls again 30 to 40 ns after it rises. That is the case of a slow signal
-at the threshold, and it appears at fast_hot, where the hysteresis is smallest (173 e-), from
+at the threshold, and it appears at fast_hot, where the hysteresis is smallest (178 e-), from
 between 10 and 20 aF, two to four times the budget. Double pulses on real hits need ten times
 the budget. ToT rises monotonically at every point up to 200 aF, and the coupling shortens the
-first pulse a little (6 to 7 ns at 1 ke- and 5 aF). Four of the 36 ToT runs (typical at 0, 20
-and 25 aF, fast_hot at 40 aF) stopped with 'timestep too small' at a 20 ns step and were
-repeated at 5 ns, which the study does by itself and reports. The typical 0 aF figure therefore
-comes from a finer step than the 5 aF one, and part of its 6 ns lead is the step.
+first pulse a little (6 to 7 ns at 1 ke- and 5 aF). Two of the 72 runs, both at slow_hot and
+150 aF, stopped with 'timestep too small' and were repeated by the study itself, the function
+run at a 0.5 ns step instead of 2 ns and the ToT run at 5 ns instead of 20 ns. Every figure of
+the table comes from the first step. The figures are those of the run before the discriminator
+and the DAC were drawn to within 3 ns and 5 e-.
 
 HIT must therefore never pass under the bump pad or beside IN, and the drawn top level must keep
 the coupling from HIT to IN below the budget of 5 aF.
@@ -696,20 +719,23 @@ code 8 with OUT driven). The measured mirror ratio is 1.04 at typical, 1.11 at f
 at slow_hot.
 
 At 10 ke- the model's ToT is within 1.7 % of the transistors at every corner (CI run). ``make
-linearity`` (one run of 20 parameter sets and 22 transistor points) puts the model within 4.1 %
-of the transistors at 10 and 100 ke- for every Ikrum and leakage it ran. At 1 ke- the model is
-0 to 4.2 % short at Ikrum 1 and 3 nA and 11 to 13 % short at 10 nA, where the ToT is only 78 ns
-and the discriminator's delays and the rise are a large share of it. At 300 ke- the transistors' ToT flattens, as IN falls
-below ground, and the model, which holds IN at its rest, is 53 % long. The model is meant for hits
-up to 100 ke-, and its ToT rises with charge over the whole range in every set.
+linearity`` (20 parameter sets from the command bench linearity_model of
+``signoff/studies.toml``, and 22 transistor points from the deck ``benches/studies/hit.sp``, all
+on the configured cells with the three extracted) puts the model within 3.9 % of the
+transistors at 10 and 100 ke- for every Ikrum and leakage it ran. At 1 ke- the model is within
+4.3 % at Ikrum 1 and 3 nA and 4.1 to 5.9 % short at 10 nA, where the ToT is only 76 ns and the
+discriminator's delays and the rise are a large share of it. At 300 ke- the transistors' ToT
+flattens, as IN falls below ground, and the model, which holds IN at its rest, is 53 % long.
+The model is meant for hits up to 100 ke-, and its ToT rises with charge over the whole range in
+every set.
 
-``make scan`` (one run, four corners) sets the threshold 300, 500, 1000, 2000 and 5000 e- above
-the trip point through the block gain and finds by bisection the charge at which the model starts
-to fire. At typical that is 298, 507, 1022, 2032 and 5095 e-. The transistors, bisected to about
-11 e- at 500 e- and 44 e- at 2000 e-, fire from 532 to 543 e- and from 2128 e- over the corners,
-so the model fires 4 to 7 % early at 500 e- and 1 to 5 % early at 2000 e-. The S-curve width is
-the ENC of the enc bench at 0 nA on the same cells, 75.5 e- at typical and 73.8 to 83.5 e- over
-the corners.
+``make scan`` (four corners, the same cells) sets the threshold 300, 500, 1000, 2000 and
+5000 e- above the trip point through the block gain and finds by bisection the charge at which
+the model starts to fire. At typical that is 298, 507, 1022, 2032 and 5095 e-. The transistors,
+bisected to about 11 e- at 500 e- and 44 e- at 2000 e-, fire from 543 e- and from 2128 e- at
+every corner, so the model fires 4 to 7 % early at 500 e- and 1 to 5 % early at 2000 e-. The
+S-curve width is the ENC of the enc bench at 0 nA on the same cells, 75.5 e- at typical and
+73.8 to 83.5 e- over the corners.
 
 Pixel pair
 ----------
@@ -718,7 +744,9 @@ Pixel pair
 (0.97 ohm of Metal4 on each supply and 9.7 ohm of Metal3 on each bias line and VTHR between
 them), with the inter-pixel capacitance Cip between the two inputs. The aggressor receives the
 charge and the victim none. Induced charge is the victim's OUT excursion over its own gain, in
-the polarity of a real hit. One run of 30 simulations, extracted preamplifier.
+the polarity of a real hit. One run of 30 simulations of ``benches/studies/pair.sp`` through
+``signoff sim`` on the configured cells (all three extracted, once for both pixels); one run at
+slow_hot (1 fF, 10 ke-) stopped at a 20 ns maximum step and was repeated at 5 ns.
 
 .. list-table::
    :header-rows: 1
@@ -729,35 +757,35 @@ the polarity of a real hit. One run of 30 simulations, extracted preamplifier.
      - 100 ke- (e-)
      - Victim fires at 500 e-
    * - 0 (shared lines only)
-     - 3 / 2
-     - 7 / 5
-     - 11 / 7
+     - 2 / 2
+     - 6 / 4
+     - 10 / 5
      - never
    * - 0.5
      - 20 / 19
-     - 74 / 83
-     - 440 / 451
+     - 72 / 82
+     - 439 / 446
      - never
    * - 1
      - 44 / 42
-     - 150 / 171
-     - 883 / 895
+     - 149 / 169
+     - 851 / 864
      - 100 ke-
    * - 2
      - 90 / 89
-     - 311 / 350
-     - 1783 / 1818
+     - 309 / 348
+     - 1743 / 1776
      - 100 ke-
    * - 5
-     - 223 / 222
-     - 785 / 870
-     - 4428 / 4490
+     - 222 / 221
+     - 755 / 838
+     - 4362 / 4427
      - 30 and 100 ke-
 
 Each cell gives typical / slow_hot. A 30 ke- hit leaves its neighbour quiet up to Cip = 2 fF at
 both corners, and it fires the neighbour at 5 fF (values between 2 and 5 fF were not run). A
 100 ke- hit is quiet only up to 0.5 fF. Through the shared lines alone the victim's OUT dips by
-183 e- just after a 100 ke- hit (85 e- after 30 ke-), in the opposite polarity to a hit, so a
+187 e- just after a 100 ke- hit (87 e- after 30 ke-), in the opposite polarity to a hit, so a
 hit arriving in the neighbour at that moment loses that much of its margin. The pair shares only
 the bench's 1 ohm supply sources besides the pitch wiring, so this figure is a lower bound for a
 full column.
@@ -765,9 +793,10 @@ full column.
 Double pulses
 -------------
 
-``make double-pulse`` sends a 1 ke- hit at a delay after a 30 ke- or 100 ke- hit (one run of 26
-simulations, extracted preamplifier, code 8, 0 nA). Alone, the 1 ke- hit arrives after 18.3 ns
-with a ToT of 208 ns at typical (20.0 ns and 276 ns at slow_hot). The baseline shift is the mean
+``make double-pulse`` sends a 1 ke- hit at a delay after a 30 ke- or 100 ke- hit (26 runs of
+``benches/studies/double_pulse.sp`` on the configured cells, code 8, 0 nA; one run at slow_hot
+stopped at a 20 ns step and was repeated at 5 ns). Alone, the 1 ke- hit arrives after 19.4 ns
+with a ToT of 202 ns at typical (21.6 ns and 271 ns at slow_hot). The baseline shift is the mean
 of OUT over the 100 ns before the second hit.
 
 .. list-table::
@@ -785,8 +814,8 @@ of OUT over the 100 ns before the second hit.
      -
    * - 30 ke-
      - 5 / 10 / 20 / 50
-     - 21.9 / 20.9 / 19.6 / 18.5
-     - 165 / 175 / 190 / 205
+     - 22.9 / 21.9 / 20.7 / 19.6
+     - 159 / 170 / 185 / 200
      - -5.2 / -3.8 / -2.0 / -0.3
    * - 100 ke-
      - 2 and 5
@@ -795,15 +824,78 @@ of OUT over the 100 ns before the second hit.
      -
    * - 100 ke-
      - 10 / 20 / 50
-     - 32.7 / 24.8 / 19.2
-     - 102 / 142 / 196
-     - -14.4 / -8.6 / -1.3
+     - 33.2 / 25.7 / 20.2
+     - 96 / 136 / 190
+     - -14.3 / -8.6 / -1.3
 
-The figures are for typical. At slow_hot the same trend holds (after 100 ke-: 29.5, 29.2 and
-21.6 ns, ToT 145, 171 and 248 ns). A hit that lands while HIT is still high from the large one
-merges with it and lengthens its ToT by 85 to 100 ns. After a large hit the Cc node has drained,
+The figures are for typical. At slow_hot the same trend holds (after 100 ke-: 30.1, 30.5 and
+23.2 ns, ToT 142, 165 and 243 ns). A hit that lands while HIT is still high from the large one
+merges with it and lengthens its ToT by 86 to 100 ns. After a large hit the Cc node has drained,
 the compensation current stays low for tens of microseconds, and OUT undershoots by up to 15 mV
-(330 e-), so a small hit that follows arrives later and with a shorter ToT.
+(324 e-), so a small hit that follows arrives later and with a shorter ToT. At slow_hot the
+second hit 10 us after 100 ke- saw a smaller shift (-5.3 mV) than the one at 20 us (-9.4 mV).
+That 10 us lies just past the first hit's 9.8 us ToT, while OUT is still recovering, and was not
+looked into further. Against the run before the ground was split and the discriminator and the
+DAC were drawn, arrivals are about 1 ns later and ToTs about 6 ns shorter, and the shifts are
+the same.
+
+Count rate
+----------
+
+A 60 keV photon in CdTe gives about 13.5 ke-. ``make count-rate`` sends seeded Poisson trains of
+such hits (2.5 ns current pulses into IN) at 10 kcps to 1.5 Mcps per pixel (nominal), at Ikrum 3 and
+10 nA, at typical and slow_hot, with code 8 and the threshold 500 e- above the pixel's own trip
+point (36 runs of ``benches/studies/count_rate.sp`` on the configured cells, four of them
+repeated at a 5 ns maximum step). Each train lasts 400 us, which is at least 20 time constants
+of the Cc loop (15.3 us at typical and 3 nA, measured in the same run from a 50 pA step into
+IN), and is counted after the first three time constants. The counted fraction is HIT's rising
+edges over the hits injected there. Beside it stand the replay of the same train, in which every
+hit adds the measured single-hit ToT (1.54 us at 3 nA, 0.48 us at 10 nA, typical) to the busy
+time and counts only if it finds HIT low, and the paralysable curve exp(-n ToT). The baseline
+shift is OUT between pulses, HIT low and at least 0.5 us after the last hit, against its rest
+before the train, over the gain.
+
+.. image:: count_rate.png
+
+.. list-table::
+   :header-rows: 1
+
+   * - Ikrum
+     - Threshold within 100 e- up to
+     - Baseline shift, nominal 100 / 300 kcps (e-)
+     - Counted fraction, nominal 300 / 1000 kcps
+     - Stops counting (fraction 0.1)
+   * - 3 nA
+     - 98 / 82 kcps
+     - -66 / -269 (typical)
+     - 0.62 / 0.15 (typical)
+     - 1.18 / 1.19 Mcps
+   * - 10 nA
+     - 330 / 262 kcps
+     - -21 / -75 (typical)
+     - 0.89 / 0.61 (typical)
+     - above 1.56 Mcps (0.47 there)
+
+Cells with two figures give typical / slow_hot. The rates are those of the hits in the counting
+window, interpolated on a log scale between the grid points. The Cc loop follows the average
+signal current as it follows leakage, so the baseline, and with it the real threshold, falls
+with the rate. The rate up to which the threshold stays within 100 e- scales as Ikrum (by 3.4
+from 3 to 10 nA at typical). Up to
+300 kcps the counted fraction agrees with the replay within its Poisson error at both corners
+and Ikrum. Above it the pixel counts more than the replay (0.42 against 0.22 at 500 kcps,
+typical and 3 nA) and follows the paralysable curve more closely, because the fallen baseline
+shortens each pulse: the shortest HIT pulse at 1 Mcps is 0.80 us against 1.54 us for a hit
+alone. At 3 nA the pixel stops counting near 1.2 Mcps, but long before that the counts belong
+to a threshold more than 1000 e- above its setting. A user who needs a threshold held within
+100 e- should therefore keep the rate per pixel below about 80 kcps at Ikrum 3 nA, or raise
+Ikrum, at the cost of a shorter ToT, for higher rates.
+
+The first 20 us of each train are recorded apart as a burst, before the Cc loop has moved. The
+baseline moves less there (-32 e- at 100 kcps and -206 e- at 1 Mcps, typical and 3 nA). The
+trains at every rate use the same random gaps, scaled by the rate, because signoff fixes the
+seed, so the rate seen in the counting window is 11.3 kcps for the nominal 10 and 30 kcps and
+70.6 kcps for 100 kcps (typical, 3 nA). The CSV gives it for every run, and the low rates have
+only four to 25 hits. The paralysable curve is taken at the window's rate as well.
 
 Changes from the 1.5 V original
 -------------------------------

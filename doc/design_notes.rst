@@ -500,89 +500,124 @@ Trim search time
 Runs outside CI
 ---------------
 
+The studies used to write their own decks in Python, with a corner header of their own and the
+preamplifier's extraction included by its path, so the discriminator and the DAC stayed
+schematics in them after they were drawn. Every study is now a plain deck with parameters (or
+a row bench), run through ``signoff sim`` on ``signoff/studies.toml``, which includes
+``signoff/pixel.toml`` and adds the crossings. ``signoff run`` was checked first with a bench
+that no row names: it reports "not run, as no row uses them" and runs nothing, so the study
+benches cannot slow CI. The first run of each study on the drawn cells moved these figures
+against the datasheet before it:
+
+* Sensor capacitance: the rows hold up to 75 fF at typical and 50 fF at slow_hot, down from
+  100 and 75 fF. The time of arrival rose by 0.8 to 1.3 ns at every sensor, the cost of the
+  drawn discriminator's wiring, and 25 ns now falls between 75 and 100 fF at typical and
+  between 50 and 75 fF at slow_hot. Gain and ENC moved by less than 0.4 mV/ke- and 1 e-.
+* Crossings: the time of arrival rose by 0.7 to 1.1 ns, to 23.34 ns at its worst.
+* Curves: the timewalk from 1 to 100 ke- rose from 14 to 14.6 ns at typical and from 15 to
+  16.2 ns at slow_hot, and 0.6 ke- arrives after 34.1 to 38.8 ns instead of 32 to 37 ns. ToT and
+  the leakage table are unchanged to the digits shown.
+* Linearity: at 1 ke- and 10 nA the model is now 4.1 to 5.9 % short, against 11 to 13 %, and at
+  1 ke- with 3 nA and 1 nA of leakage it is 4.3 % long. The model's parameters are all measured
+  again on the drawn cells, and which of them moved this point was not looked into. At 10 and
+  100 ke- it stays within 3.9 %.
+* Ground bounce: the largest bounce without a false hit rose from 2.14 to 2.19 mV at typical
+  and from 2.19 to 2.23 mV at slow_hot.
+* Coupling, double pulses and the pixel pair: ToT at 1 ke- moved by up to 6 ns and the induced
+  charges by up to 4 %, and every onset (chatter, double pulses, the quiet inter-pixel
+  capacitance) is where it was.
+* Trim search at the hot corners and with leakage: see below.
+* Scans and large hits: unchanged to the digits shown.
+
+The count rate is new. Its trains are built in the deck from the run's seed, and the hit times
+are read back from the injected current, so the reference replays exactly the train that ran.
+
 ``make crossings`` runs the shortest bench of each block on the whole pixel at the crossings
 that the four corners leave out: gain for the preamplifier, toa at codes 0, 8 and 15 for the
 discriminator and the DAC, and function for the hysteresis and the charge sequence at the same
-codes. The preamplifier is its extraction, and disc and trim_dac are schematics. These are the
-figures of its run on the split pixel with trtol = 1. Every one of the 30 runs finished, and
-none missed a row of the specification or of the project. The time of arrival reaches 22.21 ns
-at ss, 70 C with VDDA at 1.08 V and VDDD at 1.32 V, against 21.9 ns at slow_hot.
+codes. The crossings are corners of ``signoff/studies.toml``, so the benches run through
+``signoff sim`` on the configured cells, all three extracted. These are the figures of its run
+on the drawn cells. Every one of the 40 runs finished (gain at 0 and 1 nA), and none missed a
+row of the specification or of the project. The time of arrival reaches 23.34 ns at ss, 70 C
+with VDDA at 1.08 V and VDDD at 1.32 V, against 23.07 ns at slow_hot. Before the discriminator
+and the DAC were drawn the same crossing gave 22.21 ns, and the drawn cells add 0.7 to 1.1 ns at
+every crossing. The hysteresis moved by less than 10 e- and the gain by less than 0.4 mV/ke-.
 
 .. list-table::
    :header-rows: 1
 
    * - Crossing
-     - Gain (mV/ke-)
+     - Gain, 0 nA (mV/ke-)
      - IN at rest (mV)
      - toa, codes 0 / 8 / 15 (ns)
      - Hysteresis, codes 0 / 8 / 15 (e-)
      - Function errors
    * - ff, 1.08 V, 70 C, passives bcs
-     - 46.4
+     - 46.6
      - 233
-     - 18.82 / 19.73 / 20.91
-     - 188 / 171 / 187
+     - 19.54 / 20.56 / 21.78
+     - 194 / 177 / 192
      - 0
    * - ff, 1.32 V, 0 C, passives bcs
-     - 48.4
+     - 48.6
      - 278
-     - 16.79 / 17.61 / 18.8
-     - 171 / 157 / 170
+     - 17.35 / 18.21 / 19.48
+     - 175 / 160 / 174
      - 0
    * - sf, 1.2 V, 27 C
-     - 43.9
+     - 44.1
      - 332
-     - 18.24 / 19.03 / 20.29
-     - 214 / 195 / 213
+     - 19.01 / 19.94 / 21.24
+     - 219 / 200 / 218
      - 0
    * - fs, 1.2 V, 27 C
-     - 44.1
+     - 44.2
      - 284
-     - 17.69 / 18.48 / 19.73
-     - 217 / 197 / 216
+     - 18.4 / 19.22 / 20.59
+     - 222 / 202 / 221
      - 0
    * - tt, 1.2 V, 27 C, passives wcs
-     - 40.9
+     - 41.1
      - 308
-     - 17.79 / 18.52 / 19.76
-     - 233 / 211 / 232
+     - 18.46 / 19.26 / 20.6
+     - 238 / 216 / 236
      - 0
    * - tt, 1.2 V, 27 C, passives bcs
-     - 47.5
+     - 47.7
      - 308
-     - 18.14 / 18.99 / 20.27
-     - 200 / 182 / 199
+     - 18.9 / 19.8 / 21.19
+     - 205 / 186 / 204
      - 0
    * - ss, 70 C, VDDA 1.08 V, VDDD 1.32 V, wcs
-     - 39.5
+     - 39.7
      - 328
-     - 20.02 / 20.8 / 22.21
-     - 280 / 253 / 279
+     - 20.95 / 21.85 / 23.34
+     - 287 / 259 / 285
      - 0
    * - ss, 70 C, VDDA 1.32 V, VDDD 1.08 V, wcs
-     - 39.8
+     - 40.0
      - 328
-     - 19.45 / 20.2 / 21.48
-     - 275 / 249 / 274
+     - 20.33 / 21.2 / 22.59
+     - 282 / 256 / 281
      - 0
    * - ff, 0 C, VDDA 1.08 V, VDDD 1.32 V, bcs
-     - 48.0
+     - 48.2
      - 278
-     - 16.98 / 17.82 / 19.06
-     - 173 / 158 / 172
+     - 17.57 / 18.45 / 19.77
+     - 177 / 162 / 176
      - 0
    * - ff, 0 C, VDDA 1.32 V, VDDD 1.08 V, bcs
-     - 48.4
+     - 48.6
      - 278
-     - 16.66 / 17.48 / 18.65
-     - 169 / 154 / 168
+     - 17.25 / 18.11 / 19.36
+     - 173 / 158 / 172
      - 0
 
-``make trim-corners`` runs the 30-sample trim search (fixed seeds, extracted preamplifier) at
-the hot corners and at typical with 1 nA of leakage, where each sample is trimmed at its own
-leakage. These are the figures of that run, next to the locked row's own run at typical and
-0 nA in CI of the same commit. Both were made before the ground was split, and the trim search
-has not been run again since.
+``make trim-corners`` runs the 30-sample trim search (fixed seeds) at the hot corners and at
+typical with 1 nA of leakage, where each sample is trimmed at its own leakage. It runs the
+command bench of ``signoff/pixel.toml`` through ``signoff sim``, so on the configured cells, all
+three extracted. These are the figures of its run on the drawn cells, next to the locked row's
+own run at typical and 0 nA in CI.
 
 .. list-table::
    :header-rows: 1
@@ -592,27 +627,40 @@ has not been run again since.
      - Before trim, code 8 (e- rms)
      - Half span of codes 0 to 15 (e-)
      - Reach over dispersion
+     - Codes chosen
+   * - typical, 0 nA (CI)
+     - 28.5
+     - 129.3
+     - 719
+     - 5.6
+     -
    * - slow_hot, 0 nA
-     - 34.9
-     - 218
-     - 927
-     - 4.2
+     - 38.9
+     - 142.0
+     - 912
+     - 6.4
+     - 5 to 9
    * - fast_hot, 0 nA
-     - 27.7
-     - 187
-     - 767
-     - 4.1
+     - 34.6
+     - 121.9
+     - 757
+     - 6.2
+     - 6 to 10
    * - typical, 1 nA
-     - 39.5
-     - 196
-     - 731
-     - 3.7
+     - 32.4
+     - 127.6
+     - 718
+     - 5.6
+     - 10 to 15
 
-At typical with 1 nA the trimmed figure only just holds, and one sample of 30 needed more than
-code 15 gives (its residual is -134 e-). Leakage moves every trip point by about 500 e-, and
-with 196 e- of mismatch the half span would need about 37 mV against the 31.5 mV that a 4.2 mV
-LSB gives. The plan's 30 mV assumed 6.3 mV of mismatch sigma, and the gain stage now adds to
-it. The locked trim row runs at 0 nA, so this is recorded here and not gated.
+Every sample now finds a code with its residual within half an LSB (at most 56 e-). Before the
+discriminator and the DAC were drawn the same search gave 34.9, 27.7 and 39.5 e- after trim, and
+218, 187 and 196 e- before it, and one sample at typical with 1 nA needed more than code 15. The
+drawn cells cut the dispersion before trim by a third at every case, as in CI (whether the split
+of devices into parallel pieces explains all of it was not checked), so the sample with 1 nA now
+fits. At slow_hot the figure after trim rose to 38.9 e-: its LSB is about 122 e- there (912 e- over 7.5 codes), so the
+quantization alone is 35 e-, and the codes crowd from 5 to 9 (DR36). The locked trim row runs at
+typical and 0 nA, so these are recorded here and not gated.
 
 The block benches in ``benches/block`` were also run by hand at crossings, on the schematic of
 the first cut, before the discriminator was changed. These are the figures of those runs.

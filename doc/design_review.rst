@@ -9,7 +9,7 @@ waveforms, which gave DR14 to DR23. A review of the signed-off pixel, with the p
 gave DR24 to DR27, and a reading of the revised plan DR28 to DR32. A review of the pixel with
 its split ground gave DR33 to DR41, and a reading of the plan's later sections (top level,
 studies, count rate) DR42 to DR45. Where the fix of a finding belongs to a later step, the
-last column says that nothing covers it yet.
+last column says what covers it so far.
 
 .. list-table::
    :header-rows: 1
@@ -28,7 +28,7 @@ last column says that nothing covers it yet.
      - Cc is a 1.35 pF MIM (30 um x 30 um) on the mirror node of ``krummenacher``.
      - tot bench at every corner (tot_longest, tot_monotonic); model_tot, whose model carries
        the Cc node as a state with its droop measured at each corner; ``make double-pulse``,
-       recorded in ``doc/datasheet.rst`` (undershoot of 14.4 mV 10 us after 100 ke- at typical).
+       recorded in ``doc/datasheet.rst`` (undershoot of 14.3 mV 10 us after 100 ke- at typical).
    * - DR2
      - Trim reach measured from the target's nearer side gives about 2.7 sigma, and an
        Ikrum/2 mirror of 0.5 x 4 um alone has a sigma of 9.5 mV.
@@ -285,18 +285,24 @@ last column says that nothing covers it yet.
        function bench printed a largest hysteresis of 0, because its largest value starts at
        0, and the margin row read it as met.
      - minor
-     - The largest and smallest values start from the first code's result. Not built yet:
-       ``benches/function.sp`` still starts them at 0 and 1e9. The DAC step bench
-       (``benches/trim_steps.sp``) starts its extremes from the first step.
-     - not covered yet; only the floor row hysteresis_floor fails on a negative value.
+     - The largest and smallest values start from the first code's result in
+       ``benches/function.sp``, and the worst delay of ``benches/toa.sp`` from the first
+       code's delay. The DAC step bench (``benches/trim_steps.sp``) starts its extremes from
+       the first step.
+     - function bench at every corner in CI (rows hysteresis_margin and hysteresis_floor);
+       ``signoff sim signoff/pixel.toml function toa --corner typical`` gave 201 to 221 e- and
+       20.9 ns, as before the change.
    * - DR34
      - Trains of 13.5 ke- hits above about 650 to 700 kcps hold OUT at the rail at Ikrum
        3 nA, and below that the baseline sags with the rate (-10 mV at 100 kcps), which moves
        the real threshold. No figure shows it.
      - serious
      - A count-rate study and a datasheet section with the counted fraction and the threshold
-       shift against rate. Not built yet.
-     - not covered yet.
+       shift against rate.
+     - ``make count-rate`` (``benches/studies/count_rate.sp``, typical and slow_hot, Ikrum 3 and
+       10 nA, 10 kcps to 1.5 Mcps), recorded in ``doc/datasheet.rst`` (Count rate): the
+       threshold stays within 100 e- up to 98 kcps at typical and 3 nA, and the pixel stops
+       counting near 1.2 Mcps.
    * - DR35
      - 0.27 to 0.36 of VDDA ripple reaches OUT from 1 to 31.6 MHz, and with all rails rippled
        false hits start at 55 mV peak-to-peak at fast_hot.
@@ -310,19 +316,25 @@ last column says that nothing covers it yet.
      - minor
      - A finer LSB or an offset centred on the middle code, with the preamplifier step. Not
        built yet.
-     - ``make trim-corners``, recorded in ``doc/design_notes.rst``; not rerun on the drawn
-       cells.
+     - ``make trim-corners`` on the drawn cells, recorded in ``doc/design_notes.rst``: 38.9 e-
+       after trim at slow_hot, codes 5 to 9. Open until the preamplifier step.
    * - DR37
      - The startup bench ramps VTHR over a fixed 10 us and ignores ramp_time.
      - minor
-     - VTHR follows ramp_time. Not built yet.
-     - not covered yet.
+     - VTHR ramps over ramp_time, which the deck reads back through a source, as the
+       supplies and the bias references do.
+     - startup rows at every corner in CI (10 us ramp); ``signoff sim signoff/pixel.toml
+       startup --corner typical --at ramp_time=100u`` for the 100 us ramp: one power-up
+       pulse and settled after 297 to 367 us at 0 and 1 nA, both maximum steps.
    * - DR38
      - HIT falls in about 10 ns with a shoulder, and a hit during the release gives a
        0.65 ns runt that reaches 0.52 V.
      - minor
-     - The datasheet states the fall time and the runt. Not written yet.
-     - not covered yet.
+     - The datasheet states the fall time and the runt, and that the counting logic must
+       count only pulses of at least 1 ns or tolerate the runt.
+     - the fall time from the function bench's waveforms at typical on the drawn cells
+       (``doc/datasheet.rst``, Ports and biases); the runt itself is the review's figure and
+       no run of the project measures it.
    * - DR39
      - Sign-off rests on trtol = 1. With the default one of twenty startup runs stops, and the
        figures of the others move by at most 0.6 us.
@@ -342,9 +354,11 @@ last column says that nothing covers it yet.
      - ``make`` fails at its pip install on an externally managed system Python, so the
        README's set-up does not work with a plain PATH.
      - moderate
-     - ``make`` creates a virtual environment under build/ and .ci/run installs python3-venv.
-       Not built yet.
-     - not covered yet; .ci/run runs where pip may install.
+     - ``make`` creates a virtual environment in ``build/venv`` with the system's python3 and
+       installs there, and .ci/run installs python3-venv. signoff's post scripts and command
+       benches run ``build/venv/bin/python``.
+     - .ci/run on a clean clone with an empty HOME, once with the machine's PATH and once
+       with ``/usr/bin`` (Debian's externally managed python3) first on PATH.
    * - DR42
      - Both circuit faults of ``signoff/pixel.toml`` patch the pad estimate in
        ``spice/pixel.spice``, which leaves the netlist once the drawn top level is listed.
@@ -364,12 +378,16 @@ last column says that nothing covers it yet.
        pixel counts about 1 - n tau, not the paralysable exp(-n tau).
      - moderate
      - The count-rate reference replays the seeded train with the measured ToT; the
-       paralysable curve is printed beside it. Not built yet.
-     - not covered yet.
+       paralysable curve is printed beside it.
+     - ``tests/test_count_rate.py`` (replay and paralysable curve on hand-counted trains), and
+       the study's CSV: at 100 and 300 kcps the counted fraction lies within one Poisson error
+       of the replay at both corners and Ikrum. Above 300 kcps the pixel counts more than the
+       replay, because the baseline falls and each pulse shortens (datasheet, Count rate).
    * - DR45
      - While OUT stays high the net discharge rises toward Ikrum over tens of microseconds, so
        the counted fraction near 0.7 to 1 Mcps depends on the train's length.
      - minor
      - Trains of at least five Cc time constants, counted after the first three, with the
-       first 20 us recorded apart. Not built yet.
-     - not covered yet.
+       first 20 us recorded apart. The trains last 400 us against a measured 15 to 19 us.
+     - ``make count-rate`` at 1 Mcps and 1.5 Mcps, typical and slow_hot, with its burst
+       columns; the study fails a train shorter than five time constants.

@@ -80,11 +80,15 @@ by half, and the stretch row shows it against the range that the specification s
 built. The datasheet, `doc/datasheet.rst`, gives the ports and biases, the grounds with the
 bounce that VSSA tolerates against the sensor's return, every row with its source, the power-up
 pulse, the rows against sensor capacitance, what a 300 ke- hit does, the margin of the 5 aF
-budget from HIT to IN, the main curves, the usable Ikrum against leakage, the pixel-pair and
-double-pulse results, the cells' areas and what changed from the 1.5 V original. Results of the
+budget from HIT to IN, the main curves, the usable Ikrum against leakage, the pixel-pair,
+double-pulse and count-rate results, the cells' areas and what changed from the 1.5 V original. Results of the
 crossings and of the trim search at the hot corners and with leakage are in
 `doc/design_notes.rst`, with where the drawn discriminator spends the time of arrival: 23.1 ns
 at slow_hot with code 15, against 21.0 ns for its bare schematic and the 22 ns aimed at.
+Two study figures bound the use of the pixel (`make sensor-cap` and `make count-rate` on the
+drawn cells): every row holds up to 50 fF of sensor at slow_hot (75 fF at typical), and with
+13.5 ke- photons at Ikrum 3 nA the threshold stays within 100 e- up to about 80 to 100 kcps per
+pixel (about 260 to 330 kcps at 10 nA).
 
 ## Layout
 
@@ -120,14 +124,17 @@ make
 make test
 ```
 
-`make` installs the Python packages of `requirements.txt`, writes the xschem netlists into
+`make` creates a virtual environment in `build/venv` with the system's `python3` and installs
+the Python packages of `requirements.txt` there, writes the xschem netlists into
 `build/`, compiles the Verilog-A model into `build/pixel_fe.osdi` with OpenVAF, and draws the
 three cells into `build/gds/` with their KLayout scripts. `make test` runs the Python tests, then
 `signoff run` on the three drawn cells (`signoff/preamp.toml`, `signoff/disc.toml` and
 `signoff/trim_dac.toml`: DRC, LVS, extraction and the cell's own row, with that cell extracted
 and the other two as schematic transistors) and on `signoff/pixel.toml`, which simulates every
-bench at every corner with all three cells extracted. Both run as root or in a Python
-environment that pip may write to.
+bench at every corner with all three cells extracted. The scripts that signoff runs after a
+bench, and its command benches, use `build/venv/bin/python`, so `make` must come first. The
+set-up works on a system Python that is marked externally managed, given its venv module
+(Debian's `python3-venv`, which `.ci/run` installs).
 `make sim BENCH=toa` runs one bench at the typical corner while designing.
 
 The tools come from the machine: ngspice, OpenVAF, xschem, KLayout, Magic, Netgen, the IHP
@@ -135,14 +142,33 @@ SG13G2 kit under `PDK_ROOT`, and `signoff`, the sign-off command that this proje
 the last line `SIGNOFF PASS` of `signoff run` means signed off. `SIGNOFF OPEN` says that every
 failing item stands in `signoff/pending`.
 
-The longer runs outside CI are make targets. `crossings` and `trim-corners` are recorded in
-`doc/design_notes.rst`. `pair`, `double-pulse`, `curves`, `linearity`, `scan`, `sensor-cap`,
-`large-hit`, `coupling` and `ground-bounce` are recorded in the datasheet, and each leaves its
-table in its own folder under `build/`. `make plots`, `make sensor-cap-plot` and
-`make model-plots` redraw the datasheet's pictures from their results. These studies still
-take the extracted preamplifier by its path with the discriminator and the DAC as schematics,
-and their recorded results predate the drawn discriminator and DAC. `trim-corners` runs through
-`signoff sim` and so on the configured cells, but its recorded results predate them too.
+The longer runs outside CI are the studies, each a make target (`make studies` runs them all;
+`JOBS=N` sets the parallel runs, 2 by default):
+
+| Target | What it runs |
+|---|---|
+| `sensor-cap` | gain, ENC and time of arrival with 25 to 150 fF of sensor, typical and slow_hot |
+| `crossings` | gain, toa and function at the ten crossings that the corners leave out |
+| `curves` | ToT and time of arrival against charge, baseline and ToT against leakage |
+| `linearity`, `scan` | ToT from 0.5 to 300 ke- and threshold scans on the Verilog-A model, with transistor points |
+| `large-hit` | IN and ToT under a 300 ke- hit against 100 ke-, every corner |
+| `coupling` | the function sequence and single hits with 0 to 200 aF from HIT to IN |
+| `ground-bounce` | a 40 MHz bounce of VSSA against the sensor's return, up to the first false hit |
+| `pair` | two neighbours on one bias column, crosstalk through the sensor and the shared lines |
+| `double-pulse` | a 1 ke- hit 2 to 50 us after a 30 ke- or 100 ke- hit |
+| `count-rate` | Poisson trains of 13.5 ke- hits from 10 kcps to 1.5 Mcps: counted fraction and baseline shift |
+| `trim-corners` | the 30-sample trim search at the hot corners and with 1 nA of leakage (signoff's own `table.md` and `values.csv`, no picture) |
+
+Each study is a plain ngspice deck under `benches/studies/` (or a row bench of
+`signoff/pixel.toml`) and runs through `signoff sim` on `signoff/studies.toml`. That file
+includes `signoff/pixel.toml`, with its cells, layouts, corners and benches, and adds the
+crossings and the study benches, so a study runs on exactly the cells that sign-off configures,
+extracted from their layouts. `signoff run` runs only the benches that a row names and notes
+the others as not run, and CI does not run `signoff/studies.toml`. Python reads what the runs
+printed and wrote, bisects where a study searches, and writes `results.csv`, `results.txt` and a
+picture into the study's folder under `build/`. Every CSV row names the configuration, corner,
+parameters and cells of the run that made it. `make plots` redraws the datasheet's pictures
+from these CSVs and a sign-off `values.csv`.
 
 ## Contents
 
@@ -153,9 +179,10 @@ and their recorded results predate the drawn discriminator and DAC. `trim-corner
 | `layout/` | the KLayout scripts that draw the preamplifier, the discriminator and the DAC, their shared drawing primitives (`draw.py`), and the one that pictures them |
 | `spice/pixel.spice` | the pixel above the leaf cells, with the bump-pad load |
 | `benches/` | one ngspice deck for each figure, and the shared fixtures |
+| `benches/studies/` | the decks of the studies outside CI |
 | `benches/block/` | a bench for each leaf cell alone, at typical |
-| `pixfe/` | measurements, the trim search, the model bench and the studies outside CI, in Python |
+| `pixfe/` | measurements, the trim search, the model bench and the studies' reading, searching and plotting, in Python |
 | `tests/` | pytest tests of the measurements and of the sensor fixture |
 | `tests/faults/` | the planted faults, as patches that sign-off applies to a copy |
-| `signoff/` | the four sign-off configurations, their locked limits and the open items |
+| `signoff/` | the four sign-off configurations, their locked limits and the open items, and `studies.toml` for the studies |
 | `doc/` | the datasheet with its pictures, the design review table and the design notes |
