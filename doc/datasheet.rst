@@ -98,10 +98,9 @@ reference current below, with column-foot decoupling and 2 kOhm of line to the p
      - sources of the VDDD devices, ground of the counting logic that HIT drives
      - 0 V
 
-HIT falls in about 7.5 ns from 90 to 10 % of VDDD at typical, with a shoulder, because its
-pull-down is starved (read from the function bench's waveforms of ``signoff sim
-signoff/pixel.toml function --corner typical``, all three cells extracted, at a 2 ns maximum
-step). A hit that arrives during the release can leave a runt: the design review of the split
+HIT falls in 6.6 to 8.4 ns from 90 to 10 % of VDDD over the four corners (7.4 to 7.8 ns at
+typical), with a shoulder, because its pull-down is starved. These are read from the function
+bench's waveforms in the CI run, all three cells extracted, at the bench's 2 ns maximum step. A hit that arrives during the release can leave a runt: the design review of the split
 pixel saw one of 0.65 ns that reached 0.52 V, which no run of this project has measured on the
 drawn cells. The counting logic's input must therefore count only pulses of at least 1 ns, or
 tolerate such a runt.

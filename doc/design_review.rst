@@ -332,7 +332,7 @@ last column says what covers it so far.
      - minor
      - The datasheet states the fall time and the runt, and that the counting logic must
        count only pulses of at least 1 ns or tolerate the runt.
-     - the fall time from the function bench's waveforms at typical on the drawn cells
+     - the fall time from the function bench's waveforms of the CI run on the drawn cells
        (``doc/datasheet.rst``, Ports and biases); the runt itself is the review's figure and
        no run of the project measures it.
    * - DR39
