@@ -347,7 +347,7 @@ def sweep(corners, workers):
     again = {}
     for corner in corners:
         for ikrum in IKRUM:
-            rates = [rate for rate in RATES if "timestep too small" in find(runs, corner, ikrum, rate).error.lower()]
+            rates = [rate for rate in RATES if find(runs, corner, ikrum, rate).stopped_on_step()]
             if rates:
                 print(f"repeating {corner} Ikrum {ikrum} at {', '.join(rates)} with a {RETRY_STEP} step")
                 again[(corner, ikrum)] = rates

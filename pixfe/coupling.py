@@ -266,15 +266,6 @@ def measure(run, kind):
     return {"step_ns": step * 1e9, "cases": cases}, ""
 
 
-def label(run):
-    """run.label(), or what is known of the run where signoff wrote no cells.spice."""
-    try:
-        return run.label()
-    except spice.SimulationError:
-        return {"config": study.CONFIG, "corner": run.corner,
-                "parameters": " ".join(f"{key}={value}" for key, value in run.params.items()), "cells": ""}
-
-
 def sweep(corners, jobs):
     """Every run at every corner and coupling. A run that stopped on a vanishing timestep is
     repeated once, at the shorter step, with the other failures of its bench and corner."""
@@ -290,7 +281,7 @@ def sweep(corners, jobs):
     for kind, bench in BENCHES.items():
         for corner in corners:
             again = sorted(coupling for (where, coupling, which), run in final.items()
-                           if where == corner and which == kind and "timestep too small" in run.error.lower())
+                           if where == corner and which == kind and run.stopped_on_step())
             if not again:
                 continue
             retry = {"chit_in": [f"{coupling * 1e-18:g}" for coupling in again], "max_step": [f"{STEPS[kind][1]:g}"]}
@@ -306,7 +297,7 @@ def main(jobs, corners=CORNERS):
     for job in sorted(runs, key=lambda job: (CORNERS.index(job[0]), job[1], job[2])):
         found, error = measure(runs[job], job[2])
         results.append((job, found, error))
-        labels[job] = label(runs[job])
+        labels[job] = runs[job].known_label()
 
     text = report(results)
     (FOLDER / "results.txt").write_text(text)

@@ -91,18 +91,9 @@ def attempt(curve, run):
     try:
         if run.error:
             raise spice.SimulationError(run.error)
-        return curve, run, label(run), *measure(curve, run.folder, run.text), ""
+        return curve, run, run.known_label(), *measure(curve, run.folder, run.text), ""
     except spice.SimulationError as error:
-        return curve, run, label(run), {}, {}, str(error)
-
-
-def label(run):
-    """The run's label() columns. A run that stopped before signoff wrote its cells names none."""
-    try:
-        return run.label()
-    except spice.SimulationError:
-        return {"config": study.CONFIG, "corner": run.corner,
-                "parameters": " ".join(f"{key}={value}" for key, value in run.params.items()), "cells": ""}
+        return curve, run, run.known_label(), {}, {}, str(error)
 
 
 def _number(value, scale=1.0):

@@ -8,7 +8,6 @@ from pathlib import Path
 import numpy
 
 from . import spice, study, tables
-from .coupling import label
 from .waves import crossings, read
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -128,7 +127,7 @@ def simulations(corners, jobs):
         runs += study.sim([BENCH], FOLDER / name, corners, at, jobs, RUN_MINUTES * 15)
 
     for index, run in enumerate(runs):
-        if "timestep too small" not in run.error.lower():
+        if not run.stopped_on_step():
             continue
         again = {name: [run.params[name]] for name in ("first", "second", "delay") if name in run.params}
         runs[index], = study.sim([BENCH], FOLDER / f"retry_{run.corner}_{name_of(hits_of(run))}", (run.corner,),
@@ -243,7 +242,7 @@ def main(workers, corners=CORNERS):
     FOLDER.mkdir(parents=True, exist_ok=True)
     runs = simulations(corners, workers)
     results = sorted((attempt(run) for run in runs), key=order)
-    labels = {(name_of(hits_of(run)), run.corner): label(run) for run in runs}
+    labels = {(name_of(hits_of(run)), run.corner): run.known_label() for run in runs}
     report = table(results)
     (FOLDER / "results.txt").write_text(report)
     found = rows(results, labels)

@@ -9,7 +9,6 @@ from pathlib import Path
 import numpy
 
 from . import spice, study, tables
-from .coupling import label
 from .hits import CODES, RIPPLE_HIT, SLOT
 from .waves import crossings, hit_errors, read
 
@@ -83,7 +82,7 @@ def run(corner, amplitude_mv):
     folder = FOLDER / corner / f"{amplitude_mv:g}mV"
     at = {"bounce": [f"{amplitude_mv * 1e-3:g}"]}
     found, = study.sim([BENCH], folder, (corner,), at, 1, RUN_MINUTES)
-    if "timestep too small" in found.error.lower():
+    if found.stopped_on_step():
         found, = study.sim([BENCH], folder.with_name(folder.name + "_retry"), (corner,),
                           {**at, "max_step": [f"{RETRY_STEP:g}"]}, 1, RUN_MINUTES)
     if found.error:
@@ -93,7 +92,7 @@ def run(corner, amplitude_mv):
         codes = measure(found.folder, found.text)
     except spice.SimulationError as error:
         raise spice.SimulationError(f"{found.where()}: {error}") from None
-    return {"codes": codes, "step_ns": step * 1e9, "label": label(found)}
+    return {"codes": codes, "step_ns": step * 1e9, "label": found.known_label()}
 
 
 def worst(result, figure="false_hits"):

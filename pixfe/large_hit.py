@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy
 
 from . import spice, study, tables, waves
-from .curves import label, pulse
+from .curves import pulse
 
 ROOT = Path(__file__).resolve().parent.parent
 OUTPUT = ROOT / "build" / "large-hit"
@@ -67,10 +67,6 @@ def measure(folder, text):
     return found
 
 
-def stopped_on_step(run):
-    return "timestep too small" in run.error.lower()
-
-
 def attempt(run):
     """(run, figures, error) of one run; an unreadable result is its error."""
     try:
@@ -85,13 +81,13 @@ def rows(results):
     found = []
     for run, figures, error in results:
         if error:
-            found.append({**label(run), "charge_ke": "", "status": f"failed: {error}"})
+            found.append({**run.known_label(), "charge_ke": "", "status": f"failed: {error}"})
             continue
         small, large = (figures[charge] for charge in CHARGES)
         for charge in CHARGES:
             hit = figures[charge]
             found.append({
-                **label(run),
+                **run.known_label(),
                 "charge_ke": charge // 1000,
                 "in_min_mv": f"{hit['in_min_v'] * 1e3:.1f}",
                 "in_below_0_ns": f"{hit['in_below_0_ns']:.1f}",
@@ -163,11 +159,11 @@ def picture(rows, path):
 def main(jobs):
     OUTPUT.mkdir(parents=True, exist_ok=True)
     runs = study.sim([BENCH], OUTPUT / "runs" / "first", study.CORNERS, jobs=jobs)
-    again = [run.corner for run in runs if stopped_on_step(run)]
+    again = [run.corner for run in runs if run.stopped_on_step()]
     if again:
         print(f"repeating {', '.join(again)} at a {RETRY_STEP * 1e9:g} ns step")
         retried = study.sim([BENCH], OUTPUT / "runs" / "retry", again, {"max_step": [RETRY_STEP]}, jobs)
-        runs = [run for run in runs if not stopped_on_step(run)] + retried
+        runs = [run for run in runs if not run.stopped_on_step()] + retried
     runs.sort(key=lambda run: study.CORNERS.index(run.corner))
     results = [attempt(run) for run in runs]
 

@@ -6,7 +6,6 @@ from pathlib import Path
 import numpy
 
 from . import spice, study, tables
-from .curves import label
 from .waves import crossings, read
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -57,10 +56,6 @@ def figures(text, path):
 def key(run):
     """(corner, Cip in fF, charge in e-) of a run."""
     return run.corner, round(run.param("cip") * 1e15, 3), int(round(run.param("charge")))
-
-
-def stopped_on_step(run):
-    return "timestep too small" in run.error.lower()
 
 
 def attempt(run):
@@ -124,7 +119,7 @@ def csv_rows(rows, runs):
     """Rows of results.csv, each with the label of the run that made it."""
     found = []
     for (corner, cip, charge), result, error in rows:
-        row = {**label(runs[corner, cip, charge]), "cip_ff": f"{cip:g}", "charge_ke": charge // 1000}
+        row = {**runs[corner, cip, charge].known_label(), "cip_ff": f"{cip:g}", "charge_ke": charge // 1000}
         if error:
             found.append({**row, "status": f"failed: {error}"})
             continue
@@ -189,7 +184,7 @@ def main(jobs):
     at = {"cip": [cip * 1e-15 for cip in CIP_FF], "charge": list(CHARGES)}
     found = study.sim([BENCH], OUTPUT / "runs" / "first", CORNERS, at, jobs)
     runs = {key(run): run for run in found}
-    for number, run in enumerate(run for run in found if stopped_on_step(run)):
+    for number, run in enumerate(run for run in found if run.stopped_on_step()):
         corner, cip, charge = key(run)
         print(f"repeating {corner} Cip {cip:g} fF {charge // 1000} ke- at a {RETRY_STEP * 1e9:g} ns step")
         retried = study.sim([BENCH], OUTPUT / "runs" / f"retry_{number}", (corner,),

@@ -71,9 +71,22 @@ class Run:
 
     def label(self):
         """The columns that name the run in a CSV: configuration, corner, parameters and cells."""
+        return {**self._named(), "cells": cells(self.folder)}
+
+    def known_label(self):
+        """label(), or what is known of a run that stopped before signoff wrote its cells.spice."""
+        try:
+            return self.label()
+        except spice.SimulationError:
+            return {**self._named(), "cells": ""}
+
+    def _named(self):
         return {"config": CONFIG, "corner": self.corner,
-                "parameters": " ".join(f"{key}={value}" for key, value in self.params.items()),
-                "cells": cells(self.folder)}
+                "parameters": " ".join(f"{key}={value}" for key, value in self.params.items())}
+
+    def stopped_on_step(self):
+        """Whether the run stopped on a vanishing time step, which a shorter maximum step may cure."""
+        return "timestep too small" in self.error.lower()
 
 
 def cells(folder):

@@ -81,8 +81,8 @@ def test_measure_and_ratio(tmp_path):
 
 def test_failed_run_is_a_failed_row(tmp_path):
     run = run_in(tmp_path, "slow_hot", "doAnalyses: TRAN:  Timestep too small")
-    assert large_hit.stopped_on_step(run)
-    assert not large_hit.stopped_on_step(run_in(tmp_path))
+    assert run.stopped_on_step()
+    assert not run_in(tmp_path).stopped_on_step()
     rows = large_hit.rows([large_hit.attempt(run)])
     assert len(rows) == 1 and rows[0]["status"].startswith("failed") and rows[0]["corner"] == "slow_hot"
     with pytest.raises(spice.SimulationError):

@@ -89,7 +89,7 @@ def test_run_gives_a_named_row_and_a_picture(tmp_path):
 
 def test_failed_run_gives_a_failed_row(tmp_path):
     run = run_in(tmp_path / "a", error="doAnalyses: TRAN:  Timestep too small")
-    assert pair.stopped_on_step(run) and not pair.stopped_on_step(run_in(tmp_path / "b"))
+    assert run.stopped_on_step() and not run_in(tmp_path / "b").stopped_on_step()
     rows = [pair.attempt(run)]
     assert rows[0][2].startswith("doAnalyses")
     table = pair.csv_rows(rows, {pair.key(run): run})

@@ -135,3 +135,13 @@ def test_sim_keeps_failed_runs_and_raises_on_a_failed_command(tmp_path, monkeypa
         monkeypatch.setattr(study.subprocess, "run", fake(printed, code, make=False))
         with pytest.raises(spice.SimulationError, match="exited"):
             study.sim(["gain"], tmp_path / "three", ["typical"], {"csensor": ["100f"]})
+
+
+def test_known_label_and_stop_on_a_vanishing_step(tmp_path):
+    run = study.Run("pair", "slow_hot", {"cip": "1e-15"}, tmp_path, error="doAnalyses: TRAN:  Timestep too small")
+    assert run.stopped_on_step()
+    assert run.known_label() == {"config": "signoff/studies.toml", "corner": "slow_hot", "parameters": "cip=1e-15",
+                                 "cells": ""}
+    with pytest.raises(spice.SimulationError):
+        run.label()
+    assert not study.Run("pair", "slow_hot", {}, tmp_path, error="Error: no such vector hit").stopped_on_step()
