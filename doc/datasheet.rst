@@ -22,20 +22,22 @@ at 15 uW.
 The three leaf cells are ``preamp`` (with ``csa`` and ``krummenacher``), ``disc`` and
 ``trim_dac`` in ``xschem/``, joined in ``spice/pixel.spice``. All three are drawn
 (``layout/preamp.py``, ``layout/disc.py`` and ``layout/trim_dac.py``), and the sign-off figures
-below use their extractions (capacitance only). The level above the cells is still SPICE with
-its estimates: 8 fF for the bump pad and its via stack, 1 fF on each of DACP and DACN for the
-wiring between the DAC and the discriminator, and 5 aF from HIT to IN. The studies outside CI
-(curves, sensor capacitance, large hits, coupling, ground bounce, pair, double pulses,
-linearity and scans) were run before the discriminator and the DAC were drawn, with the
-extracted preamplifier and those two cells as schematic transistors with wire estimates, and
-each says so.
+below use their extractions (capacitance only). The threshold dispersion, which the
+specification asks on the schematic, is quoted from a schematic run, with the drawn cells'
+figures beside it. The level above the cells is still SPICE with its estimates: 8 fF for the
+bump pad and its via stack, 1 fF on each of DACP and DACN for the wiring between the DAC and
+the discriminator, and 5 aF from HIT to IN. The studies outside CI run on the same configured
+cells (see Curves).
 
 Ports and biases
 ----------------
 
 Every bias pin is a voltage from a column generator. The nominal values are those of the bench
-fixture (``benches/fixtures/bias.spice``), where each generator is a kit transistor fed by the
-reference current below, with column-foot decoupling and 2 kOhm of line to the pixel.
+fixture (``benches/fixtures/bias.spice``), where each current bias comes from a diode-connected
+kit transistor fed by the reference current below. Each line has foot decoupling at the column,
+to VDDA on the PMOS lines and to the generator's ground on the NMOS lines, of 100 pF on the
+microamp lines and 10 pF on the nanoamp lines (VBKRUM, VBDAC, VCASDAC), and 2 kOhm of line to
+the pixel. Other cascode voltages can fail the gain and time-of-arrival rows at slow_hot.
 
 .. list-table::
    :header-rows: 1
@@ -68,10 +70,18 @@ reference current below, with column-foot decoupling and 2 kOhm of line to the p
      - bias voltage, PMOS
      - Krummenacher tail, one tenth of its master
      - Ikrum 3 nA (1 to 10 nA usable)
-   * - VBPRE, VCASP, VCASN
-     - bias voltages
-     - CSA load and its cascodes
-     - 5 uA references
+   * - VBPRE
+     - bias voltage, PMOS
+     - CSA load
+     - 5 uA reference
+   * - VCASP
+     - bias voltage, PMOS
+     - CSA PMOS cascode
+     - 5 uA into a PMOS 1u/2u on VDDA
+   * - VCASN
+     - bias voltage, NMOS
+     - CSA NMOS cascode
+     - 5 uA into an NMOS 0.4u/2u on VSSA
    * - VBOTA, VBGAIN
      - bias voltages, PMOS
      - OTA tail, gain stage tail
@@ -80,10 +90,14 @@ reference current below, with column-foot decoupling and 2 kOhm of line to the p
      - bias voltage, NMOS, referred to VSSD
      - inverter starving current
      - 1.5 uA reference
-   * - VBDAC, VCASDAC
-     - bias voltages
-     - DAC unit source (four units for the master) and its cascode
-     - 212 nA (unit 53 nA) and 120 nA
+   * - VBDAC
+     - bias voltage, PMOS
+     - DAC unit source, four units for the master
+     - 212 nA (unit 53 nA)
+   * - VCASDAC
+     - bias voltage, PMOS
+     - DAC cascode
+     - 120 nA into a PMOS 0.5u/20u on VDDA
    * - VDDA, VDDD
      - supplies
      - analog, and the HIT driver, level shift and TRIM inverters
@@ -114,7 +128,9 @@ The counting array above the pixel switches its currents in VDDD and VSSD, and t
 them out of the charge amplifier. The user must refer the sensor's bias return, the test pulse
 and the column's bias generators to VSSA, and VBINV to VSSD. The TRIM lines and HIT belong to the
 array's logic on VDDD and VSSD. The DAC's steering switches are driven from VDDA and VSSA, so the
-digital rails never reach their gates.
+digital rails never reach their gates. The PMOS bias generators and their foot decoupling must
+sit on the pixel's own VDDA, so that supply ripple moves gate and source together. With the
+generators on a quieter supply, 20 mV of 40 MHz ripple on VDDA gives false hits at every corner.
 
 VSSA and the sensor's return must nevertheless stay together. The array's standard cells tie the
 substrate to VSSD under every rail, and the kit has no tap cell, so at the chip's level part of
@@ -156,7 +172,7 @@ The array's substrate taps and the sensor's decoupling to VSSA must therefore ho
 between VSSA and the sensor's return below 2 mV peak-to-peak at 40 MHz with 1 ns edges, ten
 times less than the 20 mV that the pixel takes on its supplies. The ripple rows on the supplies
 (20 mV peak-to-peak on VDDA, on VDDD and VSSD in antiphase, and on all three together) give no
-false hit at any corner or code.
+false hit at any corner or code, with the column generators on the pixel's VDDA.
 
 Operating conditions
 --------------------
@@ -179,7 +195,12 @@ four corners, both leakage values or Ikrum values where the row names them, and 
 Source says what was simulated: "extracted" is the pixel with all three drawn cells extracted
 and the level above them as SPICE (sign-off reports such runs as "on the schematic", after the
 kit's standard cells of the fixture, which have no layout), "cell" is one drawn cell extracted
-with the other two as schematic transistors, and "model" is the Verilog-A model.
+with the other two as schematic transistors, and "model" is the Verilog-A model. "schematic" is
+the trim bench in the CI run of commit 32518b1, with the discriminator and the DAC as schematic
+transistors with wire estimates and the preamplifier extracted. The specification asks for the
+dispersion on the schematic. The extractions split the OTA pair, the tails and the DAC units
+into parallel devices that each take their own mismatch draw, so with the same 30 seeds the
+drawn cells are other pixels, and their figures stand beside it.
 
 .. list-table::
    :header-rows: 1
@@ -228,19 +249,31 @@ with the other two as schematic transistors, and "model" is the Verilog-A model.
      - extracted, missed
    * - dispersion after trim (e- rms)
      - at most 40
+     - 26.1
+     -
+     - typical, 30 samples
+     - schematic
+   * - dispersion before trim, code 8 (e- rms)
+     - reported
+     - 187.1
+     -
+     - typical, 30 samples
+     - schematic
+   * - trim reach, half span of codes 0 to 15 (e-)
+     - reported, at least 3 sigma
+     - 719 (3.84 sigma of 187.1 e-)
+     -
+     - typical
+     - extracted
+   * - dispersion after trim, drawn cells (e- rms)
+     - at most 40
      - 28.5
      -
      - typical, 30 samples
      - extracted
-   * - dispersion before trim, code 8 (e- rms)
+   * - dispersion before trim, code 8, drawn cells (e- rms)
      - reported
      - 129.3
-     -
-     - typical, 30 samples
-     - extracted
-   * - trim reach, half span of codes 0 to 15 (e-)
-     - reported, at least 3 sigma
-     - 719 (5.56 sigma)
      -
      - typical, 30 samples
      - extracted
@@ -309,12 +342,12 @@ The project holds the pixel to rows of its own as well, which gate CI like the s
      - Worst
      - Range
      - Where
-   * - hysteresis at OUT, largest of codes 0, 8, 15 (e-)
+   * - trip to release at OUT on a 50 mV/us VTHR ramp, largest of codes 0, 8, 15 (e-)
      - at most 300
      - 285
      - 194 to 285
      - slow_hot
-   * - hysteresis at OUT, smallest of codes 0, 8, 15 (e-)
+   * - trip to release at OUT on a 50 mV/us VTHR ramp, smallest of codes 0, 8, 15 (e-)
      - at least 150
      - 178
      - 178 to 258
@@ -370,13 +403,17 @@ The project holds the pixel to rows of its own as well, which gate CI like the s
      - 175 to 427
      - slow_cold, 1 nA
 
+The trip-to-release rows come from the function bench, whose ramp adds the discriminator's
+delay at both edges. The static hysteresis, from DC sweeps of VTHR, is smaller, and at every
+corner it is below 150 e- at one or more of codes 0, 8 and 15.
+
 Rows still unmet
    Two stretch rows are missed and stay printed as such. ENC reaches 73.8 to 91.9 e- against the
    75 e- stretch goal, and ToT at 100 ke- with 1 nA of leakage is 14.3 to 15.0 us against the
    8.8 to 13.2 us that the specification sets at 0 nA, because the discharge falls to
-   (Ikrum - Ileak)/2. Outside CI, ``make trim-corners`` gave 39.5 e- after trim at typical with
-   1 nA of leakage, just inside 40 e-, with one sample of 30 past code 15. That run was made on
-   the pixel before its ground was split and has not been repeated.
+   (Ikrum - Ileak)/2. Outside CI, ``make trim-corners`` on the drawn cells gave 32.4 e- after
+   trim at typical with 1 nA of leakage, with every sample trimmed to within half an LSB (see
+   the design notes).
 
 Time of arrival with the drawn cells
    The drawn discriminator and DAC add 2.1 ns to the time of arrival at slow_hot with code 15
@@ -552,7 +589,7 @@ chit_in, 0 to 200 aF) at typical, slow_hot and fast_hot through the function seq
    :header-rows: 1
 
    * - Corner
-     - Chatter on a slow threshold sweep, from (aF)
+     - Chatter on a 50 mV/us threshold sweep, from (aF)
      - Double or extra pulses on hits, from (aF)
      - Missed hits up to 200 aF
      - ToT at 1 ke-, 0 / 5 aF (ns)
@@ -573,9 +610,12 @@ chit_in, 0 to 200 aF) at typical, slow_hot and fast_hot through the function seq
      - 217 / 211
 
 The chatter column comes from the function bench's own trip and release sweep, in which VTHR
-moves at 50 mV/us: HIT falls again 30 to 40 ns after it rises. That is the case of a slow signal
-at the threshold, and it appears at fast_hot, where the hysteresis is smallest (178 e-), from
-between 10 and 20 aF, two to four times the budget. Double pulses on real hits need ten times
+moves at 50 mV/us. There HIT falls again 30 to 40 ns after it rises, first at fast_hot, where
+the trip-to-release distance is smallest (178 e-), from between 10 and 20 aF, two to four times
+the budget. A much slower crossing of the threshold, as in a stepped threshold scan or with a
+baseline drifting with leakage, gives several HIT edges at fast_hot and slow_hot (and with fast
+transistors at 1.08 V and 0 C) with the 5 aF budget, and one edge without the coupling. Double
+pulses on real hits, where OUT falls back at Ikrum/2 over Cf (about 500 mV/us), need ten times
 the budget. ToT rises monotonically at every point up to 200 aF, and the coupling shortens the
 first pulse a little (6 to 7 ns at 1 ke- and 5 aF). Two of the 72 runs, both at slow_hot and
 150 aF, stopped with 'timestep too small' and were repeated by the study itself, the function
@@ -922,11 +962,12 @@ for Timepix3 and Smallpix, sections 2 and 5). What changed, and what it cost her
      - 25 ns time of arrival at 1.08 V and slow_hot
      - 12.3 uW against the original's 10.3 uW measured at 1.5 V (Table 2), and 10.2 uA against
        6.87 uA
-   * - hysteresis of 150 to 300 e- at OUT in the gain stage
-     - the counting logic above the pixel puts ripple on the supplies, and a slow falling edge
-       would chatter
-     - the release point lies 173 to 277 e- below the trip point (CI run), which lengthens
-       every ToT, and the gain stage needs its own bias current
+   * - hysteresis in the gain stage, 150 to 300 e- at OUT from trip to release on a 50 mV/us
+       VTHR ramp
+     - the counting logic above the pixel puts ripple on the supplies, and the falling edge of
+       a hit or a 50 mV/us threshold sweep would chatter
+     - on that ramp the release point lies 173 to 277 e- below the trip point (CI run), which
+       lengthens every ToT, and the gain stage needs its own bias current
    * - Ikrum/2 mirror in every pixel, ten-segment stacks, Cc of 1.35 pF
      - the mirror diode must stay saturated at fast_hot with 1.08 V of headroom, and the Cc
        droop needs at least 30 us
@@ -944,8 +985,8 @@ for Timepix3 and Smallpix, sections 2 and 5). What changed, and what it cost her
        substrate taps and the sensor's decoupling (see Grounds and references)
    * - trim LSB of 4.2 mV
      - hold 1 nA of leakage and 3 sigma of mismatch
-     - 28.5 e- after trim and 129.3 e- before, against 29 e- and 190 e- measured on Timepix3
-       (Table 2)
+     - 26.1 e- after trim and 187.1 e- before on the schematic, against 29 e- and 190 e-
+       measured on Timepix3 (Table 2)
 
 The noise (73.8 to 91.9 e-) is above the original's 58 e- average (Table 2), which was measured
 on its own sensor capacitance, so the two are not directly comparable.

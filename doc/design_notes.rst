@@ -109,9 +109,11 @@ Soft steering takes part of the hysteresis
    OTA tail (M6 0.75u/2u, about 0.2 uA).
 
 Ramp delay counted as hysteresis
-   The function bench reads the hysteresis from a VTHR ramp, so the discriminator's delay adds
-   to it. On the first cut a ramp ten times slower gave 301 e- instead of 417 e- at slow_hot.
-   The faster comparator below adds only about 2 mV (45 e-).
+   The function bench reads trip and release on a VTHR ramp of 50 mV/us, so the
+   discriminator's delay adds to the distance between them. On the first cut a ramp ten times
+   slower gave 301 e- instead of 417 e- at slow_hot. The rows hysteresis_margin and
+   hysteresis_floor therefore bound the distance on that ramp, and on the drawn cells the
+   static hysteresis is smaller (datasheet, Performance).
 
 Cross-coupled level shift holds a state
    The level shift was a cross-coupled PMOS pair on 0.5 fF nodes under long limiters. It sent
@@ -251,9 +253,9 @@ Untrimmed dispersion doubled by the gain stage
    (M10, M11 at 2u/0.4u) on top gave 192 e-. A 1.5u/1u mirror with a 3u/0.4u pair gave 179 e-
    but 23.9 ns of toa at slow_hot. We kept the 1u/1u mirror alone (toa 22.1 ns at slow_hot on
    the extracted preamplifier, 21.1 ns on its schematic). The larger mirror raised the gain
-   stage's gain and with it the hysteresis (324 e- at slow_hot), so Ih was trimmed from
-   0.75u to 0.65u of M6, for 173 to 277 e- over the corners and codes (``signoff sim`` of
-   function and trim, extracted preamplifier).
+   stage's gain and with it the trip-to-release distance on the function bench's ramp
+   (324 e- at slow_hot), so Ih was trimmed from 0.75u to 0.65u of M6, for 173 to 277 e- over
+   the corners and codes (``signoff sim`` of function and trim, extracted preamplifier).
 
 Trim DAC
 --------
@@ -398,6 +400,9 @@ Dispersion with the drawn cells
    parallel devices, and each takes its own mismatch draw, so every sample is a different
    pixel. Whether that alone explains a drop of a third, about 2.5 standard errors for 30
    samples, was not checked.
+   The specification asks for the dispersion on the schematic, so the datasheet quotes the
+   run with the discriminator and the DAC as schematics for its rows, with the drawn cells'
+   figures beside it.
 
 Wells and taps
    The kit draws nBuLay inside any n-well wider than 3 um, so the well taps and edges of both
@@ -541,7 +546,8 @@ on the drawn cells. Every one of the 40 runs finished (gain at 0 and 1 nA), and 
 row of the specification or of the project. The time of arrival reaches 23.34 ns at ss, 70 C
 with VDDA at 1.08 V and VDDD at 1.32 V, against 23.07 ns at slow_hot. Before the discriminator
 and the DAC were drawn the same crossing gave 22.21 ns, and the drawn cells add 0.7 to 1.1 ns at
-every crossing. The hysteresis moved by less than 10 e- and the gain by less than 0.4 mV/ke-.
+every crossing. The trip-to-release distance on the function bench's ramp moved by less than
+10 e- and the gain by less than 0.4 mV/ke-.
 
 .. list-table::
    :header-rows: 1
@@ -550,7 +556,7 @@ every crossing. The hysteresis moved by less than 10 e- and the gain by less tha
      - Gain, 0 nA (mV/ke-)
      - IN at rest (mV)
      - toa, codes 0 / 8 / 15 (ns)
-     - Hysteresis, codes 0 / 8 / 15 (e-)
+     - Trip to release on the ramp, codes 0 / 8 / 15 (e-)
      - Function errors
    * - ff, 1.08 V, 70 C, passives bcs
      - 46.6

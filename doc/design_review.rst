@@ -136,8 +136,9 @@ last column says what covers it so far.
      - The hysteresis reached 429 e- at slow_hot with code 0, so the release point sat
        71 e- above the baseline.
      - serious
-     - The hysteresis is held between 150 and 300 e- at every corner and code by the sizes
-       of the steering switches and of Ih against the gain stage.
+     - The trip-to-release distance on the function bench's 50 mV/us VTHR ramp is held
+       between 150 and 300 e- at every corner and code by the sizes of the steering switches
+       and of Ih against the gain stage.
      - rows hysteresis_margin (at most 300 e-) and hysteresis_floor (at least 150 e-) of the
        function bench, and the ripple bench, at every corner.
    * - DR16
@@ -391,3 +392,9 @@ last column says what covers it so far.
        first 20 us recorded apart. The trains last 400 us against a measured 15 to 19 us.
      - ``make count-rate`` at 1 Mcps and 1.5 Mcps, typical and slow_hot, with its burst
        columns; the study fails a train shorter than five time constants.
+   * - R2
+     - The datasheet quoted ramp trip-to-release as hysteresis, 50 mV/us sweeps as slow
+       crossings, extracted dispersion as the schematic row, and no bias masters.
+     - minor
+     - Documents corrected.
+     - function, coupling and trim runs as recorded; ``benches/fixtures/bias.spice``.
