@@ -197,10 +197,9 @@ and the level above them as SPICE (sign-off reports such runs as "on the schemat
 kit's standard cells of the fixture, which have no layout), "cell" is one drawn cell extracted
 with the other two as schematic transistors, and "model" is the Verilog-A model. "schematic" is
 the trim bench in the CI run of commit 32518b1, with the discriminator and the DAC as schematic
-transistors with wire estimates and the preamplifier extracted. The specification asks for the
-dispersion on the schematic. The extractions split the OTA pair, the tails and the DAC units
-into parallel devices that each take their own mismatch draw, so with the same 30 seeds the
-drawn cells are other pixels, and their figures stand beside it.
+transistors with wire estimates and the preamplifier extracted. The extractions split the OTA
+pair, the tails and the DAC units into parallel devices that each take their own mismatch draw,
+so with the same 30 seeds the drawn cells are other pixels.
 
 .. list-table::
    :header-rows: 1

@@ -400,9 +400,6 @@ Dispersion with the drawn cells
    parallel devices, and each takes its own mismatch draw, so every sample is a different
    pixel. Whether that alone explains a drop of a third, about 2.5 standard errors for 30
    samples, was not checked.
-   The specification asks for the dispersion on the schematic, so the datasheet quotes the
-   run with the discriminator and the DAC as schematics for its rows, with the drawn cells'
-   figures beside it.
 
 Wells and taps
    The kit draws nBuLay inside any n-well wider than 3 um, so the well taps and edges of both
